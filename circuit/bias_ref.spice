@@ -13,8 +13,8 @@ xmpb  pgate pgate vdd    vdd sg13_hv_pmos w=8u  l=2u as=3.2p ad=3.2p ps=16.8u pd
 
 * ---- start-up --------------------------------------------------------------
 * The pull-up stays on, so the sense node is high whenever the core is off.
-xmspu sense vss   vdd    vdd sg13_hv_pmos w=0.5u l=20u as=0.2p ad=0.2p ps=1.8u pd=1.8u ; about 0.3 uA
-xmsns sense ngate vss    vss sg13_hv_nmos w=4u  l=1u as=1.6p ad=1.6p ps=8.8u  pd=8.8u   ; pulls sense low once running
+xmspu sense vss   vdd    vdd sg13_hv_pmos w=0.5u l=40u as=0.2p ad=0.2p ps=1.8u pd=1.8u ; about 1.2 uA at tt
+xmsns sense ngate vss    vss sg13_hv_nmos w=16u l=1u as=6.4p ad=6.4p ps=32.8u pd=32.8u  ; holds sense low with ngate near Vth, cold and fast
 xmskk pgate sense vss    vss sg13_hv_nmos w=1u  l=2u as=0.4p ad=0.4p ps=2.8u  pd=2.8u   ; kick into the mirror
 
 * ---- bias legs, 2.5 uA each ------------------------------------------------
@@ -22,15 +22,15 @@ xlbp  vbp   ngate vss    vss sg13_hv_nmos w=5u  l=2u as=2p   ad=2p   ps=10.8u pd
 xrbp  vbp   vbp   vdd    vdd sg13_hv_pmos w=4u  l=2u as=1.6p ad=1.6p ps=8.8u  pd=8.8u   ; tail and stage-2 unit
 
 xlbn  vbn   pgate vdd    vdd sg13_hv_pmos w=4u  l=2u as=1.6p ad=1.6p ps=8.8u  pd=8.8u   ; half of mirror
-xrbn  vbn   vbn   vss    vss sg13_hv_nmos w=4u  l=2u as=1.6p ad=1.6p ps=8.8u  pd=8.8u   ; sink unit
+xrbn  vbn   vbn   vss    vss sg13_hv_nmos w=3u  l=4u as=1.2p ad=1.2p ps=6.8u  pd=6.8u   ; sink unit
 
 xlbnc vbnc  pgate vdd    vdd sg13_hv_pmos w=4u  l=2u as=1.6p ad=1.6p ps=8.8u  pd=8.8u   ; half of mirror
 xrbnc vbnc  vbnc  nlift  vss sg13_hv_nmos w=2u  l=1u as=0.8p ad=0.8p ps=4.8u  pd=4.8u   ; cascode unit
-xrnc  nlift vss   vss    rppd w=0.5u l=230u                                              ; sink drain headroom
+xrnc  nlift vss   vss    rppd w=0.5u l=300u                                              ; sink drain headroom
 
 xlbpc vbpc  ngate vss    vss sg13_hv_nmos w=5u  l=2u as=2p   ad=2p   ps=10.8u pd=10.8u  ; half of S
 xrbpc vbpc  vbpc  plift  vdd sg13_hv_pmos w=2u  l=1u as=0.8p ad=0.8p ps=4.8u  pd=4.8u   ; cascode unit
-xrpc  vdd   plift vss    rppd w=0.5u l=300u                                              ; mirror drain headroom
+xrpc  vdd   plift vss    rppd w=0.5u l=380u                                              ; mirror drain headroom
 
 * ---- wire estimates --------------------------------------------------------
 cwng  ngate vss 5f

@@ -37,12 +37,12 @@ xbuffer2p  select_gain8  select_gain2  vdd  vdd  sg13_hv_pmos  w=2u  l=0.4u   as
 * ----------------------------------------------------------------------------
 
 * Gain 2, on while range is low
-xgain2n  tap4  select_gain2  inn  vss  sg13_hv_nmos  w=3u  l=0.45u  as=1.2p  ad=1.2p  ps=6.8u   pd=6.8u    ; 1.6 kohm at slow, taps 0.9 V to 1.5 V
-xgain2p  tap4  select_gain8  inn  vdd  sg13_hv_pmos  w=6u  l=0.4u   as=2.4p  ad=2.4p  ps=12.8u  pd=12.8u   ; 1.6 kohm at slow, taps 0.9 V to 1.5 V
+xgain2n  tap4  select_gain2  inn  vss  sg13_hv_nmos  w=4u  l=0.45u  as=1.6p  ad=1.6p  ps=8.8u   pd=8.8u    ; under 2 kohm at ss, 2.7 V, 85 C, taps 0.9 V to 1.5 V
+xgain2p  tap4  select_gain8  inn  vdd  sg13_hv_pmos  w=9u  l=0.4u   as=3.6p  ad=3.6p  ps=18.8u  pd=18.8u   ; under 2 kohm at ss, 2.7 V, 85 C, taps 0.9 V to 1.5 V
 
 * Gain 8, on while range is high
-xgain8n  tap1  select_gain8  inn  vss  sg13_hv_nmos  w=3u  l=0.45u  as=1.2p  ad=1.2p  ps=6.8u   pd=6.8u    ; same as gain 2 switch
-xgain8p  tap1  select_gain2  inn  vdd  sg13_hv_pmos  w=6u  l=0.4u   as=2.4p  ad=2.4p  ps=12.8u  pd=12.8u   ; same as gain 2 switch
+xgain8n  tap1  select_gain8  inn  vss  sg13_hv_nmos  w=4u  l=0.45u  as=1.6p  ad=1.6p  ps=8.8u   pd=8.8u    ; same as gain 2 switch
+xgain8p  tap1  select_gain2  inn  vdd  sg13_hv_pmos  w=9u  l=0.4u   as=3.6p  ad=3.6p  ps=18.8u  pd=18.8u   ; same as gain 2 switch
 
 * ----------------------------------------------------------------------------
 * Parasitic estimates
