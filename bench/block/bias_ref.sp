@@ -1,15 +1,21 @@
-* Turvel bias_ref block bench at typical
+* Turvel bias_ref block bench
 * ----------------------------------------------------------------------------
 * bias_ref.sp    Bias voltages, leg currents and start-up of the reference
 * ----------------------------------------------------------------------------
 
+* ---- corner -----------------------------------------------------------------
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
-.option num_threads=1
-.include ../../circuit/bias_ref.spice
+.lib cornerCAP.lib cap_typ
+.param supply = 3.3
+.temp 27
 
-vsupply supply 0 pwl(0 0 10u 3.3)
-rsupply supply vdd 1
+.option num_threads=1
+.csparam supply = {supply}
+.include $ROOT/circuit/bias_ref.spice
+
+vsupply supply_source 0 pwl(0 0 10u {supply})
+rsupply supply_source vdd 1
 xbias vdd 0 vbp vbpc vbnc vbn bias_ref
 
 * ---- loads standing in for the stage gates ----------------------------------
@@ -21,8 +27,8 @@ cbpc vbpc 0 0.1p
 .tran 10n 40u
 
 .control
-* ---- operating point at 3.3 V -----------------------------------------------
-alter vsupply dc = 3.3
+* ---- operating point --------------------------------------------------------
+alter vsupply dc = $&supply
 op
 let core_ua  = @n.xbias.xmnb.nsg13_hv_nmos[ids] * 1e6
 let leg_ua   = @n.xbias.xlbn.nsg13_hv_pmos[ids] * 1e6
@@ -33,21 +39,21 @@ let vbpc_v   = v(vbpc)
 let vbnc_v   = v(vbnc)
 let vbn_v    = v(vbn)
 let nlift_v  = v(xbias.nlift)
-let plift_v  = 3.3 - v(xbias.plift)
+let plift_v  = v(supply_source) - v(xbias.plift)
 print core_ua leg_ua kick_na total_ua vbp_v vbpc_v vbnc_v vbn_v nlift_v plift_v
 
 * ---- core current against supply --------------------------------------------
 dc vsupply 0 3.6 0.1
 let core = v(xbias.nsrc)
-meas dc core_2v7 find core at=2.7
-meas dc core_3v6 find core at=3.6
+meas dc core_2v7 find core at=2.7 > /dev/null
+meas dc core_3v6 find core at=3.6 > /dev/null
 let line_pct_per_v = (core_3v6 - core_2v7) / core_2v7 / 0.9 * 100
 print line_pct_per_v
 
 * ---- start-up on a 10 us ramp -----------------------------------------------
 tran 10n 40u
-meas tran core_final find v(xbias.nsrc) at=39u
-meas tran core_on when v(xbias.nsrc)=$&core_final*0.98 rise=1
+meas tran core_final find v(xbias.nsrc) at=39u > /dev/null
+meas tran core_on when v(xbias.nsrc)=$&core_final*0.98 rise=1 > /dev/null
 let start_us = core_on * 1e6
 print start_us
 .endc

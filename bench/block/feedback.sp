@@ -6,8 +6,8 @@ Feedback string and reservoir block testbench
 * ----------------------------------------------------------------------------
 * Corner
 * ----------------------------------------------------------------------------
-* The slow corner uses mos_ss, res_wcs, cap_wcs, 2.7 V and -40 C on these
-* five lines.
+* Another corner or crossing sets its MOS, RES and CAP sections, supply and
+* temperature on these five lines.
 
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -18,8 +18,8 @@ Feedback string and reservoir block testbench
 .option num_threads=1
 .csparam supply = {supply}
 
-.include ../../circuit/feedback.spice
-.include ../../circuit/reservoir.spice
+.include $ROOT/circuit/feedback.spice
+.include $ROOT/circuit/reservoir.spice
 
 * ----------------------------------------------------------------------------
 * Sources
@@ -120,18 +120,20 @@ end
 alter itest ac = 0
 
 * gain-2 response
+* The sweep runs to 10 GHz, because the -3 dB point lies near 1 GHz at
+* typical and above it with fast transistors.
 alter vrange dc = 0
 alter vamp dc = 1.2
 alter vamp ac = 1
-ac dec 100 1k 1g
+ac dec 100 1k 10g
 let response = db(v(inn) / v(amp))
 let deviation = response - response[0]
 let spread = abs(deviation)
 let phase = 180 / pi * cph(v(inn) / v(amp))
-meas ac flat_hz when spread = 0.1 cross = 1
-meas ac corner_hz when deviation = -3 cross = 1
-meas ac deviation_db find deviation at = 20meg
-meas ac phase_deg find phase at = 20meg
+meas ac flat_hz when spread = 0.1 cross = 1 > /dev/null
+meas ac corner_hz when deviation = -3 cross = 1 > /dev/null
+meas ac deviation_db find deviation at = 20meg > /dev/null
+meas ac phase_deg find phase at = 20meg > /dev/null
 let flat_mhz = flat_hz / 1e6
 let corner_mhz = corner_hz / 1e6
 echo gain2_flat_0db1_mhz = $&flat_mhz
@@ -145,7 +147,7 @@ alter vrange dc = $&supply
 ac dec 100 1k 1g
 let response = db(v(inn) / v(amp))
 let deviation = response - response[0]
-meas ac deviation_db find deviation at = 20meg
+meas ac deviation_db find deviation at = 20meg > /dev/null
 echo gain8_deviation_20mhz_db = $&deviation_db
 destroy
 
@@ -155,7 +157,7 @@ alter r.xfeedback.xlead.r1 = 1e15
 ac dec 100 1k 1g
 let response = db(v(inn) / v(amp))
 let deviation = response - response[0]
-meas ac corner_hz when deviation = -3 cross = 1
+meas ac corner_hz when deviation = -3 cross = 1 > /dev/null
 let corner_mhz = corner_hz / 1e6
 echo gain2_pole_without_lead_mhz = $&corner_mhz
 destroy
@@ -169,8 +171,8 @@ tran 0.2n 2u
 let final = v(res)[length(v(res)) - 1]
 let tau_level = 0.4 + 0.632 * (final - 0.4)
 let settle_level = final - 0.001 * (2.0 - 0.4)
-meas tran tau_cross when v(res) = $&tau_level cross = 1
-meas tran settle_cross when v(res) = $&settle_level cross = 1
+meas tran tau_cross when v(res) = $&tau_level cross = 1 > /dev/null
+meas tran settle_cross when v(res) = $&settle_level cross = 1 > /dev/null
 let tau_ns = (tau_cross - 502.5n) * 1e9
 let settle_ns = (settle_cross - 502.5n) * 1e9
 echo reservoir_tau_ns = $&tau_ns

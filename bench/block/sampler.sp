@@ -21,8 +21,8 @@ set temps       = ( 27       -40      85      )
 setcs mos_file       = "cornerMOShv.lib"
 setcs res_file       = "cornerRES.lib"
 setcs cap_file       = "cornerCAP.lib"
-setcs sampler_file   = "../../../circuit/sampler.spice"
-setcs reservoir_file = "../../../circuit/reservoir.spice"
+setcs sampler_file   = "$ROOT/circuit/sampler.spice"
+setcs reservoir_file = "$ROOT/circuit/reservoir.spice"
 
 let index = 1
 foreach corner $corners
