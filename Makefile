@@ -8,21 +8,26 @@ BENCH   ?= thd
 PYTHON  ?= python3
 RUNS    ?= build/runs
 
-.PHONY: all thd sim test unit signoff blocks plots clean
+.PHONY: all setup thd sim test unit signoff blocks shares crossings layout plots clean
 
 all: test
 
+# ---- Python packages --------------------------------------------------------
+# pip leaves packages that are already there alone, so every run may call it.
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+
 # ---- main job ---------------------------------------------------------------
-thd:
+thd: setup
 	signoff sim $(CONFIG) thd --corner $(CORNER)
 
-sim:
+sim: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ---- tests ------------------------------------------------------------------
-test: unit signoff
+test: setup unit layout signoff
 
-unit:
+unit: setup
 	$(PYTHON) -m pytest -q -rxX tests
 
 signoff:
@@ -43,6 +48,22 @@ $(RUNS)/%.log: bench/block/%.sp
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(RUNS)/$*/
 	cd $(RUNS)/$* && PDK=ihp-sg13g2 ROOT=$(CURDIR) ngspice -b $(CURDIR)/$< > $(CURDIR)/$@ 2>&1
 	@grep -E '^[a-z_0-9]+ *= ' $@ || true
+
+# ---- noise and offset shares -------------------------------------------------
+shares:
+	$(PYTHON) bench/shares.py
+
+# ---- crossings --------------------------------------------------------------
+# Block benches at the crossings of the supply, temperature and process ranges,
+# run outside CI; the results go into doc/crossings.rst.
+crossings:
+	$(PYTHON) bench/crossings/crossings.py
+
+# ---- layout -----------------------------------------------------------------
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+layout:
+	$(PYTHON_EXE) layout/opamp.py
 
 # ---- datasheet plots -----------------------------------------------------------
 plots:

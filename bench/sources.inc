@@ -3,8 +3,7 @@
 * ----------------------------------------------------------------------------
 * The deck defines gain and drives nodes supply, source and clocksource.
 
-* ---- levels above the leaf cells ------------------------------------------
-.include $ROOT/circuit/opamp.spice
+* ---- level above the leaf cells --------------------------------------------
 .include $ROOT/circuit/turvel.spice
 
 .param rangelevel = {gain > 4 ? vdd : 0}
