@@ -26,7 +26,9 @@ GDS = Path(__file__).parent.parent / "build" / "gds" / "opamp.gds"
 # Device groups
 # ----------------------------------------------------------------------------
 # Unit W and L in um, fingers to a unit and units to a side, as the stage
-# schematics give them. Each row end holds one dummy unit.
+# schematics give them. Each row end holds one dummy unit. Fingers are few and
+# wide, because every finger is a device of its own in the extracted netlist,
+# and 142 of them made the sine benches six times slower than the schematic.
 
 @dataclass(frozen=True)
 class Group:
@@ -36,14 +38,14 @@ class Group:
     units: int
 
 
-PAIR     = Group(w=50.0,  l=0.8, fingers=4,  units=4)
-TAIL     = Group(w=64.0,  l=2.0, fingers=16, units=1)
-SINK     = Group(w=30.0,  l=4.0, fingers=2,  units=2)
-NCASCODE = Group(w=12.0,  l=1.0, fingers=2,  units=2)
-MIRROR   = Group(w=24.0,  l=4.0, fingers=2,  units=2)
-PCASCODE = Group(w=12.0,  l=1.0, fingers=2,  units=2)
-SOURCE   = Group(w=240.0, l=2.0, fingers=20, units=1)
-DRIVER   = Group(w=96.0,  l=1.5, fingers=8,  units=1)
+PAIR     = Group(w=50.0,  l=0.8, fingers=2,  units=4)
+TAIL     = Group(w=64.0,  l=2.0, fingers=4,  units=1)
+SINK     = Group(w=30.0,  l=4.0, fingers=1,  units=2)
+NCASCODE = Group(w=12.0,  l=1.0, fingers=1,  units=2)
+MIRROR   = Group(w=24.0,  l=4.0, fingers=1,  units=2)
+PCASCODE = Group(w=12.0,  l=1.0, fingers=1,  units=2)
+SOURCE   = Group(w=240.0, l=2.0, fingers=8,  units=1)
+DRIVER   = Group(w=96.0,  l=1.5, fingers=4,  units=1)
 
 RZ_W = 2.0
 RZ_L = 7.5
