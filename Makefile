@@ -18,10 +18,10 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
 # ---- main job ---------------------------------------------------------------
-thd: setup
+thd: setup layout
 	signoff sim $(CONFIG) thd --corner $(CORNER)
 
-sim: setup
+sim: setup layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ---- tests ------------------------------------------------------------------
@@ -56,7 +56,7 @@ shares:
 # ---- crossings --------------------------------------------------------------
 # Block benches at the crossings of the supply, temperature and process ranges,
 # run outside CI; the results go into doc/crossings.rst.
-crossings:
+crossings: layout
 	$(PYTHON) bench/crossings/crossings.py
 
 # ---- layout -----------------------------------------------------------------
@@ -66,10 +66,12 @@ layout:
 	$(PYTHON_EXE) layout/opamp.py
 
 # ---- datasheet plots -----------------------------------------------------------
-plots:
+plots: setup layout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim $(CONFIG) thd --corner tt
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) doc/plots.py
+	$(PYTHON_EXE) layout/plot.py
 
 clean:
 	rm -rf build

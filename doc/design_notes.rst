@@ -6,8 +6,8 @@
 Turvel design notes
 ===================
 
-Each failure met while the first cut was built is listed with its cause and
-fix. Figures are from the schematic.
+Each failure met while the driver was built is listed with its cause and
+fix. Figures are from the schematic unless a note names the extracted core.
 
 1 Circuits
 ==========
@@ -43,6 +43,145 @@ is sized for its body effect. The hold bench keeps this case as the project row
 ``hold_droop``, and the planted fault ``sampler_well_on_res`` shows that the
 row catches it.
 
+1.4 Noise and offset margins set by the sinks
+---------------------------------------------
+
+The first cut met the noise and offset rows but fell short of the budget, with
+14.9 uVrms at 85 C and an offset sigma of 1.17 mV. Flicker noise covered the
+whole band, at 125 nV/rtHz at 1 kHz (tt, 27 C). The NMOS sinks were 80/2 um at
+50 uA, close to weak inversion, and their gm of 495 uS was larger than the
+pair's 362 uS. The table below gives each device group's share of the input
+noise and of the offset, as ``make shares`` prints them on the schematic at
+tt. Noise shares come from the per-device contributions of the ``noise`` deck
+(85 C for the integral, 27 C for the density). Offset shares are the
+sensitivity of the input offset to one side's threshold, found by a 1 mV source
+in series with its gate in a unity-gain follower, times the Pelgrom sigma of
+the kit's mismatch library (7 mV um and 0.5 % um for the hv NMOS, 4.5 mV um and
+0.4 % um for the hv PMOS) for both sides. The first-cut columns come from the
+same script run on the first-cut circuit files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Group
+     - 1 kHz, first cut (nV/rtHz)
+     - 1 kHz, now (nV/rtHz)
+     - 1 Hz to 10 kHz, first cut (uVrms)
+     - 1 Hz to 10 kHz, now (uVrms)
+     - Offset, first cut (mV)
+     - Offset, now (mV)
+   * - Sinks
+     - 103.8
+     - 63.4
+     - 11.55
+     - 7.00
+     - 1.07
+     - 0.63
+   * - Input pair
+     - 52.1
+     - 52.1
+     - 6.86
+     - 6.86
+     - 0.50
+     - 0.50
+   * - PMOS mirror
+     - 44.0
+     - 29.0
+     - 6.29
+     - 4.10
+     - 0.32
+     - 0.18
+   * - NMOS cascodes
+     - 3.0
+     - 1.7
+     - 0.32
+     - 0.18
+     - 0.03
+     - 0.02
+   * - String and switch
+     - 3.6
+     - 3.6
+     - 0.43
+     - 0.43
+     - 
+     - 
+   * - Source (1 kohm)
+     - 4.1
+     - 4.1
+     - 0.44
+     - 0.44
+     - 
+     - 
+   * - Tail, PMOS cascodes, stage 2, bias
+     - below 1.7
+     - below 1.0
+     - below 0.2
+     - below 0.2
+     - below 0.01
+     - below 0.01
+   * - Total
+     - 124.8
+     - 87.8
+     - 14.90
+     - 10.71
+     - 1.23
+     - 0.83
+
+The offset totals are root sums of squares. The ``offset`` row's 30 mismatch
+samples gave 1.17 mV for the first cut and 0.81 mV now, and the systematic
+offset is -0.24 mV and -0.12 mV.
+
+The sinks are now 60/4 um at an overdrive of 0.28 V (gm 357 uS) and the
+mirror 48/4 um at 0.40 V (gm 138 uS). The sink bias unit follows them (3/4 um)
+and both drain lifts grew, to 300 um and 380 um of 0.5 um rppd, so that the
+sinks keep 0.10 V above Vdsat at slow and the mirror 0.15 V. The stage-2 gate
+then sat closer to the fold stack at fast, so the driver is 1.5 um long, which
+lifts out1 to 0.79 V there and leaves the NMOS cascode 0.13 V above Vdsat.
+Stage 2 runs from 60 bias units (240/2 um) at 160 uA, down from 192 uA.
+
+The first attempt (sinks 40/6 um, mirror 24/6 um) put both groups in the
+linear region at every corner, with overdrives of 0.44 V and 0.77 V, and the
+open-loop gain fell from 108 dB to 93 dB. The second (sinks 48/6 um) left the
+sinks 0.01 V to 0.05 V above Vdsat. The third is the one above. A whole
+``signoff run`` on the schematic then gave offset sigma 0.81 mV (30 samples),
+noise 10.71 uVrms (tt, 85 C), supply 287.7 uA, phase margin 71.2 deg (fast,
+gain 2, down from 80.9 deg, because gm2 fell), settling 1.10 us (slow) and THD
+-83.2 dBc (fast). Every locked row is still met at every corner.
+
+With the drawn core in every bench, the 30 mismatch samples of the sign-off run
+read 1.04 mV, above the 1.0 mV aimed at. The same seeds read 0.77 mV on the
+schematic, because the extracted core has one device a finger and so draws
+its mismatch differently. A sigma from 30 samples is known only to about
++34 % and -20 % (95 %), so 300 samples were run with ``signoff sim offset
+--samples 300``: 0.86 mV on the schematic and 0.93 mV on the extracted core,
+each known to about 8 %. The offset is therefore taken as met against the
+1.0 mV aim, with little margin, and the specification's 2 mV holds by a factor
+of two.
+
+1.5 Start-up kick left on when cold
+-----------------------------------
+
+At the crossing of ff, 3.6 V and -40 C the reference's start-up kick still
+carried 351 nA once the core ran, and the core current rose by 16.7 %/V with
+the supply. The slow corner showed the same in the supply sweep to 3.6 V
+(17.3 %/V). The pull-up of the sense node (0.5/20 um) carried 2.3 uA at tt
+and 3.6 uA cold, while the pull-down (4/1 um) sat only about 0.11 V above its
+threshold on ngate, so sense rose to 0.67 V and turned the kick on. The
+pull-up is now 0.5/40 um and the pull-down 16/1 um. Sense stays below 10 mV at
+3.6 V at every corner and the core moves by at most 6.0 %/V. The project row
+``bias_line`` keeps the case at both ends of the temperature range.
+
+1.6 Range switch above 2 kohm when hot
+--------------------------------------
+
+The range switches were sized at ss, 2.7 V and -40 C, where they gave
+1.62 kohm. At ss, 2.7 V and 85 C the lower mobility outweighs the lower
+threshold, and the gain-2 switch reached 2.2 kohm at the 1.5 V tap. The whole
+loop still had 73.6 deg of phase margin there, but the switch pole had lost its
+margin. Both switches are now 4 um (NMOS) and 9 um (PMOS) wide, and the
+project row ``range_switch`` reads 1.61 kohm at slow and 85 C.
+
 2 Benches
 =========
 
@@ -77,3 +216,54 @@ The loop bench combines voltage and current injection. Its current ratio was
 first taken with the wrong sign, which conjugates the phase of the loop gain.
 The formula was checked against a loop of ideal elements with a known answer,
 and the bench uses the ratio that matches it.
+
+2.5 Block bench sweep short of the feedback bandwidth
+------------------------------------------------------
+
+At the crossings ff, 3.6 V, -40 C and ff with wcs passives, the feedback block
+bench gave no -3 dB point at gain 2, because the response was still flat at
+the 1 GHz end of its sweep. The sweep runs to 10 GHz, and the two crossings
+read 1.6 GHz and 1.0 GHz.
+
+3 Layout
+========
+
+3.1 First floorplan too large
+-----------------------------
+
+The first drawing of the core was 88 x 235 um (20,750 um²). Nets that never
+overlap in height now share Metal3 trunk tracks, the PMOS rows and the stage-2
+source share one well, and the gaps between stacks are smaller. The tail and
+the pair must still stand 4 um apart, because the nBuLay of their ties are on
+different nets and must be 3.2 um apart (NBL.c). The core then measured
+74.6 x 209.7 um (15,635 um²), before its fingers were widened (3.3).
+
+3.2 Layout fault opened the plate as well
+-----------------------------------------
+
+The first version of the planted fault that swaps the Miller capacitor's
+plates also left the bottom plate unconnected, because its Metal5 strap was
+drawn on one side of its via only. LVS then reported an open as well as the
+swap. Each plate strap is drawn on both sides of its via, so the fault is the
+swap alone.
+
+3.3 Extracted core six times slower than the schematic
+------------------------------------------------------
+
+The first drawing used narrow fingers (142 devices after extraction, against
+21 in the schematic). Magic extracts every finger as a device of its own, so
+the THD bench at tt took 290 s against 45 s on the schematic, and a whole
+``signoff run`` took 67 CPU minutes. The core is now drawn with few wide
+fingers (66 devices, dummies included). The THD bench takes 132 s at tt, and
+the whole run 32 CPU minutes. The core grew from 15,635 um² to 20,647 um²,
+and the worst LU.b distance from 9.2 um to 16.7 um, because the sink fingers
+are 30 um wide. A netlist with the parallel fingers merged (13 devices) ran the
+same bench in 68 s, which puts the rest of the cost on the extracted wiring.
+
+3.4 Dummies are invisible to LVS
+--------------------------------
+
+LVS drops shorted dummies on both sides, so a missing or extra dummy is never
+reported. The schematic lists every drawn dummy (the pair's in stage1, on the
+tail, and the others in opamp on their rails), so that the two match device
+for device, but LVS does not check that they do.

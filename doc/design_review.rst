@@ -134,3 +134,85 @@ Each was run in the shortest simulation that shows it.
        slow with its body effect.
      - The sampler's block bench: droop below 1 uV at tt and slow, 7 uV at
        fast. The same test with the well on res gave 937 mV.
+
+3 Review of the model, layout and corner plan
+=============================================
+
+The model, layout and corner parts of the plan were read once more against the
+first-cut circuit and its results. The table gives each case with the run that
+now covers it. R12, R13 and R15 belong to the model step, which is not built
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - A tanh output limit at the measured swing bends across the whole 0.4 V
+       to 2.0 V range and adds about 20 dB of distortion that the
+       transistors don't have, so the model and transistor THD would differ
+       by about 20 dB at every corner.
+     - high
+     - The model's clamp is flat inside the swing (softplus, about 20 mV
+       wide), and the model bench prints the largest departure of the
+       model's static transfer from the transistor sweep.
+     - Not built yet.
+   * - R13
+     - Once the core is drawn, a patch to stage1 or stage2 changes only the
+       LVS reference, and a fault in a schematic block moves the model and
+       the transistors together, so model_agreement cannot catch it. The
+       held-sample THD is set mostly by the sampler.
+     - high
+     - The circuit fault goes into bias_ref and fails a project row on a
+       model parameter (GBW or A0). The model bench also compares the THD of
+       res at the sampling instants.
+     - Not built yet.
+   * - R14
+     - The rule script could not give its figures. A command bench that
+       reads neither $SIGNOFF_HEADER nor $SIGNOFF_NETLIST is refused, a
+       figure for a layer with no wide line would be missing, and the kit
+       deck's LU.b passes a diffusion if any part of it is near a tie, so a
+       45 um NMOS row tied only at its ends passes at about 23 um.
+     - medium
+     - The rule script prints the worst LU.b distance over every point of
+       every N+ area and a count of wide-line spacing faults for each metal,
+       0 where a layer has no wide line. Substrate ties run along the long
+       side of every NMOS row.
+     - ``signoff run signoff/opamp.toml``, rules bench on the drawn core:
+       LU.b 16.7 um, every wide-line count 0, every tie wired to vss. Its
+       tests read 25 um for an N+ area 25 um from its tie and 23 um for a
+       45 um row tied only at its ends.
+   * - R15
+     - A 12-bit sine histogram needs about 193 k held samples for 30 hits a
+       code, about 11 hours of transient with the transistor sampler.
+     - medium
+     - The histogram runs in Python on a static map from vin to the held
+       sample, taken from the model and transistor records, with its record
+       length stated for the INL accuracy claimed.
+     - Not built yet.
+   * - R16
+     - Noise (14.9 uVrms at 85 C) and offset (1.17 mV) were short of the
+       budget, because the 80/2 um sinks ran near weak inversion with a gm
+       above the pair's, and flicker noise covered the whole band.
+     - medium
+     - ``make shares`` prints each device group's share of the noise and the
+       offset. The sinks are 60/4 um at 0.28 V overdrive and the mirror
+       48/4 um at 0.40 V, with their drain lifts raised to match.
+     - ``make shares`` at tt: sinks 63 nV/rtHz of 88 nV/rtHz at 1 kHz and
+       0.63 mV of 0.83 mV. ``signoff run`` on the extracted core: noise
+       10.69 uVrms (tt, 85 C), offset sigma 1.04 mV (30 samples), and
+       0.93 mV from 300 samples of ``signoff sim``.
+   * - R17
+     - Supply current had 14 % margin (310 uA) while the loop had 26 degrees
+       of phase margin to spare.
+     - low
+     - Stage 2 runs from 60 bias units instead of 72, and its driver is
+       1.5 um long to hold out1 above the fold stack at fast.
+     - ``signoff run`` on the extracted core: supply 287.2 uA at tt, phase
+       margin at least 72.6 deg, settling at most 1.08 us, THD at most
+       -83.2 dBc.

@@ -63,7 +63,7 @@ def loop_plot(path):
     for axes in (magnitude, phase):
         axes.grid(alpha=0.3, which="both")
         axes.legend(fontsize=8)
-    magnitude.set_title("Loop gain at tt, schematic", fontsize=10)
+    magnitude.set_title("Loop gain at tt, extracted core", fontsize=10)
     figure.tight_layout()
     figure.savefig(path)
 

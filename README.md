@@ -26,49 +26,66 @@ The sampler stands for the ADC's sampling load, so that every bench loads the re
 
 ## 2 Results
 
-The table gives the worst figure over the corners of each row from one `signoff run signoff/turvel.toml` of this revision, with every block as first-cut transistors. Every figure comes from the schematic with estimated junction areas and wire loads. No layout has been extracted yet, so the rows that the specification judges on the extracted core (phase margin, THD, SFDR) are schematic figures for now. The corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives).
+The table gives each row's figure at each corner from one `signoff run signoff/turvel.toml` of this revision. Every bench simulates the drawn op-amp core, extracted with its wiring capacitance by `signoff`, together with the schematics of bias_ref, feedback, reservoir and sampler, which carry estimated junction areas and wire loads. The corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives).
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| gain error, gain 2 (driver) | ≤ 0.5 % | 0.025 % | 0.011 % | 0.043 % | schematic |
-| gain error, gain 8 (driver) | ≤ 0.5 % | 0.119 % | 0.102 % | 0.145 % | schematic |
-| phase margin, gain 2 (loop) | ≥ 55 deg | 83.5 deg | 84.9 deg | 80.9 deg | schematic |
-| phase margin, gain 8 (loop) | ≥ 55 deg | 84.7 deg | 84.8 deg | 84.1 deg | schematic |
-| settling of a 1.6 V step to 0.1 % (step) | ≤ 2 us | 0.76 us | 0.99 us | 0.61 us | schematic |
-| THD, gain 8, 1.6 Vpp (thd) | ≤ -66 dBc | -87.4 dBc | -86.6 dBc | -83.4 dBc | schematic |
-| input noise, 1 Hz to 10 kHz (noise) | ≤ 25 uVrms | 12.9 uVrms at 27 C, 14.9 uVrms at 85 C | | | schematic, .noise estimate |
-| input offset sigma, 30 samples (offset) | ≤ 2 mV | 1.17 mV | | | schematic, mismatch |
-| start-up after 2.7 V, 10 us and 1 ms ramps (startup) | ≤ 20 us | 0 us | 0 us | 0 us | schematic |
-| supply current (supply) | ≤ 360 uA | 310 uA | | | schematic |
-| SFDR, gain 2, 1.2 Vpp (sfdr, stretch) | ≥ 76 dB | 87.2 dB | 88.8 dB | 82.9 dB | schematic |
-| PSRR at 1 kHz, gain 8 (psrr, stretch) | ≥ 60 dB | 76.4 dB | 78.3 dB | 70.7 dB | schematic |
-| droop of a held sample as res falls 1.6 V (hold, own row) | ≤ 2 mV | 0 mV | 0 mV | 0.007 mV | schematic |
+| gain error, gain 2 (driver) | ≤ 0.5 % | 0.025 % | 0.011 % | 0.043 % | extracted core |
+| gain error, gain 8 (driver) | ≤ 0.5 % | 0.117 % | 0.101 % | 0.145 % | extracted core |
+| phase margin, gain 2 (loop) | ≥ 55 deg | 75.9 deg | 77.9 deg | 72.6 deg | extracted core |
+| phase margin, gain 8 (loop) | ≥ 55 deg | 80.6 deg | 81.0 deg | 79.6 deg | extracted core |
+| settling of a 1.6 V step to 0.1 % (step) | ≤ 2 us | 0.79 us | 1.08 us | 0.62 us | extracted core |
+| THD, gain 8, 1.6 Vpp (thd) | ≤ -66 dBc | -87.2 dBc | -86.5 dBc | -83.2 dBc | extracted core |
+| input noise, 1 Hz to 10 kHz (noise) | ≤ 25 uVrms | 9.4 uVrms at 27 C, 10.7 uVrms at 85 C | | | extracted core, .noise estimate |
+| input offset sigma, 30 samples (offset) | ≤ 2 mV | 1.04 mV | | | extracted core, mismatch |
+| start-up after 2.7 V, 10 us and 1 ms ramps (startup) | ≤ 20 us | 0 us | 0 us | 0 us | extracted core |
+| supply current (supply) | ≤ 360 uA | 287 uA | | | extracted core |
+| SFDR, gain 2, 1.2 Vpp (sfdr, stretch) | ≥ 76 dB | 87.2 dB | 89.1 dB | 82.9 dB | extracted core |
+| PSRR at 1 kHz, gain 8 (psrr, stretch) | ≥ 60 dB | 83.4 dB | 82.7 dB | 80.3 dB | extracted core |
+| droop of a held sample as res falls 1.6 V (hold, own row) | ≤ 2 mV | 0 mV | 0 mV | 0.007 mV | schematic (sampler) |
+| reference line regulation, -40 C and 85 C (bias, own row) | ≤ 10 %/V | 5.9 %/V | 6.0 %/V | 5.8 %/V | schematic (bias_ref) |
+| range switch resistance, -40 C and 85 C (switch, own row) | ≤ 2000 ohm | 747 ohm | 1610 ohm | 565 ohm | schematic (feedback) |
 | model against transistor THD (model) | ≤ 3 dB | not built | | | |
 
-The string current through the 10 ohm source of vref accounts for about 0.11 % of the gain-8 error, by calculation. The noise figure is a `.noise` estimate with the sampler held in track, because ngspice has no periodic noise analysis. A start-up time of 0 us means that the core current is within 2 % of its static value by the time the supply passes 2.7 V. One THD run at tt takes 45 s on one core.
+The drawn core is judged on its own by `signoff run signoff/opamp.toml`, which gives the figures below.
 
-The spectrum of the held samples at gain 8 and the loop gain in both ranges are shown below, both from `signoff sim` at tt on the schematic (`make plots`).
+| figure | limit | value |
+|---|---|---|
+| DRC, the kit's KLayout deck | no error | no error |
+| LVS against stage1, stage2 and their dummies | match | 33 devices and 9 ports match |
+| open-loop gain at 1 Hz with the driver's load (opamp_gain) | ≥ 80 dB | 111.7 dB tt, 112.0 dB slow, 106.9 dB fast |
+| worst distance from N+ outside a well to a substrate tie (LU.b, own script) | ≤ 20 um | 16.7 um |
+| wide-line spacing faults on Metal1 to Metal5 and TopMetal2 (own script) | 0 | 0 on every layer |
+| area | reported | 20,647 um² (65.4 x 315.7 um) |
+| wiring capacitance | reported | 563 fF |
+
+The string current through the 10 ohm source of vref accounts for about 0.11 % of the gain-8 error, by calculation. The noise figure is a `.noise` estimate with the sampler held in track, because ngspice has no periodic noise analysis. A start-up time of 0 us means that the core current is within 2 % of its static value by the time the supply passes 2.7 V. The offset sigma of 300 mismatch samples of the same extracted core is 0.93 mV, and the 30 samples of the sign-off run read 1.04 mV. One THD run at tt takes 132 s on one core, and the whole sign-off run takes 32 CPU minutes. The supply, temperature and process crossings that the corners do not reach are recorded in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside CI).
+
+The spectrum of the held samples at gain 8 and the loop gain in both ranges are shown below, both from `signoff sim` at tt (`make plots`). The drawn core follows, made by `layout/plot.py`: the Miller capacitor at the top, stage 2 below it, then the PMOS mirror and cascodes, the NMOS cascodes and sinks, the common-centroid input pair and its tail at the bottom.
 
 ![Spectrum of the held samples at gain 8](doc/thd_spectrum.png)
 
 ![Loop gain at gain 2 and gain 8](doc/loop_gain.png)
+
+<img src="doc/opamp_layout.png" alt="Drawn op-amp core" height="600">
 
 ## 3 Use
 
 The project needs these tools on the machine:
 - `signoff`, the sign-off command, which judges the benches against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 - ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
-- Python 3.11 with numpy, pytest for the tests and matplotlib for the plots.
+- Python 3.11. `make thd` and `make test` install numpy and pytest with pip first (nothing is fetched when they are there). `make plots` needs matplotlib as well.
+- KLayout's Python module, for the layout script and the kit's PCells. `make layout` runs it with `$PYTHON_EXE` (by default `/opt/eda/bin/python3`).
 
 The main job runs the THD bench at the typical corner and prints THD, SINAD, SFDR and ENOB:
 
     make thd
 
-The test command runs the measurement tests with pytest and then `signoff run` on every configuration in `signoff/`:
+The test command runs the unit tests with pytest, draws the op-amp core into `build/gds/opamp.gds` and then runs `signoff run` on every configuration in `signoff/`:
 
     make test
 
-A single bench runs at one corner with `make sim BENCH=step CORNER=slow`. The plain ngspice block benches run with `make blocks`.
+A single bench runs at one corner with `make sim BENCH=step CORNER=slow`. The plain ngspice block benches run with `make blocks`, the crossings with `make crossings`, and the device-group shares of noise and offset with `make shares`.
 
 ## 4 Files
 
@@ -77,13 +94,15 @@ The repository is laid out as follows.
 | path | contents |
 |---|---|
 | `circuit/` | one hand-written SPICE subcircuit a cell: bias_ref, stage1, stage2, opamp, feedback, reservoir, sampler, turvel |
-| `bench/` | the ngspice decks of the sign-off rows, with the shared sources and the sine record |
+| `layout/` | `opamp.py`, the klayout.db script that draws the op-amp core from the kit's PCells, `plot.py` for its picture, and `rules.py`, which measures LU.b and the wide-line spacing on the GDS |
+| `bench/` | the ngspice decks of the sign-off rows, with the shared sources and the sine record, and `shares.py` |
 | `bench/block/` | block benches of bias_ref, the op-amp, feedback with reservoir, and the sampler |
+| `bench/crossings/` | the crossings runner, its configuration and its working criteria |
 | `turvel/` | the measurement code: three- and four-parameter sine fits, SINAD, THD, SFDR, ENOB, start-up time |
 | `tests/` | pytest tests, with the inputs that the project writes in `tests/cases/` and planted faults in `tests/faults/` |
-| `signoff/` | the configuration, the copy of the locked limits and the pending list |
-| `doc/` | design review, design notes, block notes, and the plots with the script that makes them |
+| `signoff/` | `turvel.toml` (the driver, every bench on the extracted core), `opamp.toml` (the drawn core: DRC, LVS, gain, kit rules), the copy of the locked limits and the pending list |
+| `doc/` | design review, design notes, crossings, block notes, and the plots with the scripts that make them |
 
 ## 5 Status
 
-Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. The op-amp core is not drawn yet, and the Verilog-A model, its agreement row, the layout fault and the model fault are still to come.
+Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. The op-amp core is drawn and every bench simulates its extracted netlist. The Verilog-A model with its agreement row and its circuit fault, the long records with the SAR histogram test, and the datasheet are still to come.
