@@ -46,7 +46,7 @@ blocks: $(addprefix $(RUNS)/,$(addsuffix .log,$(BLOCKS)))
 $(RUNS)/%.log: bench/block/%.sp
 	@mkdir -p $(RUNS)/$*
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(RUNS)/$*/
-	cd $(RUNS)/$* && PDK=ihp-sg13g2 ROOT=$(CURDIR) ngspice -b $(CURDIR)/$< > $(CURDIR)/$@ 2>&1
+	cd $(RUNS)/$* && PDK=ihp-sg13g2 ROOT=$(CURDIR) ngspice -b $(abspath $<) > $(abspath $@) 2>&1
 	@grep -E '^[a-z_0-9]+ *= ' $@ || true
 
 # ---- noise and offset shares -------------------------------------------------
