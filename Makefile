@@ -8,7 +8,7 @@ BENCH   ?= thd
 PYTHON  ?= python3
 RUNS    ?= build/runs
 
-.PHONY: all setup thd sim test unit signoff blocks shares crossings layout plots clean
+.PHONY: all setup thd sim test unit signoff blocks shares crossings layout model fits long histogram plots clean
 
 all: test
 
@@ -21,11 +21,11 @@ setup:
 thd: setup layout
 	signoff sim $(CONFIG) thd --corner $(CORNER)
 
-sim: setup layout
+sim: setup layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ---- tests ------------------------------------------------------------------
-test: setup unit layout signoff
+test: setup unit layout model signoff
 
 unit: setup
 	$(PYTHON) -m pytest -q -rxX tests
@@ -65,11 +65,39 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 layout:
 	$(PYTHON_EXE) layout/opamp.py
 
+# ---- op-amp model ---------------------------------------------------------------
+MODEL = build/model/opamp.osdi
+
+model: $(MODEL)
+
+$(MODEL): model/opamp.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# ---- long records and SAR histogram ------------------------------------------------
+# Both run outside CI on the model fitted at each corner by the model bench.
+CORNERS = tt slow fast
+FITS    = build/fits
+
+fits: setup layout model
+	@for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --out $(FITS)/$$corner > $(FITS)-$$corner.log 2>&1 & \
+	done; wait
+	@for corner in $(CORNERS); do head -1 $(FITS)-$$corner.log; done
+
+long: fits
+	$(PYTHON) bench/model/long.py $(FITS) build/long
+
+histogram: fits
+	$(PYTHON) -m turvel.histogram $(foreach corner,$(CORNERS),$(foreach kind,model transistor,$(FITS)/$(corner)/spec/model/$(corner)/$(kind)))
+
 # ---- datasheet plots -----------------------------------------------------------
 plots: setup layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	signoff sim $(CONFIG) thd --corner tt
-	signoff sim $(CONFIG) loop --corner tt
+	signoff sim $(CONFIG) thd --corner tt --out build/plots_thd
+	signoff sim $(CONFIG) loop --corner tt --out build/plots_loop
+	signoff sim $(CONFIG) step --corner tt --out build/plots_step
+	signoff sim $(CONFIG) noise --corner tt --out build/plots_noise
 	$(PYTHON) doc/plots.py
 	$(PYTHON_EXE) layout/plot.py
 

@@ -4,5 +4,7 @@
 * ----------------------------------------------------------------------------
 
 .param gain = 2
+.param cycles = 7
+.param length = 128
 .include $ROOT/bench/sine.inc
 .end

@@ -1,11 +1,12 @@
 * ----------------------------------------------------------------------------
 * sine.inc    Coherent sine record of the held samples
 * ----------------------------------------------------------------------------
-* J = 7 cycles in M = 128 samples at 100 kS/s, after 20 clock periods. Each
-* sample is read 5 us after the sampler opens.
+* The deck sets gain, cycles (J) and length (M). The record starts after 20
+* clock periods at 100 kS/s. Each sample is read 5 us after the sampler
+* opens, and res just before it opens.
 
 .param amplitude = {gain > 4 ? 0.1 : 0.3}
-.param frequency = {7 / 128 * 100k}
+.param frequency = {cycles / length * 100k}
 vsource     source      0 dc 1.2 sin(1.2 {amplitude} {frequency})
 vclock      clocksource 0 pulse({vdd} 0 2.495u 5n 5n 7.495u 10u)
 vsupply supply      0 {vdd}
@@ -13,27 +14,34 @@ vsupply supply      0 {vdd}
 xdut    vdd 0 vin vref range res turvel
 xadc    vddadc 0 res sample held sampler
 
-.tran 10n 1.4875m 0 20n
+.tran 10n {207.5u + length * 10u} 0 20n
+.csparam count = {length}
 
 .control
 run
+
+* The samples are read by index from a 10 ns grid, because an at= time passed
+* as text keeps six digits and lands up to 50 ns off late in a long record.
+linearize v(held) v(source) v(res)
 set tranplot = $curplot
-let count   = 128
 let heldrecord  = vector(count)
 let inputrecord = vector(count)
+let resrecord   = vector(count)
 let index   = 0
 while index < count
-  let instant = 200u + index * 10u + 7.5u
-  meas tran heldsample find v(held) at=$&instant
-  meas tran inputsample find v(source) at=$&instant
-  let heldrecord[index]  = heldsample
-  let inputrecord[index] = inputsample
+  let reading = floor((200u + index * 10u + 7.5u) / 10n + 0.5)
+  let opening = reading - 501
+  let heldrecord[index]  = v(held)[reading]
+  let inputrecord[index] = v(source)[reading]
+  let resrecord[index]   = v(res)[opening]
   let index = index + 1
 end
 
 setplot new
 let heldrecord  = {$tranplot}.heldrecord
 let inputrecord = {$tranplot}.inputrecord
+let resrecord   = {$tranplot}.resrecord
 wrdata held.txt heldrecord
 wrdata input.txt inputrecord
+wrdata res.txt resrecord
 .endc
