@@ -225,6 +225,19 @@ bench gave no -3 dB point at gain 2, because the response was still flat at
 the 1 GHz end of its sweep. The sweep runs to 10 GHz, and the two crossings
 read 1.6 GHz and 1.0 GHz.
 
+2.6 Sample times rounded to six digits
+--------------------------------------
+
+The sine record read each sample with ``meas ... at=$&instant``. ngspice passes
+the time as text with six significant digits, so beyond 10 ms the instants
+land up to 50 ns off. The held samples are flat and did not notice, but the
+first long records (M = 4096, 41 ms) read res with errors of up to 0.55 mV,
+which showed as a -80 dBc THD of res against -119 dBc in the 128-sample
+record of the same model. The record is now linearised onto a 10 ns grid and
+each sample is read by its index. The 128-sample records, which end at
+1.49 ms, gave the same figures before and after (the model's held THD at tt
+-86.98 dBc and -86.99 dBc).
+
 3 Layout
 ========
 
@@ -267,3 +280,70 @@ LVS drops shorted dummies on both sides, so a missing or extra dummy is never
 reported. The schematic lists every drawn dummy (the pair's in stage1, on the
 tail, and the others in opamp on their rails), so that the two match device
 for device, but LVS does not check that they do.
+
+4 Model
+=======
+
+4.1 Polynomial after the integrator
+-----------------------------------
+
+The first model put the fitted static transfer after the integrating node, as
+amp = x + b2 x² + b3 x³. Above the 36 Hz dominant pole the integrator then
+passed the polynomial's full distortion to amp, and only the outer loop
+suppressed it. The model gave -73.9 dBc at tt against -87.2 dBc from the
+transistors, 13.3 dB apart, and -73.7 dBc at res against -104.1 dBc. In the
+transistors the second stage sits inside the Miller loop, so its nonlinearity
+is suppressed by the local loop gain at the signal frequency as well. The
+polynomial now sets the conductance that loads the integrating node, in the
+form of the input error vid = vos + (u + k2 u² + k3 u³) / a0 that the
+transistor sweep gives directly. The static transfer is unchanged, and above
+the pole the integrator sets amp. The held-sample THD then agreed within
+0.25 dB at tt.
+
+4.2 Slew from a closed-loop edge
+--------------------------------
+
+The slew was first read between 20 % and 80 % of the 1.6 V step in the gain-8
+driver. That edge is only partly slew-limited (the linear response alone
+reaches about 7.7 V/us there), so the model's rate, scaled once by the ratio
+of the two readings, still came out at 5.5 V/us against 6.1 V/us. The slew is
+now read open loop, with a 0.3 V differential overdrive, between 0.8 V and
+1.6 V at amp. The transistors then show 5.3 V/us rising and 12.0 V/us falling
+at tt, so the model has a rate for each direction, with the same gm at zero.
+
+4.3 Fixed sweep span lost the transfer
+--------------------------------------
+
+The first transfer sweep spanned 40 uV around the offset that a coarse sweep
+found. Under the bias fault the gain fell to about 60 dB and the offset rose,
+so the sweep no longer reached 0.4 V to 2.0 V and the bench stopped before it
+printed the gain. The deck now narrows in three sweeps onto the span where
+amp runs from 0.3 V to 2.1 V. The margins of the last sweep are taken from
+vectors of the same plot, because ngspice loses the vectors of an earlier plot
+once the next analysis runs.
+
+4.4 Cascode bias faults stop at 80 dB
+-------------------------------------
+
+The first circuit fault shortened the lift resistor of the NMOS cascode bias
+from 300 um to 30 um. With either cascode bias wrong the folded stage loses
+the cascode on one side, and the open-loop gain stops near 80 dB, whatever
+the size of the slip (79.0 dB to 80.7 dB for lifts of 3 um to 50 um), so the
+gain row could not tell the fault from a working core with any margin. The
+fault is now the bias leg of vbp drawn 0.5 um wide instead of 5 um, which
+starves the tail and the stage-2 source. The gain-bandwidth product then
+falls from 13.9 MHz to 2.7 MHz at tt, and the fitted gain to 82.0 dB at tt,
+89.8 dB at slow and 61.6 dB at fast, where the row fails.
+
+4.5 Res distortion not reproduced
+---------------------------------
+
+The THD of res at the sampling instants is -104.1 dBc at tt from the
+transistors and -118.8 dBc from the model, and 13.5 dB to 15.1 dB apart over
+the corners. Its harmonics are mostly in quadrature with the fundamental,
+so they come from memory, not from the static transfer. The likely cause is
+the recovery from the sampling capacitor's kick, whose amount follows the
+change between samples and whose speed follows the output level in the
+transistors but not in the model. The comparison is printed by the model
+bench and has no row. The held-sample THD, which the sampler dominates,
+agrees within 0.5 dB at every corner.

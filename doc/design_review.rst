@@ -140,8 +140,7 @@ Each was run in the shortest simulation that shows it.
 
 The model, layout and corner parts of the plan were read once more against the
 first-cut circuit and its results. The table gives each case with the run that
-now covers it. R12, R13 and R15 belong to the model step, which is not built
-yet.
+now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +160,11 @@ yet.
      - The model's clamp is flat inside the swing (softplus, about 20 mV
        wide), and the model bench prints the largest departure of the
        model's static transfer from the transistor sweep.
-     - Not built yet.
+     - ``signoff sim`` of the model bench at each corner (``make fits``):
+       static departure 0.03 uV to 0.09 uV input-referred over 0.4 V to
+       2.0 V, and model against transistor THD 0.25 dB (tt), 0.50 dB (slow)
+       and 0.05 dB (fast). The same figures gate the model_agreement row of
+       ``signoff run``.
    * - R13
      - Once the core is drawn, a patch to stage1 or stage2 changes only the
        LVS reference, and a fault in a schematic block moves the model and
@@ -171,7 +174,12 @@ yet.
      - The circuit fault goes into bias_ref and fails a project row on a
        model parameter (GBW or A0). The model bench also compares the THD of
        res at the sampling instants.
-     - Not built yet.
+     - The fault bias_leg_narrow (the vbp leg 0.5 um wide) fails the project
+       row model_open_loop_gain (≥ 80 dB), with a fitted gain of 61.6 dB at
+       fast, in ``signoff run signoff/turvel.toml --only faults``. The res
+       comparison is printed but disagrees by 13.5 dB to 15.1 dB (model
+       -118.8 dBc, transistors -104.1 dBc at tt), so it has no row; design
+       notes, section 4.5.
    * - R14
      - The rule script could not give its figures. A command bench that
        reads neither $SIGNOFF_HEADER nor $SIGNOFF_NETLIST is refused, a
@@ -194,7 +202,10 @@ yet.
      - The histogram runs in Python on a static map from vin to the held
        sample, taken from the model and transistor records, with its record
        length stated for the INL accuracy claimed.
-     - Not built yet.
+     - ``make histogram``: 2^22 samples a map, every INL and DNL figure
+       within 0.005 LSB. The driver adds 0.18 LSB of INL at tt with either
+       map (tests/test_histogram.py holds the known-answer cases). The long
+       records run as transients on the model (``make long``).
    * - R16
      - Noise (14.9 uVrms at 85 C) and offset (1.17 mV) were short of the
        budget, because the 80/2 um sinks ran near weak inversion with a gm
@@ -216,3 +227,17 @@ yet.
      - ``signoff run`` on the extracted core: supply 287.2 uA at tt, phase
        margin at least 72.6 deg, settling at most 1.08 us, THD at most
        -83.2 dBc.
+   * - R18
+     - The plan's model follows the integrating node with an output
+       polynomial. Above the 36 Hz dominant pole that passes the static
+       transfer's full distortion to amp, which only the outer loop
+       suppresses, while the transistors' second stage sits inside the Miller
+       loop. The model gave -73.9 dBc at tt against -87.2 dBc, 13.3 dB apart.
+     - high
+     - The fitted polynomial loads the integrating node as the input error
+       vid = vos + (u + k2 u² + k3 u³) / a0, so the static transfer is kept
+       and the integrator sets amp above the pole. The slew rate has a limit
+       for each direction.
+     - ``signoff sim`` of the model bench at each corner: 0.25 dB, 0.50 dB
+       and 0.05 dB between model and transistor THD; design notes, section
+       4.1.

@@ -1,0 +1,1130 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst    Turvel programmable-gain ADC driver datasheet
+.. ----------------------------------------------------------------------------
+
+==================================================
+Turvel two-range programmable-gain ADC driver
+==================================================
+
+1 Description
+=============
+
+Turvel is a programmable-gain driver for the input of a 100 kS/s SAR ADC on
+IHP SG13G2. It amplifies the signal at vin around the 1.2 V reference by 2 or
+by 8, chosen by the range pin, and delivers it at res to the ADC's sampling
+switch and 4 pF sampling capacitor. Every MOS device is sg13_hv, and the
+driver runs from 2.7 V to 3.6 V over -40 C to 85 C.
+
+The op-amp is a PMOS-input folded-cascode stage followed by a class-A
+common-source stage with Miller compensation. An rppd string from the op-amp
+output to vref sets the gain, and the range switch sits in the tap that feeds
+the inverting input, so it carries gate current alone. The output reaches res
+through a 2 kohm and 20 pF reservoir outside the loop, which supplies the
+charge that the sampling capacitor takes when the ADC's switch closes. A
+beta-multiplier reference with its own start-up biases both stages.
+
+The driver has the following features:
+
+- gain of 2 or 8 with a gain error of at most 0.15 %
+- THD of -83 dBc or better for 1.6 Vpp held samples at gain 8
+- settling of a 1.6 V step to 0.1 % in 1.1 us or less
+- 10.7 uVrms input noise from 1 Hz to 10 kHz at 85 C
+- 287 uA supply current at 3.3 V
+- op-amp core of 20,647 um² in its drawn layout
+
+The block diagram below shows the cells of the driver and the sampling load.
+
+::
+
+                       vbp vbpc vbnc vbn
+         bias_ref ──────────┬──────────────┐
+      (beta multiplier)     │              │
+                       ┌────▼─────┐   ┌────▼─────┐ amp    ┌───────────┐  res  ┌──────────┐
+     vin ─[1 kohm]────►│+ stage1  │   │ stage2   ├───┬───►│ reservoir ├──────►│ sampler  ├──► held
+                       │  folded  ├──►│ CS, Cc,  │   │    │ 2 k, 20 p │       │ TG, 4 pF │
+                  ┌───►│- cascode │out1 Rz      │   │    └───────────┘       └────▲─────┘
+                  │    └──────────┘   └──────────┘   │                             │
+                  │ inn  ┌──────────────────────┐    │                           sample
+                  └──────┤ feedback: 8 x Ru,    │◄───┘
+         range ─────────►│ taps x2 and x8, TGs  │
+                         └──────────┬───────────┘
+                                   vref 1.2 V
+
+2 Pins
+======
+
+The turvel cell has the pins below, in netlist order. The output follows
+v(res) = vref + G (vin - vref), with G = 2 or 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 40 36
+
+   * - Pin
+     - Direction
+     - Function
+     - Level
+   * - vdd
+     - supply
+     - driver supply
+     - 2.7 V to 3.6 V
+   * - vss
+     - supply
+     - ground, substrate and rppd bulk
+     - 0 V
+   * - vin
+     - analog input
+     - signal input, gate of the op-amp's non-inverting input
+     - 0.9 V to 1.5 V at gain 2, 1.1 V to 1.3 V at gain 8
+   * - vref
+     - analog input
+     - reference, bottom of the feedback string
+     - 1.2 V from a low-impedance source
+   * - range
+     - digital input
+     - range select, buffered inside the cell
+     - low (vss) for gain 2, high (vdd) for gain 8
+   * - res
+     - analog output
+     - reservoir node, to the ADC's sampling switch
+     - 0.4 V to 2.0 V
+
+The sampler cell stands for the ADC's sampling load, so that every bench loads
+res with its real next stage. It is not part of the delivered IP. Its
+transmission gate connects res to held while sample is high, and its 4 pF
+capacitor holds held once sample falls. Its pins are described in section 9.3.
+
+3 Operating conditions
+======================
+
+The driver is specified under the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 9 24
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Note
+   * - Supply voltage, vdd
+     - 2.7
+     - 3.3
+     - 3.6
+     - V
+     -
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+     -
+   * - Reference, vref
+     -
+     - 1.2
+     -
+     - V
+     - 10 ohm source in the driver benches
+   * - Input range, gain 2
+     - 0.9
+     -
+     - 1.5
+     - V
+     - vref ± 0.3 V
+   * - Input range, gain 8
+     - 1.1
+     -
+     - 1.3
+     - V
+     - vref ± 0.1 V
+   * - Source resistance at vin
+     -
+     - 1
+     -
+     - kohm
+     - as in the driver benches
+   * - Output range at res
+     - 0.4
+     -
+     - 2.0
+     - V
+     -
+   * - Load at res
+     -
+     - 4
+     -
+     - pF
+     - through the sampling switch, no DC load
+   * - Sample rate
+     -
+     - 100
+     -
+     - kS/s
+     - sample high 2.5 us of each 10 us
+   * - range pin
+     -
+     -
+     -
+     -
+     - static
+
+4 Electrical characteristics
+============================
+
+4.1 Corners
+-----------
+
+Every figure is simulated at the three corners below. The crossings of these
+ranges that the corners do not reach are summarized in section 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 16 20 36
+
+   * - Corner
+     - MOS
+     - Supply (V)
+     - Temperature (C)
+     - Resistors, capacitors
+   * - tt
+     - tt
+     - 3.3
+     - 27
+     - typical
+   * - slow
+     - ss
+     - 2.7
+     - -40
+     - wcs
+   * - fast
+     - ff
+     - 3.6
+     - 85
+     - bcs
+
+4.2 Driver
+----------
+
+The table below gives the driver's figures from one ``signoff run
+signoff/turvel.toml`` at commit d81dbf0. Typ is the tt corner. Min and max
+are the extremes over the three corners and over the conditions that a row
+names, with the corner in parentheses. Every bench simulates the drawn op-amp
+core, extracted with its wiring capacitance, together with the schematics of
+bias_ref, feedback, reservoir and sampler. The source column names the part
+that sets the figure. The limit column gives the specification's limit. Limits
+marked "goal" are the specification's stretch goals, which are printed without
+gating sign-off, and limits marked "project" belong to the project's own rows,
+kept for cases found during design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 10 8 10 9 6 9 6
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+     - Source
+     - Bench
+   * - Gain error, gain 2
+     - 1.2 Vpp at res, 5.469 kHz
+     - 0.011 (slow)
+     - 0.025
+     - 0.043 (fast)
+     - ≤ 0.5
+     - \%
+     - extracted core
+     - driver
+   * - Gain error, gain 8
+     - 1.6 Vpp at res, 5.469 kHz
+     - 0.101 (slow)
+     - 0.117
+     - 0.145 (fast)
+     - ≤ 0.5
+     - \%
+     - extracted core
+     - driver
+   * - Phase margin, gain 2
+     - full load, sampler tracking
+     - 72.6 (fast)
+     - 75.9
+     - 77.9 (slow)
+     - ≥ 55
+     - deg
+     - extracted core
+     - loop
+   * - Phase margin, gain 8
+     - full load, sampler tracking
+     - 79.6 (fast)
+     - 80.6
+     - 81.0 (slow)
+     - ≥ 55
+     - deg
+     - extracted core
+     - loop
+   * - Settling time to 0.1 %
+     - 1.6 V step at res, gain 8, worse of rising and falling
+     - 0.62 (fast)
+     - 0.79
+     - 1.08 (slow)
+     - ≤ 2
+     - us
+     - extracted core
+     - step
+   * - THD
+     - gain 8, 1.6 Vpp at res, 5.469 kHz
+     - -87.2 (tt)
+     - -87.2
+     - -83.2 (fast)
+     - ≤ -66
+     - dBc
+     - extracted core
+     - thd
+   * - Input noise, 1 Hz to 10 kHz
+     - gain 8, 1 kohm source, tt, 27 C
+     -
+     - 9.4
+     -
+     - ≤ 25
+     - uVrms
+     - extracted core, .noise
+     - noise
+   * - Input noise, 1 Hz to 10 kHz
+     - gain 8, 1 kohm source, tt, 85 C
+     -
+     - 10.7
+     -
+     - ≤ 25
+     - uVrms
+     - extracted core, .noise
+     - noise
+   * - Input offset, sigma
+     - 30 mismatch samples, tt
+     -
+     - 1.04
+     -
+     - ≤ 2
+     - mV
+     - extracted core, mismatch
+     - offset
+   * - Start-up time
+     - after vdd passes 2.7 V, 10 us and 1 ms ramps
+     - 0 (every corner)
+     - 0
+     - 0 (every corner)
+     - ≤ 20
+     - us
+     - extracted core
+     - startup
+   * - Supply current
+     - tt, input at vref
+     -
+     - 287
+     -
+     - ≤ 360
+     - uA
+     - extracted core
+     - supply
+   * - SFDR
+     - gain 2, 1.2 Vpp at res, 5.469 kHz
+     - 82.9 (fast)
+     - 87.2
+     - 89.1 (slow)
+     - ≥ 76, goal
+     - dB
+     - extracted core
+     - sfdr
+   * - PSRR, input-referred
+     - 1 kHz, gain 8
+     - 80.3 (fast)
+     - 83.4
+     - 83.4 (tt)
+     - ≥ 60, goal
+     - dB
+     - extracted core
+     - psrr
+   * - Droop of a held sample
+     - 2.0 V held while res falls to 0.4 V
+     - 0 (tt, slow)
+     - 0
+     - 0.007 (fast)
+     - ≤ 2, project
+     - mV
+     - schematic (sampler)
+     - hold
+   * - Reference line regulation
+     - 2.7 V to 3.6 V, at -40 C and 85 C
+     - 4.2 (fast, 85 C)
+     - 5.9 (-40 C)
+     - 6.0 (slow, -40 C)
+     - ≤ 10, project
+     - %/V
+     - schematic (bias_ref)
+     - bias
+   * - Range switch on-resistance
+     - worst tap, both ranges, at -40 C and 85 C
+     - 354 (fast, gain 8, -40 C)
+     - 747 (gain 2, 85 C)
+     - 1610 (slow, gain 2, 85 C)
+     - ≤ 2000, project
+     - ohm
+     - schematic (feedback)
+     - switch
+
+The string current through the 10 ohm source of vref accounts for about
+0.11 % of the gain-8 error, by calculation. A start-up time of 0 us means that
+the core current is within 2 % of its static value by the time the supply
+passes 2.7 V. The hold bench resolves 1 uV, so a droop of 0 is below 1 uV. A
+separate run of 300 mismatch samples of the same extracted core
+(``signoff sim signoff/turvel.toml offset --samples 300``) gave an offset sigma
+of 0.93 mV. One THD run at tt takes 132 s on one core, and the whole sign-off
+run takes 32 CPU minutes.
+
+4.3 Op-amp core
+---------------
+
+The drawn op-amp core is judged on its own by ``signoff run
+signoff/opamp.toml`` at commit d81dbf0, which gives the figures below. The
+open-loop gain is simulated on the extracted core at the three corners of
+section 4.1. The other figures are measured on the layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 24 11 14 11 10
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+   * - Open-loop gain at 1 Hz with the driver's load (opamp_gain)
+     - 106.9 (fast)
+     - 111.7
+     - 112.0 (slow)
+     - ≥ 80
+     - dB
+   * - DRC with the kit's KLayout deck
+     -
+     - no error
+     -
+     - no error
+     -
+   * - LVS against stage1, stage2 and their dummies
+     -
+     - 33 devices and 9 ports match
+     -
+     - match
+     -
+   * - Largest distance from N+ outside a well to a substrate tie (LU.b, rules)
+     -
+     - 16.7
+     -
+     - ≤ 20
+     - um
+   * - Wide-line spacing faults on Metal1 to Metal5 and TopMetal2 (rules)
+     -
+     - 0 on every layer
+     -
+     - 0
+     -
+   * - Area, 65.4 um x 315.7 um
+     -
+     - 20,647
+     -
+     - reported
+     - um²
+   * - Wiring capacitance
+     -
+     - 563
+     -
+     - reported
+     - fF
+
+4.4 Op-amp model
+----------------
+
+The Verilog-A macromodel ``model/opamp.va`` stands in for the op-amp core in
+the driver's benches and carries the long records of section 4.5. The model
+bench fits it to the extracted core with its real bias at each corner and
+compares the two on the THD record. The table below gives the fitted figures
+and the comparison from ``signoff sim signoff/turvel.toml model`` at each
+corner (``make fits``) on the revision that added the model. The source of
+the fitted figures is the extracted core, and the THD pairs name the model
+first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 17 17 17 9
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Unit
+   * - Open-loop gain at 0.1 Hz with the driver's load
+     - 111.7
+     - 112.5
+     - 106.4
+     - dB
+   * - Dominant pole
+     - 36.3
+     - 27.6
+     - 81.0
+     - Hz
+   * - Gain-bandwidth product, at 100 kHz
+     - 13.9
+     - 11.7
+     - 16.9
+     - MHz
+   * - Slew rate, rising
+     - 5.3
+     - 3.4
+     - 7.8
+     - V/us
+   * - Slew rate, falling
+     - 12.0
+     - 7.7
+     - 18.0
+     - V/us
+   * - Output swing, open loop
+     - 0.009 to 3.28
+     - 0.006 to 2.68
+     - 0.013 to 3.57
+     - V
+   * - Systematic input offset
+     - 125
+     - 72
+     - 171
+     - uV
+   * - Quadratic and cubic terms, k2 and k3
+     - -0.058, 0.083
+     - -0.044, 0.069
+     - -0.044, 0.113
+     - 1/V, 1/V²
+   * - Output resistance at 100 kHz
+     - 853
+     - 949
+     - 791
+     - ohm
+   * - Largest static transfer departure, 0.4 V to 2.0 V, input-referred
+     - 0.04
+     - 0.03
+     - 0.09
+     - uV
+   * - THD of the held samples, model and transistors
+     - -87.0, -87.2
+     - -86.0, -86.5
+     - -83.2, -83.2
+     - dBc
+   * - Model against transistor THD (limit ≤ 3 dB)
+     - 0.25
+     - 0.50
+     - 0.05
+     - dB
+   * - THD of res at the sampling instants, model and transistors
+     - -118.8, -104.1
+     - -118.8, -105.3
+     - -117.1, -102.0
+     - dBc
+   * - CPU time of the record, model and transistors
+     - 46, 130
+     - 44, 134
+     - 45, 137
+     - s
+
+The model meets the specification's 3 dB agreement on the held samples at
+every corner. Their distortion is set by the sampler, which stays
+transistors in both runs. The distortion of res is 13.5 dB to 15.1 dB lower in
+the model. Its harmonics are mostly in quadrature in the transistors, so they
+come from memory (most likely the level-dependent recovery from the sampling
+capacitor's kick), which the model does not have. The fitted open-loop gain is
+held to 80 dB by a project row of its own. The model saves a factor of about 3
+in CPU time, because bias_ref, feedback and the sampler stay transistors.
+
+4.5 Long records and converter linearity
+----------------------------------------
+
+The long records run the driver on the fitted model with the transistor
+sampler, M = 4096 held samples of J = 127 cycles (3.101 kHz), outside CI
+(``make long``). The sine-wave histogram test runs a seeded 12-bit SAR over
+0.45 V to 1.95 V behind a static map of the driver taken from the model bench's
+records (``make histogram``, section 7.4). The table below gives the main
+figures from the runs of the revision that added the model. The long records
+and the histogram maps of the model come from the model, the histogram maps of
+the transistors from the extracted core. The full tables and the first,
+failed run of the long records are kept in ``doc/long_records.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 17 17 17 9
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Unit
+   * - THD, gain 8, 1.6 Vpp, long record
+     - -87.2
+     - -88.6
+     - -83.2
+     - dBc
+   * - SINAD, gain 8, 1.6 Vpp, long record
+     - 87.2
+     - 88.6
+     - 83.2
+     - dB
+   * - SFDR, gain 8, 1.6 Vpp, long record
+     - 91.3
+     - 90.3
+     - 86.3
+     - dB
+   * - ENOB, gain 8, long record
+     - 14.19
+     - 14.43
+     - 13.53
+     -
+   * - THD, gain 2, 1.2 Vpp, long record
+     - -85.3
+     - -92.3
+     - -81.4
+     - dBc
+   * - SFDR, gain 2, 1.2 Vpp, long record
+     - 87.3
+     - 93.8
+     - 83.0
+     - dB
+   * - INL added by the driver, model map and transistor map
+     - 0.183, 0.180
+     - 0.133, 0.132
+     - 0.305, 0.304
+     - LSB
+   * - INL of driver and SAR, transistor map
+     - 0.341
+     - 0.284
+     - 0.464
+     - LSB
+
+The INL figures hold within 0.005 LSB for the 2^22-sample histogram. One LSB
+is 366 uV.
+
+5 Layout of the op-amp core
+===========================
+
+The op-amp core is drawn from the kit's PCells by ``layout/opamp.py`` as one
+column of device rows, whose size is given in section 4.3. The Miller
+capacitor sits at the top, with its top plate on TopMetal1 (zero) and its
+bottom plate on Metal5 (amp). Below it come the stage-2 driver with Rz beside
+it, the stage-2 source, the PMOS cascodes and mirror, the NMOS cascodes and
+sinks, the input pair in two common-centroid rows and the tail at the bottom.
+The PMOS rows and the stage-2 source share one well. The tail stands 4 um from
+the pair, because the nBuLay of their ties are on different nets and must be
+3.2 um apart (NBL.c).
+
+Each row ends in a dummy unit, and substrate ties run along the long side of
+every NMOS row for LU.b. The nets run on Metal3 trunk tracks on both sides of
+the column, and nets that never overlap in height share a track. The fingers
+are few and wide, because every finger is a device of its own in the
+extracted netlist. The extracted core holds 66 devices with its dummies.
+
+.. figure:: opamp_layout.png
+   :height: 600px
+   :alt: Drawn op-amp core
+
+   Drawn op-amp core, made by ``layout/plot.py`` from the GDS that
+   ``layout/opamp.py`` writes.
+
+6 Typical performance
+=====================
+
+The plots below are made by ``doc/plots.py`` (``make plots``) from ``signoff
+sim`` runs at tt on the extracted core. The step and noise plots come from
+copies of the run decks that also write the waveform and the density, and
+each copy must print the figures of its run.
+
+.. figure:: thd_spectrum.png
+   :alt: Spectrum of the held samples at gain 8
+
+   Spectrum of the held samples at gain 8, 1.6 Vpp at 5.469 kHz. Bench thd,
+   corner tt, extracted core.
+
+.. figure:: loop_gain.png
+   :alt: Loop gain at gain 2 and gain 8
+
+   Loop gain and phase in both ranges with full load. Bench loop, corner tt,
+   extracted core.
+
+.. figure:: step_response.png
+   :alt: 1.6 V step at res
+
+   The 1.6 V step at res at gain 8 (top) and its error against the final value
+   in each track window (bottom). Bench step, corner tt, extracted core.
+
+.. figure:: noise_density.png
+   :alt: Input-referred noise density
+
+   Input-referred noise density at gain 8 with the 1 kohm source, at 27 C and
+   85 C. Bench noise, corner tt, extracted core, ``.noise`` estimate.
+
+7 Test methods
+==============
+
+7.1 Sine records
+----------------
+
+The driver, thd and sfdr benches record the held samples of a coherent sine.
+The input carries J = 7 cycles in M = 128 samples at fs = 100 kS/s, so the
+tone is at 5.469 kHz. The record starts after 20 clock periods, and each
+sample is read 5 us after the sampler opens. The input amplitude is 0.1 V at
+gain 8 (1.6 Vpp at res) and 0.3 V at gain 2 (1.2 Vpp at res).
+
+The fundamental comes from the three-parameter least-squares sine fit at the
+known frequency of IEEE Std 1241 (IEEE Standard for Terminology and Test
+Methods for Analog-to-Digital Converters). SINAD comes from the
+residual of that fit, and ENOB is (SINAD - 1.76 dB) / 6.02 dB. THD is the root
+sum of harmonics 2 to 10, each read at the DFT bin that it folds to. SFDR is
+the ratio of the fundamental to the largest other bin up to fs/2, DC
+excluded. A harmonic above the tenth therefore shows in SFDR and SINAD but not
+in THD. The gain is the fitted amplitude of the held record over that of the
+input record.
+
+A record is refused, and its row then fails, when J and M share a factor,
+when a harmonic folds onto DC, the fundamental or fs/2, or when the record's
+own four-parameter fit finds a cycle count more than 0.001 away from J. The
+last case stops the leakage of a record that is not coherent from being
+reported as distortion.
+
+7.2 Other benches
+-----------------
+
+The other benches measure their figures as given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Bench
+     - Method
+   * - loop
+     - Voltage and current injection between the feedback tap and the
+       op-amp's inverting input, combined into the loop gain, 1 kHz to 1 GHz.
+       The phase margin is read at the 0 dB crossing.
+   * - step
+     - The input steps by 0.2 V at 20 us and back at 40 us, each on a rising
+       edge of sample. The settling time is the last instant inside the 2.5 us
+       track window at which res lies more than 1.6 mV from its final value.
+   * - noise
+     - ``.noise`` from 1 Hz to 10 kHz with the output at res, referred to the
+       source behind the 1 kohm resistor, with the sampler held in track.
+       ngspice has no periodic noise analysis, so the figure is an estimate of
+       the continuous-time driver and leaves out the noise that sampling folds
+       into the held value.
+   * - offset
+     - 30 mismatch samples with fixed seeds at tt. Each prints its signed
+       offset, (v(amp) - vref) / 8 averaged from 15 us to 20 us with vin at
+       vref, and the row takes the sigma of the signed values.
+   * - startup
+     - vdd ramps from 0 V in 10 us and in 1 ms. The core current is compared
+       with its static value at the same supply from a ``.dc`` sweep, and the
+       time runs from the instant vdd passes 2.7 V to the last exit from a 2 %
+       band, floored at zero.
+   * - supply
+     - Mean current of vdd from 20 us to 70 us with the clock running. The
+       sampler runs from the ADC's own supply and is not counted.
+   * - psrr
+     - Gain from vin to res over gain from vdd to res, at 1 kHz.
+   * - hold
+     - A 2.0 V sample is held while the input falls so that res reaches
+       0.4 V. The droop is the change of held from 50 ns to 5 us after the
+       sampler opens.
+   * - bias
+     - The reference alone, swept from 2.7 V to 3.6 V. The figure is the
+       change of the core current relative to its value at 2.7 V, per volt.
+   * - switch
+     - The feedback cell alone, with a unit AC current into inn at 1 Hz,
+       worst over the tap voltages of the output range.
+   * - opamp_gain
+     - A unity-gain follower at 1.2 V, closed at DC alone through 1 Gohm and
+       1 F, with the string, reservoir and sampling capacitor as load. The
+       figure is the AC gain at 1 Hz.
+
+7.3 Model bench
+---------------
+
+The model bench runs at every corner on the extracted core, with bias_ref,
+feedback, the reservoir and the sampler as schematics. It first sweeps the
+op-amp open loop, with both inputs driven and the feedback string, reservoir
+and tracking sampler as its load. Three dc sweeps narrow onto the span where
+amp runs from 0.3 V to 2.1 V, and the input voltage is fitted over 0.4 V to
+2.0 V as vid = vos + (u + k2 u² + k3 u³) / a0, with u = amp - 1.2 V. The ac
+response around that operating point gives the pole and the gain-bandwidth
+product (the gain times the frequency at 100 kHz), and a current into amp the
+output resistance. A 0.3 V differential overdrive gives the slew rates
+between 0.8 V and 1.6 V.
+
+The model has a tanh input stage with one limit for each direction, an
+integrating node whose load carries the fitted polynomial, a swing clamp that
+bends only within 20 mV of the measured rails, and the output resistance.
+Because the polynomial loads the integrating node, the static transfer is the
+transistors' and, above the dominant pole, the integrator sets amp as the
+Miller loop does in the transistors. The bench characterises the model with
+the same decks, scales its gain-bandwidth product and slew rates once by the
+ratio of the two readings, and then runs the THD record of section 7.1 on the
+model and on the transistors. Any failed simulation stops the bench with no
+figure.
+
+7.4 Sine-wave histogram
+-----------------------
+
+A 12-bit histogram needs millions of samples, far more than a transient can
+give, so the histogram test runs in Python on a static map of the driver. The
+map is the Chebyshev series whose terms are the offset, the fundamental and
+the signed in-phase amplitudes of harmonics 2 to 10 of a held record, which
+is exact for a static nonlinearity. The quadrature parts of the harmonics are
+memory and are left out. The map drives a behavioural 12-bit SAR with a
+seeded capacitor mismatch of 1 % per unit over a range of 0.45 V to 1.95 V,
+so the 0.4 V to 2.0 V held swing overdrives both ends.
+
+The test follows the sine-wave histogram method of IEEE Std 1241 and of the
+lecture Introduction to ADC testing II: Basic standardized test methods
+(histogram test with a sine wave). The record holds M = 2^22 samples of
+J = 1021 cycles. The transition levels are T[k] = C - A cos(pi CH[k-1] / M),
+with C and A taken from the counts of the end codes, so the INL is
+terminal-based. With a noise-free drive every count is within one sample of
+its expected value, which bounds every INL and DNL figure within
+3 pi A / M, or 0.005 LSB at this length. The test reports the INL and DNL of
+the driver and SAR together, of the SAR alone behind an ideal driver, and the
+INL that the driver adds.
+
+8 Corner crossings
+==================
+
+The supply, temperature and process ranges also cross in ways that the three
+corners do not reach. Five crossings were run once outside CI with ``make
+crossings`` on the circuits of revision 6e214f3: ss at 2.7 V and 85 C, ff at
+2.7 V and 85 C, ff at 3.6 V and -40 C, ss with bcs passives and ff with wcs
+passives. At each of them the block benches of bias_ref, the op-amp, feedback
+and the sampler ran on the schematics, and the loop and step decks ran on the
+extracted core. Every judged figure met its criterion and no run failed. The
+lowest phase margin was 72.8 deg (ss with bcs passives, gain 2) and the
+longest settling 0.94 us (ff with wcs passives).
+
+Two cases were found at the crossings and mended before that run. At ff,
+3.6 V and -40 C the reference's start-up kick stayed on once the core ran, so
+the start-up pull-down was strengthened. At ss, 2.7 V and 85 C the gain-2
+range switch reached 2.2 kohm, so both range switches were widened. The
+reference line regulation row (bias) of section 4.2 keeps the first case and
+the range switch row (switch) the second, each at -40 C and 85 C.
+
+9 Application information
+=========================
+
+9.1 Gain and range selection
+----------------------------
+
+Eight equal 8 kohm rppd units run from amp to vref. The midpoint, four units
+above vref, gives gain 2 and the first tap gives gain 8. Because inn drives a
+MOS gate alone, the selected transmission gate carries no DC current, and the
+gain is set by the unit ratio alone. The range pin is buffered by two
+inverters inside the cell, and the pin and its complement drive the two
+transmission gates, so that exactly one gate is on in each range. The buffer
+is sized for a static select, so the range is meant to change between
+conversions. No bench measures the settling after a range change.
+
+A 0.5 pF lead capacitor across the top four units cancels the pole that the
+capacitance at inn forms with the resistance behind the gain-2 tap, which
+would otherwise sit at about 20 MHz. The capacitor matches the gate and the
+switches, wires and string at inn together. In gain 8 it still bypasses the
+top four units, so the feedback factor rises above about 10 MHz. The gain-8
+phase margin of section 4.2 includes this.
+
+vref carries the string current, so it must be driven from a low-impedance
+source.
+
+The feedback and reservoir cells contain the devices below. Resistances are
+at res_typ and 27 C, every rppd bulk is on vss, and every MOS is sg13_hv.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 24 12 26
+
+   * - Device
+     - Type
+     - Size
+     - Value
+     - Purpose
+   * - xunit1 to xunit8
+     - rppd
+     - 2 um x 61.64 um
+     - 8.00 kohm
+     - string units, wide for ratio matching
+   * - xlead
+     - cap_cmim
+     - 18.2 um x 18.2 um
+     - 0.50 pF
+     - lead capacitor, bottom plate on amp
+   * - xgain2n, xgain8n
+     - NMOS
+     - 4 um / 0.45 um
+     -
+     - range switches
+   * - xgain2p, xgain8p
+     - PMOS
+     - 9 um / 0.4 um
+     -
+     - range switches
+   * - xbuffer1n, xbuffer2n
+     - NMOS
+     - 1 um / 0.45 um
+     -
+     - range buffer
+   * - xbuffer1p, xbuffer2p
+     - PMOS
+     - 2 um / 0.4 um
+     -
+     - range buffer
+   * - xriso
+     - rppd
+     - 4 um x 30.7 um
+     - 2.00 kohm
+     - Riso, 0.2 mA per um at the 0.8 mA step peak
+   * - xcres1 to xcres4
+     - cap_cmim
+     - 57.7 um x 57.7 um
+     - 5.0 pF each
+     - Cres, 20 pF in total
+
+The lead capacitor's bottom plate is on amp, which the op-amp drives at low
+impedance, because on the midpoint its parasitic would load the gain-2 tap.
+The range switches were first sized at ss, 2.7 V and -40 C, where a 6 um
+PMOS with a 3 um NMOS gave 1.62 kohm at worst. Up to about 1.2 V the PMOS is
+nearly off there and the NMOS carries the tap alone. The crossings then showed
+ss, 2.7 V and 85 C to be worse, because mobility falls faster than the
+threshold, and both devices were widened by half. The two gates add about
+15 fF to 22 fF at inn.
+
+The block bench of the string and reservoir gives the figures below at tt
+(``make blocks`` at commit d81dbf0, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure
+     - Value
+     - Unit
+   * - Tap ratio error, gain 2, amp 0.6 V to 1.8 V
+     - 0.00007
+     - \%
+   * - Tap ratio error, gain 8, amp 0.4 V to 2.0 V
+     - 0.00011
+     - \%
+   * - String current, amp at 2.0 V
+     - 12.5
+     - uA
+   * - Worst switch on-resistance, gain 2 (at the 1.5 V tap)
+     - 619
+     - ohm
+   * - Worst switch on-resistance, gain 8 (at the 1.3 V tap)
+     - 593
+     - ohm
+   * - Gain-2 feedback pole without the lead capacitor
+     - 20.1
+     - MHz
+   * - Gain-2 feedback deviation at 20 MHz
+     - -0.05
+     - dB
+   * - Gain-8 feedback deviation at 20 MHz
+     - +2.54
+     - dB
+   * - Reservoir time constant
+     - 48.5
+     - ns
+   * - Reservoir settling to 0.1 % after a 1.6 V step at amp
+     - 335
+     - ns
+
+The lead capacitor follows the MIM corners while the gate load at inn does
+not. At the crossings of section 8 the gain-2 feedback response at 20 MHz
+ranged from -0.46 dB (ss with bcs passives) to +0.28 dB (ff with wcs
+passives).
+
+9.2 Output reservoir
+--------------------
+
+Riso runs from amp to res, and Cres holds res. Cres is split into four MIM
+devices, because the kit allows at most 8 pF a device. When the ADC's switch
+closes, Cres supplies the charge that the 4 pF sampling capacitor takes, and
+Riso keeps that capacitive load off the op-amp output. The reservoir is
+outside the loop, so res must carry no DC load. A DC current of 1 uA would
+move res by 2 mV.
+
+During the 1.6 V steps the rppd model of Riso warns that the voltage across it
+exceeds its vmax.
+
+9.3 Sampling load
+-----------------
+
+The sampler cell models the ADC's sampling switch and capacitor. A CMOS
+transmission gate connects res to held, and a 4 pF cap_cmim holds held
+against vss. The switch is closed while sample is high (2.5 us of every
+10 us at 100 kS/s) and opens on the falling edge of sample. The cell has the
+pins below, in netlist order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd
+     - supply
+     - the ADC's supply, for the clock buffer and the PMOS well
+   * - vss
+     - supply
+     - ground, NMOS bulk and hold capacitor bottom plate
+   * - res
+     - input
+     - reservoir node, 0.4 V to 2.0 V
+   * - sample
+     - input
+     - high to track, low to hold
+   * - held
+     - output
+     - held sample to the ADC
+
+The cell contains the devices below. Every MOS is sg13_hv at its minimum
+length.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 34 42
+
+   * - Device
+     - Type
+     - Size
+     - Purpose
+   * - xm1, xm2
+     - NMOS, PMOS
+     - 2 um and 4 um
+     - input inverter, restores the pin edge
+   * - xm3, xm4
+     - NMOS, PMOS
+     - 1 um and 2 um
+     - NMOS gate driver
+   * - xm5, xm6
+     - NMOS, PMOS
+     - 0.5 um and 1 um
+     - always-on pass gate to the PMOS gate
+   * - xm7
+     - NMOS
+     - 4 um (2 x 2 um)
+     - switch, low end of the swing
+   * - xm8
+     - PMOS
+     - 12 um (2 x 6 um)
+     - switch, high end of the swing
+   * - xm9, xm10
+     - NMOS, PMOS
+     - 2 um and 6 um
+     - dummies, one finger of each switch device
+   * - xc1
+     - cap_cmim
+     - 51.6 um x 51.6 um
+     - 4.00 pF sampling capacitor
+
+The sample pin is buffered inside the cell. A first inverter restores the
+edge, a second drives the NMOS gate, and an always-on pass gate of the same
+delay drives the PMOS gate, so that both switch gates cross mid-supply at
+nearly the same instant. The PMOS well is tied to vdd and never to res, so
+the PMOS sees body effect and its width is set at the slow corner near the
+top of the swing, where the NMOS is already off. At 1.7 V a 10 um PMOS gave
+1.48 kohm and a 12 um PMOS 1.25 kohm, and 12 um was kept for margin. With
+the well on res, a 2.0 V sample held while res falls to 0.4 V forward-biases
+the held-side junction and discharges held to about 1.06 V, which the hold
+row catches. Two half-size dummies on held, each driven by the opposite gate,
+take up the channel charge that the switch leaves as it opens. Without them
+the pedestal moved by about 3.6 mV over the swing and the THD at gain 8 was
+-64.8 dBc. The channel charge depends on the signal, because the NMOS charge
+dominates at the low end and the PMOS charge at the high end, so sizing alone
+cannot cancel it over the swing.
+
+The block bench of the sampler gives the figures below (``make blocks`` at
+commit d81dbf0, schematic, corners of section 4.1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 14 12
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Unit
+   * - Worst on-resistance, res 0.4 V to 2.0 V
+     - 601
+     - 1171
+     - 566
+     - ohm
+   * - Tracking of a 1.6 V step to 0.1 mV
+     - 477
+     - 573
+     - 391
+     - ns
+   * - Pedestal at 0.4 V
+     - +0.038
+     - +0.048
+     - +0.010
+     - mV
+   * - Pedestal at 1.2 V
+     - +0.080
+     - +0.090
+     - +0.058
+     - mV
+   * - Pedestal at 2.0 V
+     - -0.018
+     - +0.046
+     - -0.181
+     - mV
+   * - Droop while res falls from 2.0 V to 0.4 V
+     - 0
+     - 0
+     - 0.007
+     - mV
+   * - Gate skew at opening
+     - -20
+     - +30
+     - -40
+     - ps
+
+The dummies cancel well only while about half of each channel's charge leaves
+toward held, which holds with the sub-ns gate edges of this buffer. Much
+slower gate edges send more charge back to res, and the dummies then
+overcompensate. With 10 um long buffer devices the pedestal moved by about
+1.4 mV over the swing at tt. During the hold both dummies are on, so their gate
+capacitance of about 15 fF couples held to the switch gates, which sit on the
+rails. Ripple on the sampler's supply therefore reaches held at about 0.4 %
+of its amplitude. The leakage of held grows with temperature, so the droop is
+largest at the fast corner.
+
+10 Open items
+=============
+
+The sign-off pending list is empty. Every row of the specification is met at
+every corner, and every part of it is built. The checks that are not made,
+and the figures that the model does not reproduce, are listed below.
+
+- LVS drops shorted dummies, so the dummies of the drawn core are listed in
+  its schematic but not checked.
+- The model does not reproduce the distortion of res at the sampling
+  instants (section 4.4). No row holds it.
+- Noise is a ``.noise`` estimate of the continuous-time driver and leaves out
+  the noise that sampling folds into the held value.
+- The range is meant to change between conversions. No bench measures the
+  settling after a range change.

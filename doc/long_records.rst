@@ -1,0 +1,196 @@
+.. ----------------------------------------------------------------------------
+.. long_records.rst    Long records and SAR linearity on the model
+.. ----------------------------------------------------------------------------
+
+==================================
+Turvel long records and linearity
+==================================
+
+1 Long records
+==============
+
+The long records run the driver with the op-amp replaced by its Verilog-A
+model, fitted at the same corner by the model bench, while bias_ref, feedback,
+the reservoir and the sampler stay transistors. Each record holds M = 4096
+held samples of J = 127 cycles at 100 kS/s (3.101 kHz), after 20 clock
+periods, at 1.6 Vpp (gain 8) or 1.2 Vpp (gain 2). The figures come from the
+same measurement code as the sign-off benches, with THD over harmonics 2 to
+10. The records are made outside CI by the command below, which first runs
+the model bench at each corner (``make fits``) and then the six records at
+once, one ngspice thread each.
+
+::
+
+    make long
+
+1.1 Results
+-----------
+
+The table gives the figures of the held samples from the run of the revision
+that added the model. The source is the model with the transistor sampler.
+The THD of res at the sampling instants and the CPU time of each record are
+given as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 14 14 14 10 16 14
+
+   * - Corner
+     - Gain
+     - THD (dBc)
+     - SINAD (dB)
+     - SFDR (dB)
+     - ENOB
+     - res THD (dBc)
+     - CPU (s)
+   * - tt
+     - 8
+     - -87.2
+     - 87.2
+     - 91.3
+     - 14.19
+     - -119.2
+     - 1630
+   * - tt
+     - 2
+     - -85.3
+     - 85.3
+     - 87.3
+     - 13.88
+     - -115.7
+     - 1619
+   * - slow
+     - 8
+     - -88.6
+     - 88.6
+     - 90.3
+     - 14.43
+     - -119.9
+     - 1627
+   * - slow
+     - 2
+     - -92.3
+     - 92.3
+     - 93.8
+     - 15.03
+     - -113.7
+     - 1622
+   * - fast
+     - 8
+     - -83.2
+     - 83.2
+     - 86.3
+     - 13.53
+     - -117.1
+     - 1636
+   * - fast
+     - 2
+     - -81.4
+     - 81.4
+     - 83.0
+     - 13.23
+     - -116.4
+     - 1635
+
+At gain 8 the held-sample THD is within 0.2 dB of the model bench's
+128-sample records at tt and fast (-87.0 dBc and -83.2 dBc) and 2.6 dB lower
+at slow (-86.0 dBc), where the tone of the long record is at 3.101 kHz rather
+than 5.469 kHz. SINAD equals the magnitude of THD to 0.1 dB, because the
+transient has no noise and the distortion is the whole residual. The res THD
+agrees with the model's 128-sample records (-117 dBc to -119 dBc at gain 8).
+Each record took about 380 s more CPU than in the first run (1234 s to
+1266 s), which read its samples in another way (section 1.2).
+
+1.2 First run
+-------------
+
+The first run of ``make long`` read each sample at a time passed to ngspice as
+text, which keeps six digits and puts the samples up to 50 ns off beyond
+10 ms. Its held-sample figures are unaffected, because a held sample is flat
+for 7.5 us, and they equal the table above within 0.1 dB. Its res figures
+were wrong, at -79.1 dBc to -82.6 dBc, because res moves by up to 0.55 mV in
+50 ns at the peak slope. The record now reads each sample by index from a
+10 ns grid (design notes, section 2.6), and the table above is from the run
+after that change.
+
+2 SAR linearity
+===============
+
+The sine-wave histogram test of a behavioural 12-bit SAR behind the driver
+runs in Python on a static map of the driver, because a 12-bit histogram
+needs far more samples than a transient can give. The map is the Chebyshev
+series of the offset, the fundamental and the in-phase harmonics 2 to 10 of a
+held record at gain 8 (J = 7, M = 128), taken from the model bench's model and
+transistor records at each corner. The SAR spans 0.45 V to 1.95 V with a
+seeded mismatch of 1 % per unit capacitor, so the 0.4 V to 2.0 V held swing
+overdrives both ends. The histogram record holds M = 2^22 samples of
+J = 1021 cycles, which bounds every INL and DNL figure within 0.005 LSB for
+a noise-free drive. INL is terminal-based. The test is made outside CI by the
+command below.
+
+::
+
+    make histogram
+
+2.1 Results
+-----------
+
+The table gives the worst INL and DNL of the driver and SAR together, the
+worst INL of the SAR alone behind an ideal driver, and the worst INL that the
+driver adds, from the run of the revision that added the model. One LSB is
+366 uV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 17 17 17 17
+
+   * - Corner
+     - Map from
+     - INL (LSB)
+     - DNL (LSB)
+     - SAR alone INL (LSB)
+     - Driver INL (LSB)
+   * - tt
+     - model
+     - 0.344
+     - 0.186
+     - 0.194
+     - 0.183
+   * - tt
+     - transistors
+     - 0.341
+     - 0.185
+     - 0.194
+     - 0.180
+   * - slow
+     - model
+     - 0.285
+     - 0.185
+     - 0.194
+     - 0.133
+   * - slow
+     - transistors
+     - 0.284
+     - 0.185
+     - 0.193
+     - 0.132
+   * - fast
+     - model
+     - 0.464
+     - 0.186
+     - 0.194
+     - 0.305
+   * - fast
+     - transistors
+     - 0.464
+     - 0.186
+     - 0.194
+     - 0.304
+
+The model and transistor maps give the same driver INL within 0.003 LSB at
+every corner, which is within the test's accuracy. The driver adds at most
+0.31 LSB at the fast corner, where its THD is highest. The DNL is the SAR's
+own, since a smooth map moves neighbouring levels together. The maps keep
+only the in-phase part of each harmonic, so memory in the driver (the
+quadrature parts, up to 31 uV at the slow corner and 9 uV at tt) is not in
+these figures.

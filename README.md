@@ -45,7 +45,8 @@ The table gives each row's figure at each corner from one `signoff run signoff/t
 | droop of a held sample as res falls 1.6 V (hold, own row) | ≤ 2 mV | 0 mV | 0 mV | 0.007 mV | schematic (sampler) |
 | reference line regulation, -40 C and 85 C (bias, own row) | ≤ 10 %/V | 5.9 %/V | 6.0 %/V | 5.8 %/V | schematic (bias_ref) |
 | range switch resistance, -40 C and 85 C (switch, own row) | ≤ 2000 ohm | 747 ohm | 1610 ohm | 565 ohm | schematic (feedback) |
-| model against transistor THD (model) | ≤ 3 dB | not built | | | |
+| model against transistor THD, held samples (model) | ≤ 3 dB | 0.25 dB | 0.50 dB | 0.05 dB | model and extracted core |
+| open-loop gain fitted for the model, with bias_ref (model, own row) | ≥ 80 dB | 111.7 dB | 112.5 dB | 106.4 dB | extracted core |
 
 The drawn core is judged on its own by `signoff run signoff/opamp.toml`, which gives the figures below.
 
@@ -59,9 +60,24 @@ The drawn core is judged on its own by `signoff run signoff/opamp.toml`, which g
 | area | reported | 20,647 um² (65.4 x 315.7 um) |
 | wiring capacitance | reported | 563 fF |
 
+The model rows come from the model bench, which fits the Verilog-A macromodel `model/opamp.va` to the extracted core with its real bias at each corner and then runs the THD record twice, once with the model in place of the op-amp and once with the transistors. Its main figures are given below, from the same run.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| open-loop gain (dB) and dominant pole (Hz) | 111.7, 36.3 | 112.5, 27.6 | 106.4, 81.0 |
+| gain-bandwidth product at 100 kHz (MHz) | 13.9 | 11.7 | 16.9 |
+| slew rate, rising and falling (V/us) | 5.3, 12.0 | 3.4, 7.7 | 7.8, 18.0 |
+| input offset, systematic (uV) | 125 | 72 | 171 |
+| THD of the held samples, model and transistors (dBc) | -87.0, -87.2 | -86.0, -86.5 | -83.2, -83.2 |
+| THD of res at the sampling instants, model and transistors (dBc) | -118.8, -104.1 | -118.8, -105.3 | -117.1, -102.0 |
+| largest static transfer departure, 0.4 V to 2.0 V, input-referred (uV) | 0.04 | 0.03 | 0.09 |
+| CPU time of the record, model and transistors (s) | 46, 130 | 44, 134 | 45, 137 |
+
+The model agrees with the transistors on the held samples, whose distortion the sampler sets. It does not reproduce the distortion of res, which is 13.5 dB to 15.1 dB lower in the model and mostly in quadrature in the transistors, so it comes from memory that the model leaves out (design notes, section 4.5). The model saves less CPU time than its size suggests, because bias_ref, feedback and the sampler stay transistors in both runs.
+
 The string current through the 10 ohm source of vref accounts for about 0.11 % of the gain-8 error, by calculation. The noise figure is a `.noise` estimate with the sampler held in track, because ngspice has no periodic noise analysis. A start-up time of 0 us means that the core current is within 2 % of its static value by the time the supply passes 2.7 V. The offset sigma of 300 mismatch samples of the same extracted core is 0.93 mV, and the 30 samples of the sign-off run read 1.04 mV. One THD run at tt takes 132 s on one core, and the whole sign-off run takes 32 CPU minutes. The supply, temperature and process crossings that the corners do not reach are recorded in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside CI).
 
-The spectrum of the held samples at gain 8 and the loop gain in both ranges are shown below, both from `signoff sim` at tt (`make plots`). The drawn core follows, made by `layout/plot.py`: the Miller capacitor at the top, stage 2 below it, then the PMOS mirror and cascodes, the NMOS cascodes and sinks, the common-centroid input pair and its tail at the bottom.
+The spectrum of the held samples at gain 8 and the loop gain in both ranges are shown below, both from `signoff sim` at tt (`make plots`). The datasheet has the step at res and the noise density as well. The drawn core follows, made by `layout/plot.py`: the Miller capacitor at the top, stage 2 below it, then the PMOS mirror and cascodes, the NMOS cascodes and sinks, the common-centroid input pair and its tail at the bottom.
 
 ![Spectrum of the held samples at gain 8](doc/thd_spectrum.png)
 
@@ -74,6 +90,7 @@ The spectrum of the held samples at gain 8 and the loop gain in both ranges are 
 The project needs these tools on the machine:
 - `signoff`, the sign-off command, which judges the benches against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 - ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+- OpenVAF, which compiles `model/opamp.va` for ngspice.
 - Python 3.11. `make thd` and `make test` install numpy and pytest with pip first (nothing is fetched when they are there). `make plots` needs matplotlib as well.
 - KLayout's Python module, for the layout script and the kit's PCells. `make layout` runs it with `$PYTHON_EXE` (by default `/opt/eda/bin/python3`).
 
@@ -85,6 +102,8 @@ The test command runs the unit tests with pytest, draws the op-amp core into `bu
 
     make test
 
+`make model` compiles the op-amp's Verilog-A model with OpenVAF into `build/model/opamp.osdi`, and `make test` and `.ci/run` do so first. `make long` runs the long records (J = 127, M = 4096) on the model fitted at each corner, and `make histogram` runs the sine-wave histogram test of a 12-bit SAR behind the driver. Both run outside CI and their results are kept in [doc/long_records.rst](doc/long_records.rst).
+
 A single bench runs at one corner with `make sim BENCH=step CORNER=slow`. The plain ngspice block benches run with `make blocks`, the crossings with `make crossings`, and the device-group shares of noise and offset with `make shares`.
 
 ## 4 Files
@@ -95,14 +114,16 @@ The repository is laid out as follows.
 |---|---|
 | `circuit/` | one hand-written SPICE subcircuit a cell: bias_ref, stage1, stage2, opamp, feedback, reservoir, sampler, turvel |
 | `layout/` | `opamp.py`, the klayout.db script that draws the op-amp core from the kit's PCells, `plot.py` for its picture, and `rules.py`, which measures LU.b and the wide-line spacing on the GDS |
+| `model/` | `opamp.va`, the Verilog-A macromodel of the op-amp core |
 | `bench/` | the ngspice decks of the sign-off rows, with the shared sources and the sine record, and `shares.py` |
+| `bench/model/` | the model bench (`model.py` and its decks), which fits the model and compares it with the transistors, and the long-record runner |
 | `bench/block/` | block benches of bias_ref, the op-amp, feedback with reservoir, and the sampler |
 | `bench/crossings/` | the crossings runner, its configuration and its working criteria |
-| `turvel/` | the measurement code: three- and four-parameter sine fits, SINAD, THD, SFDR, ENOB, start-up time |
+| `turvel/` | the measurement code: three- and four-parameter sine fits, SINAD, THD, SFDR, ENOB, start-up time, the model's parameter fits, the behavioural SAR and the sine-wave histogram test |
 | `tests/` | pytest tests, with the inputs that the project writes in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | `turvel.toml` (the driver, every bench on the extracted core), `opamp.toml` (the drawn core: DRC, LVS, gain, kit rules), the copy of the locked limits and the pending list |
-| `doc/` | design review, design notes, crossings, block notes, and the plots with the scripts that make them |
+| `doc/` | the datasheet, design review, design notes, crossings, long records, and the plots with the script that makes them |
 
 ## 5 Status
 
-Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. The op-amp core is drawn and every bench simulates its extracted netlist. The Verilog-A model with its agreement row and its circuit fault, the long records with the SAR histogram test, and the datasheet are still to come.
+Every part of the specification is built. The op-amp core is drawn, every bench simulates its extracted netlist, and the Verilog-A model is fitted and compared at every corner. The datasheet is [doc/datasheet.rst](doc/datasheet.rst). Anything that is not met is listed in `signoff/pending`, which CI prints.
