@@ -523,24 +523,24 @@ first.
      - -83.2, -83.2
      - dBc
    * - Model against transistor THD (limit ≤ 3 dB)
-     - 0.25
+     - 0.23
      - 0.50
-     - 0.05
+     - 0.04
      - dB
    * - THD of res at the sampling instants, model and transistors
-     - -118.8, -104.1
-     - -118.8, -105.3
-     - -117.1, -102.0
+     - -119.0, -104.1
+     - -118.6, -105.3
+     - -117.0, -102.1
      - dBc
    * - CPU time of the record, model and transistors
-     - 46, 130
-     - 44, 134
-     - 45, 137
+     - 39, 108
+     - 39, 109
+     - 39, 108
      - s
 
 The model meets the specification's 3 dB agreement on the held samples at
 every corner. Their distortion is set by the sampler, which stays
-transistors in both runs. The distortion of res is 13.5 dB to 15.1 dB lower in
+transistors in both runs. The distortion of res is 13.3 dB to 14.9 dB lower in
 the model. Its harmonics are mostly in quadrature in the transistors, so they
 come from memory (most likely the level-dependent recovery from the sampling
 capacitor's kick), which the model does not have. The fitted open-loop gain is
@@ -600,13 +600,13 @@ failed run of the long records are kept in ``doc/long_records.rst``.
      - 83.0
      - dB
    * - INL added by the driver, model map and transistor map
-     - 0.183, 0.180
-     - 0.133, 0.132
-     - 0.305, 0.304
+     - 0.182, 0.180
+     - 0.133, 0.131
+     - 0.305, 0.303
      - LSB
    * - INL of driver and SAR, transistor map
      - 0.341
-     - 0.284
+     - 0.282
      - 0.464
      - LSB
 

@@ -339,7 +339,7 @@ falls from 13.9 MHz to 2.7 MHz at tt, and the fitted gain to 82.0 dB at tt,
 ---------------------------------
 
 The THD of res at the sampling instants is -104.1 dBc at tt from the
-transistors and -118.8 dBc from the model, and 13.5 dB to 15.1 dB apart over
+transistors and -119.0 dBc from the model, and 13.3 dB to 14.9 dB apart over
 the corners. Its harmonics are mostly in quadrature with the fundamental,
 so they come from memory, not from the static transfer. The likely cause is
 the recovery from the sampling capacitor's kick, whose amount follows the

@@ -162,8 +162,8 @@ now covers it.
        model's static transfer from the transistor sweep.
      - ``signoff sim`` of the model bench at each corner (``make fits``):
        static departure 0.03 uV to 0.09 uV input-referred over 0.4 V to
-       2.0 V, and model against transistor THD 0.25 dB (tt), 0.50 dB (slow)
-       and 0.05 dB (fast). The same figures gate the model_agreement row of
+       2.0 V, and model against transistor THD 0.23 dB (tt), 0.50 dB (slow)
+       and 0.04 dB (fast). The same figures gate the model_agreement row of
        ``signoff run``.
    * - R13
      - Once the core is drawn, a patch to stage1 or stage2 changes only the
@@ -177,8 +177,8 @@ now covers it.
      - The fault bias_leg_narrow (the vbp leg 0.5 um wide) fails the project
        row model_open_loop_gain (≥ 80 dB), with a fitted gain of 61.6 dB at
        fast, in ``signoff run signoff/turvel.toml --only faults``. The res
-       comparison is printed but disagrees by 13.5 dB to 15.1 dB (model
-       -118.8 dBc, transistors -104.1 dBc at tt), so it has no row; design
+       comparison is printed but disagrees by 13.3 dB to 14.9 dB (model
+       -119.0 dBc, transistors -104.1 dBc at tt), so it has no row; design
        notes, section 4.5.
    * - R14
      - The rule script could not give its figures. A command bench that
@@ -238,6 +238,6 @@ now covers it.
        vid = vos + (u + k2 u² + k3 u³) / a0, so the static transfer is kept
        and the integrator sets amp above the pole. The slew rate has a limit
        for each direction.
-     - ``signoff sim`` of the model bench at each corner: 0.25 dB, 0.50 dB
-       and 0.05 dB between model and transistor THD; design notes, section
+     - ``signoff sim`` of the model bench at each corner: 0.23 dB, 0.50 dB
+       and 0.04 dB between model and transistor THD; design notes, section
        4.1.

@@ -137,7 +137,8 @@ command below.
 
 The table gives the worst INL and DNL of the driver and SAR together, the
 worst INL of the SAR alone behind an ideal driver, and the worst INL that the
-driver adds, from the run of the revision that added the model. One LSB is
+driver adds, on the records of the model bench runs that ``make long`` made
+at the revision that added the model. One LSB is
 366 uV.
 
 .. list-table::
@@ -153,9 +154,9 @@ driver adds, from the run of the revision that added the model. One LSB is
    * - tt
      - model
      - 0.344
-     - 0.186
+     - 0.185
      - 0.194
-     - 0.183
+     - 0.182
    * - tt
      - transistors
      - 0.341
@@ -170,10 +171,10 @@ driver adds, from the run of the revision that added the model. One LSB is
      - 0.133
    * - slow
      - transistors
-     - 0.284
-     - 0.185
+     - 0.282
+     - 0.186
      - 0.193
-     - 0.132
+     - 0.131
    * - fast
      - model
      - 0.464
@@ -185,7 +186,7 @@ driver adds, from the run of the revision that added the model. One LSB is
      - 0.464
      - 0.186
      - 0.194
-     - 0.304
+     - 0.303
 
 The model and transistor maps give the same driver INL within 0.003 LSB at
 every corner, which is within the test's accuracy. The driver adds at most

@@ -45,7 +45,7 @@ The table gives each row's figure at each corner from one `signoff run signoff/t
 | droop of a held sample as res falls 1.6 V (hold, own row) | ≤ 2 mV | 0 mV | 0 mV | 0.007 mV | schematic (sampler) |
 | reference line regulation, -40 C and 85 C (bias, own row) | ≤ 10 %/V | 5.9 %/V | 6.0 %/V | 5.8 %/V | schematic (bias_ref) |
 | range switch resistance, -40 C and 85 C (switch, own row) | ≤ 2000 ohm | 747 ohm | 1610 ohm | 565 ohm | schematic (feedback) |
-| model against transistor THD, held samples (model) | ≤ 3 dB | 0.25 dB | 0.50 dB | 0.05 dB | model and extracted core |
+| model against transistor THD, held samples (model) | ≤ 3 dB | 0.23 dB | 0.50 dB | 0.04 dB | model and extracted core |
 | open-loop gain fitted for the model, with bias_ref (model, own row) | ≥ 80 dB | 111.7 dB | 112.5 dB | 106.4 dB | extracted core |
 
 The drawn core is judged on its own by `signoff run signoff/opamp.toml`, which gives the figures below.
@@ -69,11 +69,11 @@ The model rows come from the model bench, which fits the Verilog-A macromodel `m
 | slew rate, rising and falling (V/us) | 5.3, 12.0 | 3.4, 7.7 | 7.8, 18.0 |
 | input offset, systematic (uV) | 125 | 72 | 171 |
 | THD of the held samples, model and transistors (dBc) | -87.0, -87.2 | -86.0, -86.5 | -83.2, -83.2 |
-| THD of res at the sampling instants, model and transistors (dBc) | -118.8, -104.1 | -118.8, -105.3 | -117.1, -102.0 |
+| THD of res at the sampling instants, model and transistors (dBc) | -119.0, -104.1 | -118.6, -105.3 | -117.0, -102.1 |
 | largest static transfer departure, 0.4 V to 2.0 V, input-referred (uV) | 0.04 | 0.03 | 0.09 |
-| CPU time of the record, model and transistors (s) | 46, 130 | 44, 134 | 45, 137 |
+| CPU time of the record, model and transistors (s) | 39, 108 | 39, 109 | 39, 108 |
 
-The model agrees with the transistors on the held samples, whose distortion the sampler sets. It does not reproduce the distortion of res, which is 13.5 dB to 15.1 dB lower in the model and mostly in quadrature in the transistors, so it comes from memory that the model leaves out (design notes, section 4.5). The model saves less CPU time than its size suggests, because bias_ref, feedback and the sampler stay transistors in both runs.
+The model agrees with the transistors on the held samples, whose distortion the sampler sets. It does not reproduce the distortion of res, which is 13.3 dB to 14.9 dB lower in the model and mostly in quadrature in the transistors, so it comes from memory that the model leaves out (design notes, section 4.5). The model saves less CPU time than its size suggests, because bias_ref, feedback and the sampler stay transistors in both runs.
 
 The string current through the 10 ohm source of vref accounts for about 0.11 % of the gain-8 error, by calculation. The noise figure is a `.noise` estimate with the sampler held in track, because ngspice has no periodic noise analysis. A start-up time of 0 us means that the core current is within 2 % of its static value by the time the supply passes 2.7 V. The offset sigma of 300 mismatch samples of the same extracted core is 0.93 mV, and the 30 samples of the sign-off run read 1.04 mV. One THD run at tt takes 132 s on one core, and the whole sign-off run takes 32 CPU minutes. The supply, temperature and process crossings that the corners do not reach are recorded in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside CI).
 
