@@ -5,22 +5,28 @@
 * The 1 G and 1 F pair closes the loop at DC only, so the AC response is open
 * loop around the operating point of a unity-gain follower at 1.2 V.
 
+* ---- next stages, as schematics --------------------------------------------
 .include $ROOT/circuit/bias_ref.spice
+.include $ROOT/circuit/feedback.spice
+.include $ROOT/circuit/reservoir.spice
+.include $ROOT/circuit/sampler.spice
 
-vsupply vdd  0 {vdd}
-vref    vref 0 1.2
-vinput  inp  0 dc 1.2 ac 1
+vsupply vdd    0 {vdd}
+vref    vref   0 1.2
+vinput  inp    0 dc 1.2 ac 1
+vrange  range  0 {vdd}
+vclock  sample 0 {vdd}
 xbias   vdd 0 vbp vbpc vbnc vbn bias_ref
 xcore   vdd 0 inp inn amp vbp vbpc vbnc vbn opamp
 rdc     amp inn 1g
 cdc     inn vref 1
 
-* ---- load: string, reservoir and the sampling capacitor ---------------------
-rstring amp  vref 64k
-riso    amp  res  2k
-cres    res  0    20p
-rswitch res  held 1k
-chold   held 0    4p
+* ---- load: string at gain 8, reservoir and the tracking sampler -------------
+* The string's tap is left to the feedback cell, because inn is held by the
+* DC loop above.
+xfb     vdd 0 amp vref tap range feedback
+xres    amp res 0 reservoir
+xadc    vdd 0 res sample held sampler
 
 .control
 op

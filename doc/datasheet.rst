@@ -389,9 +389,11 @@ run takes 32 CPU minutes.
 ---------------
 
 The drawn op-amp core is judged on its own by ``signoff run
-signoff/opamp.toml`` at commit d81dbf0, which gives the figures below. The
-open-loop gain is simulated on the extracted core at the three corners of
-section 4.1. The other figures are measured on the layout.
+signoff/opamp.toml``, which gives the figures below. The open-loop gain is
+simulated on the extracted core at the three corners of section 4.1, with
+bias_ref and the real feedback, reservoir and sampler cells as its bias and
+load, in the run of the revision that added the model. The other figures are
+measured on the layout in the run at commit d81dbf0.
 
 .. list-table::
    :header-rows: 1
@@ -404,9 +406,9 @@ section 4.1. The other figures are measured on the layout.
      - Limit
      - Unit
    * - Open-loop gain at 1 Hz with the driver's load (opamp_gain)
-     - 106.9 (fast)
+     - 106.4 (fast)
      - 111.7
-     - 112.0 (slow)
+     - 112.5 (slow)
      - ≥ 80
      - dB
    * - DRC with the kit's KLayout deck
@@ -750,8 +752,9 @@ The other benches measure their figures as given below.
        worst over the tap voltages of the output range.
    * - opamp_gain
      - A unity-gain follower at 1.2 V, closed at DC alone through 1 Gohm and
-       1 F, with the string, reservoir and sampling capacitor as load. The
-       figure is the AC gain at 1 Hz.
+       1 F, with bias_ref and with the feedback cell at gain 8, the reservoir
+       and the tracking sampler as load, all as schematics. The figure is the
+       AC gain at 1 Hz.
 
 7.3 Model bench
 ---------------

@@ -238,6 +238,16 @@ each sample is read by its index. The 128-sample records, which end at
 1.49 ms, gave the same figures before and after (the model's held THD at tt
 -86.98 dBc and -86.99 dBc).
 
+2.7 Ideal load in the op-amp gain bench
+---------------------------------------
+
+The op-amp's own gain bench first loaded amp with an ideal 64 kohm, 2 kohm,
+20 pF and 4 pF in place of the feedback, reservoir and sampler cells. It now
+includes those cells as schematics, with the string at gain 8 and the sampler
+tracking. The gain moved from 112.0 dB to 112.5 dB at slow and from 106.9 dB
+to 106.4 dB at fast (111.7 dB at tt either way), and now equals the gain that
+the model bench fits.
+
 3 Layout
 ========
 

@@ -259,23 +259,16 @@ def test_empty_record_refused(tmp_path):
         sine_histogram(np.zeros(CODES, dtype=int), 0.45, 1.95)
 
 
-def test_garbled_line_refused(tmp_path):
-    held, source = driver_records()
-    held = list(held)
-    held[40] = "no such vector held"
-    folder = write_pair(tmp_path / "garbled", held, source)
+@pytest.mark.parametrize("which, line, message", [
+    (0, "no such vector held", "held.txt, line 41"),
+    (1, " 1.20000000e+00  nan ", "input.txt, line 41: sample is not finite"),
+])
+def test_bad_line_refused(tmp_path, which, line, message):
+    records = [list(record) for record in driver_records()]
+    records[which][40] = line
+    folder = write_pair(tmp_path / "bad", *records)
 
-    with pytest.raises(RecordError, match="held.txt, line 41"):
-        StaticMap.from_folder(folder, CYCLES, LENGTH)
-
-
-def test_non_finite_line_refused(tmp_path):
-    held, source = driver_records()
-    source = list(source)
-    source[40] = " 1.20000000e+00  nan "
-    folder = write_pair(tmp_path / "nan", held, source)
-
-    with pytest.raises(RecordError, match="input.txt, line 41: sample is not finite"):
+    with pytest.raises(RecordError, match=message):
         StaticMap.from_folder(folder, CYCLES, LENGTH)
 
 

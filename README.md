@@ -54,7 +54,7 @@ The drawn core is judged on its own by `signoff run signoff/opamp.toml`, which g
 |---|---|---|
 | DRC, the kit's KLayout deck | no error | no error |
 | LVS against stage1, stage2 and their dummies | match | 33 devices and 9 ports match |
-| open-loop gain at 1 Hz with the driver's load (opamp_gain) | ≥ 80 dB | 111.7 dB tt, 112.0 dB slow, 106.9 dB fast |
+| open-loop gain at 1 Hz with the driver's load (opamp_gain) | ≥ 80 dB | 111.7 dB tt, 112.5 dB slow, 106.4 dB fast |
 | worst distance from N+ outside a well to a substrate tie (LU.b, own script) | ≤ 20 um | 16.7 um |
 | wide-line spacing faults on Metal1 to Metal5 and TopMetal2 (own script) | 0 | 0 on every layer |
 | area | reported | 20,647 um² (65.4 x 315.7 um) |
