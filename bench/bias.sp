@@ -7,7 +7,8 @@
 * supply, so the line regulation over 2.7 V to 3.6 V shows it.
 
 vsupply vdd 0 {vdd}
-xbias   vdd 0 vbp vbpc vbnc vbn bias_ref
+renable vdd enable 1k
+xbias   vdd 0 enable vbp vbpc vbnc vbn sleep bias_ref
 
 * ---- stage gates --------------------------------------------------------------
 cbp  vbp  0 2p

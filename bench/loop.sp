@@ -10,11 +10,12 @@
 vsupply   supply      0 {vdd}
 vsource   source      0 dc 1.2
 vclock    clocksource 0 {vdd}
+venable   enablesource 0 {vdd}
 .include $ROOT/bench/sources.inc
 
 * ---- driver from its cells -------------------------------------------------
-xbias      vdd 0 vbp vbpc vbnc vbn bias_ref
-xcore      vdd 0 vin opampinn amp vbp vbpc vbnc vbn opamp
+xbias      vdd 0 enable vbp vbpc vbnc vbn sleep bias_ref
+xcore      vdd 0 vin opampinn amp vbp vbpc vbnc vbn sleep opamp
 xfeedback  vdd 0 amp vref tapinn range feedback
 xreservoir amp res 0 reservoir
 xadc       vddadc 0 res sample held sampler

@@ -16,8 +16,9 @@ vref    vref   0 1.2
 vinput  inp    0 dc 1.2 ac 1
 vrange  range  0 {vdd}
 vclock  sample 0 {vdd}
-xbias   vdd 0 vbp vbpc vbnc vbn bias_ref
-xcore   vdd 0 inp inn amp vbp vbpc vbnc vbn opamp
+venable enable 0 {vdd}
+xbias   vdd 0 enable vbp vbpc vbnc vbn sleep bias_ref
+xcore   vdd 0 inp inn amp vbp vbpc vbnc vbn sleep opamp
 rdc     amp inn 1g
 cdc     inn vref 1
 

@@ -7,8 +7,9 @@
 vsource source      0 dc 1.2 ac 1
 vclock  clocksource 0 {vdd}
 vsupply supply      0 {vdd}
+venable enablesource 0 {vdd}
 .include $ROOT/bench/sources.inc
-xdut    vdd 0 vin vref range res turvel
+xdut    vdd 0 vin vref range enable res turvel
 xadc    vddadc 0 res sample held sampler
 
 .control

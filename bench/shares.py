@@ -140,8 +140,8 @@ def offset_deck(stage1):
 .include {ROOT}/circuit/opamp.spice
 vsupply vdd 0 3.3
 vinput  inp 0 1.2
-xbias   vdd 0 vbp vbpc vbnc vbn bias_ref
-xcore   vdd 0 inp amp amp vbp vbpc vbnc vbn opamp
+xbias   vdd 0 vdd vbp vbpc vbnc vbn sleep bias_ref
+xcore   vdd 0 inp amp amp vbp vbpc vbnc vbn sleep opamp
 rstring amp 0 64k
 .control
 op

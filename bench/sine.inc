@@ -10,8 +10,9 @@
 vsource     source      0 dc 1.2 sin(1.2 {amplitude} {frequency})
 vclock      clocksource 0 pulse({vdd} 0 2.495u 5n 5n 7.495u 10u)
 vsupply supply      0 {vdd}
+venable enablesource 0 {vdd}
 .include $ROOT/bench/sources.inc
-xdut    vdd 0 vin vref range res turvel
+xdut    vdd 0 vin vref range enable res turvel
 xadc    vddadc 0 res sample held sampler
 
 .tran 10n {207.5u + length * 10u} 0 20n

@@ -13,10 +13,11 @@
 .param step = {ramp / 2000}
 .csparam sweepstop = {vdd}
 vsupply supply      0 pwl(0 0 {ramp} {vdd})
+venable enablesource supply 0
 vsource source      0 dc 1.2
 vclock  clocksource 0 pulse({vdd} 0 2.495u 5n 5n 7.495u 10u)
 .include $ROOT/bench/sources.inc
-xdut    vdd 0 vin vref range res turvel
+xdut    vdd 0 vin vref range enable res turvel
 xadc    vddadc 0 res sample held sampler
 
 .tran {step} {stop} 0 {step}

@@ -10,8 +10,9 @@
 vsource source 0 pwl(0 1.1 20u 1.1 20.005u 1.3 40u 1.3 40.005u 1.1)
 vclock  clocksource 0 pulse({vdd} 0 2.495u 5n 5n 7.495u 10u)
 vsupply supply      0 {vdd}
+venable enablesource 0 {vdd}
 .include $ROOT/bench/sources.inc
-xdut    vdd 0 vin vref range res turvel
+xdut    vdd 0 vin vref range enable res turvel
 xadc    vddadc 0 res sample held sampler
 
 .tran 5n 50u 0 5n

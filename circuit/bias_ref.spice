@@ -2,7 +2,7 @@
 * bias_ref.spice    Beta-multiplier reference with start-up and bias legs
 * ----------------------------------------------------------------------------
 
-.subckt bias_ref vdd vss vbp vbpc vbnc vbn
+.subckt bias_ref vdd vss enable vbp vbpc vbnc vbn sleep
 
 * ---- core, 5 uA per branch -------------------------------------------------
 xmna  ngate ngate vss    vss sg13_hv_nmos w=10u l=2u as=4p   ad=4p   ps=20.8u pd=20.8u  ; unit S
@@ -12,8 +12,12 @@ xmpa  ngate pgate vdd    vdd sg13_hv_pmos w=8u  l=2u as=3.2p ad=3.2p ps=16.8u pd
 xmpb  pgate pgate vdd    vdd sg13_hv_pmos w=8u  l=2u as=3.2p ad=3.2p ps=16.8u pd=16.8u  ; matched to xmpa
 
 * ---- start-up --------------------------------------------------------------
-* The pull-up stays on, so the sense node is high whenever the core is off.
-xmspu sense vss   vdd    vdd sg13_hv_pmos w=0.5u l=40u as=0.2p ad=0.2p ps=1.8u pd=1.8u ; about 1.2 uA at tt
+* The pull-up stays on while enabled, so the sense node is high whenever the
+* core is off. In power-down it is cut and sense is held low, because the kick
+* would otherwise fight the pgate pull-up and draw current.
+xmspu sense vss   spsw   vdd sg13_hv_pmos w=0.5u l=40u as=0.2p ad=0.2p ps=1.8u pd=1.8u ; about 1.2 uA at tt
+xmscut spsw sleep vdd    vdd sg13_hv_pmos w=1u  l=0.4u as=0.4p ad=0.4p ps=2.8u  pd=2.8u   ; series cut, far below the pull-up's resistance
+xmshold sense sleep vss  vss sg13_hv_nmos w=1u  l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u  ; sense low in power-down
 xmsns sense ngate vss    vss sg13_hv_nmos w=16u l=1u as=6.4p ad=6.4p ps=32.8u pd=32.8u  ; holds sense low with ngate near Vth, cold and fast
 xmskk pgate sense vss    vss sg13_hv_nmos w=1u  l=2u as=0.4p ad=0.4p ps=2.8u  pd=2.8u   ; kick into the mirror
 
@@ -32,6 +36,18 @@ xlbpc vbpc  ngate vss    vss sg13_hv_nmos w=5u  l=2u as=2p   ad=2p   ps=10.8u pd
 xrbpc vbpc  vbpc  plift  vdd sg13_hv_pmos w=2u  l=1u as=0.8p ad=0.8p ps=4.8u  pd=4.8u   ; cascode unit
 xrpc  vdd   plift vss    rppd w=0.5u l=380u                                              ; mirror drain headroom
 
+* ---- power-down --------------------------------------------------------------
+* Sleep is the inverse of enable. Every gate line is pulled to the rail that
+* turns its devices off, so no branch of the core, legs or stages conducts.
+xmslpn sleep enable vss  vss sg13_hv_nmos w=1u  l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u  ; drives six small gates and the stage-2 clamp
+xmslpp sleep enable vdd  vdd sg13_hv_pmos w=2u  l=0.4u  as=0.8p ad=0.8p ps=4.8u pd=4.8u  ; twice the NMOS for equal edges
+xmoffng ngate sleep vss  vss sg13_hv_nmos w=1u  l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u  ; core NMOS off
+xmoffpg pgate enable vdd vdd sg13_hv_pmos w=2u  l=0.4u  as=0.8p ad=0.8p ps=4.8u pd=4.8u  ; core PMOS off
+xmoffbp vbp   enable vdd vdd sg13_hv_pmos w=4u  l=0.4u  as=1.6p ad=1.6p ps=8.8u pd=8.8u  ; tail and stage-2 source off, 2.5 pF of gate
+xmoffpc vbpc  enable vdd vdd sg13_hv_pmos w=2u  l=0.4u  as=0.8p ad=0.8p ps=4.8u pd=4.8u  ; PMOS cascodes off
+xmoffbn vbn   sleep  vss vss sg13_hv_nmos w=2u  l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u  ; sinks off, 1.5 pF of gate
+xmoffnc vbnc  sleep  vss vss sg13_hv_nmos w=1u  l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u  ; NMOS cascodes off
+
 * ---- wire estimates --------------------------------------------------------
 cwng  ngate vss 5f
 cwpg  pgate vss 5f
@@ -40,5 +56,7 @@ cwbp  vbp   vss 10f
 cwbn  vbn   vss 10f
 cwbnc vbnc  vss 10f
 cwbpc vbpc  vss 10f
+cwsl  sleep vss 10f
+cwen  enable vss 4f
 
 .ends bias_ref

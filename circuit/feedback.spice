@@ -9,19 +9,19 @@
 * ----------------------------------------------------------------------------
 * Net tapN sits N units above vref.
 
-xunit8  amp   tap7  vss  rppd  w=2u  l=61.64u   ; 8 kohm, 2u wide for ratio matching
-xunit7  tap7  tap6  vss  rppd  w=2u  l=61.64u   ; matched unit
-xunit6  tap6  tap5  vss  rppd  w=2u  l=61.64u   ; matched unit
-xunit5  tap5  tap4  vss  rppd  w=2u  l=61.64u   ; matched unit
-xunit4  tap4  tap3  vss  rppd  w=2u  l=61.64u   ; matched unit
-xunit3  tap3  tap2  vss  rppd  w=2u  l=61.64u   ; matched unit
-xunit2  tap2  tap1  vss  rppd  w=2u  l=61.64u   ; matched unit
-xunit1  tap1  vref  vss  rppd  w=2u  l=61.64u   ; matched unit
+xunit8  amp   tap7  vss  rppd  w=4u  l=123.28u  ; 8 kohm, area for gain-8 ratio sigma near 0.07 %
+xunit7  tap7  tap6  vss  rppd  w=4u  l=123.28u  ; matched unit
+xunit6  tap6  tap5  vss  rppd  w=4u  l=123.28u  ; matched unit
+xunit5  tap5  tap4  vss  rppd  w=4u  l=123.28u  ; matched unit
+xunit4  tap4  tap3  vss  rppd  w=4u  l=123.28u  ; matched unit
+xunit3  tap3  tap2  vss  rppd  w=4u  l=123.28u  ; matched unit
+xunit2  tap2  tap1  vss  rppd  w=4u  l=123.28u  ; matched unit
+xunit1  tap1  vref  vss  rppd  w=4u  l=123.28u  ; matched unit
 
 * Lead capacitor
 * The bottom plate goes on amp, which the op-amp output drives at low
 * impedance. Its parasitic would load the gain-2 tap if it were on tap4.
-xlead   tap4  amp   cap_cmim  w=18.2u  l=18.2u   ; 0.50 pF, inn load plus switch and string parasitics
+xlead   tap4  amp   cap_cmim  w=20.8u  l=20.8u   ; 0.65 pF, inn load plus switch and string parasitics
 
 * ----------------------------------------------------------------------------
 * Range buffer
@@ -62,6 +62,6 @@ cwire_tap2          tap2          vss  1f     ; wire estimate
 cwire_tap1          tap1          vss  4f     ; wire estimate
 cwire_select_gain2  select_gain2  vss  2f     ; wire estimate
 cwire_select_gain8  select_gain8  vss  2f     ; wire estimate
-cplate_lead         amp           vss  2f     ; bottom plate estimate
+cplate_lead         amp           vss  3f     ; bottom plate estimate
 
 .ends feedback

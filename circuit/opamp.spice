@@ -2,9 +2,9 @@
 * opamp.spice    Two-stage op-amp core
 * ----------------------------------------------------------------------------
 
-.subckt opamp vdd vss inp inn amp vbp vbpc vbnc vbn
+.subckt opamp vdd vss inp inn amp vbp vbpc vbnc vbn sleep
 xstage1 vdd vss inp inn out1 vbp vbpc vbnc vbn stage1
-xstage2 vdd vss out1 amp vbp stage2
+xstage2 vdd vss out1 amp vbp sleep stage2
 
 * ---- dummies of the drawn core ----------------------------------------------
 * One unit at each row end, every terminal on the row's body. The pair's

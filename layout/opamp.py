@@ -38,14 +38,15 @@ class Group:
     units: int
 
 
-PAIR     = Group(w=50.0,  l=0.8, fingers=2,  units=4)
-TAIL     = Group(w=64.0,  l=2.0, fingers=4,  units=1)
-SINK     = Group(w=30.0,  l=4.0, fingers=1,  units=2)
-NCASCODE = Group(w=12.0,  l=1.0, fingers=1,  units=2)
-MIRROR   = Group(w=24.0,  l=4.0, fingers=1,  units=2)
-PCASCODE = Group(w=12.0,  l=1.0, fingers=1,  units=2)
-SOURCE   = Group(w=240.0, l=2.0, fingers=8,  units=1)
-DRIVER   = Group(w=96.0,  l=1.5, fingers=4,  units=1)
+PAIR     = Group(w=50.0,  l=0.8,  fingers=2,  units=4)
+TAIL     = Group(w=64.0,  l=2.0,  fingers=4,  units=1)
+SINK     = Group(w=30.0,  l=4.0,  fingers=1,  units=2)
+NCASCODE = Group(w=12.0,  l=1.0,  fingers=1,  units=2)
+MIRROR   = Group(w=24.0,  l=4.0,  fingers=1,  units=2)
+PCASCODE = Group(w=12.0,  l=1.0,  fingers=1,  units=2)
+SOURCE   = Group(w=240.0, l=2.0,  fingers=8,  units=1)
+DRIVER   = Group(w=96.0,  l=1.5,  fingers=4,  units=1)
+CLAMP    = Group(w=1.0,   l=0.45, fingers=1,  units=1)
 
 RZ_W = 2.0
 RZ_L = 7.5
@@ -81,8 +82,8 @@ TRUNK_PITCH = 1.2
 # overlap in height, and the A and B nets of the matched groups take the same
 # track on either side.
 LEFT  = [["fold1"], ["inn", "mirror"], ["vbn", "vbnc", "top1", "amp"], ["vss"]]
-RIGHT = [["fold2"], ["inp", "out1"], ["vbpc", "top2", "zero"], ["vbp"], ["vdd"]]
-PORTS = ["vdd", "vss", "inp", "inn", "amp", "vbp", "vbpc", "vbnc", "vbn"]
+RIGHT = [["fold2", "sleep"], ["inp", "out1"], ["vbpc", "top2", "zero"], ["vbp"], ["vdd"]]
+PORTS = ["vdd", "vss", "inp", "inn", "amp", "vbp", "vbpc", "vbnc", "vbn", "sleep"]
 
 
 def um(value):
@@ -308,18 +309,20 @@ def draw():
             Row(canvas, MIRROR, True, pattern(MIRROR.units), {"A": ("mirror", "top1", "vdd"), "B": ("mirror", "top2", "vdd")}, "vdd")]
     source = [Row(canvas, SOURCE, True, "S" * SOURCE.units, {"S": ("vbp", "amp", "vdd")}, "vdd")]
     driver = Row(canvas, DRIVER, False, "R" * DRIVER.units, {"R": ("out1", "amp", "vss")}, "vss")
+    clamp = Row(canvas, CLAMP, False, "C", {"C": ("sleep", "out1", "vss")}, "vss")
 
     # ---- compensation parts -------------------------------------------------
     resistor = canvas.variant("rppd", w=um(RZ_W), l=um(RZ_L))
     capacitor = canvas.variant("cmim", w=um(CC_W), l=um(CC_L))
     rz_box = resistor.dbbox()
     rz_space = 2.0
-    driver_x = -(rz_box.width() + rz_space) / 2
+    beside = rz_box.width() + rz_space + clamp.width + rz_space
+    driver_x = -beside / 2
     # Wells on different nets keep their nBuLay ties 3.2 um apart (NBL.c), so
     # the tail and the pair stand 4 um apart. The PMOS stack and the source
     # share one well.
     stacks = [(Stack(tail), 4.0), (Stack(pair), 3.0), (Stack(nmos), 3.0), (Stack(pmos), 2.0), (Stack(source), 3.0),
-              (Stack([driver], x0=driver_x, extra=rz_box.width() + rz_space), 2.0)]
+              (Stack([driver], x0=driver_x, extra=beside), 2.0)]
 
     # ---- trunks ---------------------------------------------------------------
     edge = max(stack.half + abs(stack.x0) for stack, _ in stacks) + WELL_MARGIN + TRUNK_PITCH
@@ -354,6 +357,12 @@ def draw():
     gate = row_origin + driver.gate_y("out1")
     canvas.box(METAL2, middle - 0.4, gate, middle + 0.4, low + 0.15)
     router.strap("zero", high, middle, middle, width=0.6)
+
+    # ---- clamp beside Rz --------------------------------------------------------
+    # Its Activ is level with the top of the driver's, so that its source reaches
+    # the driver's body tie and its gate strap clears the driver's out1 strap.
+    clamp_x = rz_x + rz_box.right + rz_space + clamp.width / 2
+    clamp.draw(router, clamp_x, row_origin + driver.finger - clamp.finger, False)
 
     # ---- Cc on top --------------------------------------------------------------
     # The top plate (TopMetal1) is zero, the bottom plate (Metal5) is amp.

@@ -5,9 +5,11 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module opamp_va(vdd, vss, inp, inn, amp, vbp, vbpc, vbnc, vbn);
-    inout vdd, vss, inp, inn, amp, vbp, vbpc, vbnc, vbn;
-    electrical vdd, vss, inp, inn, amp, vbp, vbpc, vbnc, vbn;
+// Sleep is taken so that the model keeps the core's place in the driver. The
+// model has no power-down and ignores it.
+module opamp_va(vdd, vss, inp, inn, amp, vbp, vbpc, vbnc, vbn, sleep);
+    inout vdd, vss, inp, inn, amp, vbp, vbpc, vbnc, vbn, sleep;
+    electrical vdd, vss, inp, inn, amp, vbp, vbpc, vbnc, vbn, sleep;
     electrical x;
 
     // ---- fitted at each corner ----------------------------------------------

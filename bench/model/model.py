@@ -25,7 +25,7 @@ from turvel.record import RecordError, read_record          # noqa: E402
 DECKS    = ROOT / "bench" / "model"
 OSDI     = ROOT / "build" / "model" / "opamp.osdi"
 SUBCKT   = re.compile(r"^\.subckt\s+opamp\s.*?^\.ends\b[^\n]*\n", re.S | re.M | re.I)
-PORTS    = "vdd vss inp inn amp vbp vbpc vbnc vbn"
+MODULE   = re.compile(r"^\s*module\s+opamp_va\s*\(([^)]*)\)", re.M)
 FAILURES = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.I | re.M)
 
 
@@ -57,13 +57,40 @@ def prepare(folder, header, cells, init):
     shutil.copy(DECKS / "openloop.inc", folder / "openloop.inc")
 
 
-def model_cells(netlist, parameters):
-    if len(SUBCKT.findall(netlist)) != 1:
+def subckt_ports(netlist):
+    """Ports of the opamp subcircuit, from its .subckt line and continuations."""
+    found = SUBCKT.findall(netlist)
+    if len(found) != 1:
         raise BenchError("the netlist must hold exactly one opamp subcircuit")
+    lines = found[0].splitlines()
+    words = lines[0].split()[2:]
+    for line in lines[1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].split()
+    ports = [word.lower() for word in words if "=" not in word]
+    if not ports:
+        raise BenchError("the opamp subcircuit has no ports")
+    return ports
+
+
+def module_ports(source):
+    """Ports of the Verilog-A module, in its own order."""
+    match = MODULE.search(source)
+    if not match:
+        raise BenchError("model/opamp.va has no opamp_va module")
+    return [port.strip().lower() for port in match.group(1).split(",")]
+
+
+def model_cells(netlist, parameters, source=None):
+    ports = subckt_ports(netlist)
+    module = module_ports(source if source is not None else (ROOT / "model" / "opamp.va").read_text())
+    if sorted(ports) != sorted(module):
+        raise BenchError(f"opamp ports {' '.join(ports)} differ from the model's {' '.join(module)}")
     macro = (
         "* opamp, Verilog-A macromodel fitted to the transistors\n"
-        f".subckt opamp {PORTS}\n"
-        f"nmacro {PORTS} opamp_fit\n"
+        f".subckt opamp {' '.join(ports)}\n"
+        f"nmacro {' '.join(module)} opamp_fit\n"
         ".ends opamp\n"
         f"{parameters.card('opamp_fit')}\n"
     )

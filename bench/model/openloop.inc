@@ -9,9 +9,10 @@ vvref    vref   0    1.2
 vcommon  inn    0    1.2
 vclock   sample 0    {vdd}
 vrange   range  0    {vdd}
+venable  enable 0    {vdd}
 
-xbias      vdd 0 vbp vbpc vbnc vbn bias_ref
-xcore      vdd 0 inp inn amp vbp vbpc vbnc vbn opamp
+xbias      vdd 0 enable vbp vbpc vbnc vbn sleep bias_ref
+xcore      vdd 0 inp inn amp vbp vbpc vbnc vbn sleep opamp
 xfeedback  vdd 0 amp vref tap range feedback
 xreservoir amp res 0 reservoir
 xadc       vdd 0 res sample held sampler
