@@ -38,7 +38,8 @@ signoff:
 	done
 
 # ---- block benches ----------------------------------------------------------
-# Plain ngspice decks of single blocks, run outside sign-off.
+# Plain ngspice decks of single blocks at the typical corner. make crossings
+# runs the same decks through signoff at the crossings.
 BLOCKS = $(basename $(notdir $(wildcard bench/block/*.sp)))
 
 blocks: $(addprefix $(RUNS)/,$(addsuffix .log,$(BLOCKS)))
@@ -54,10 +55,12 @@ shares:
 	$(PYTHON) bench/shares.py
 
 # ---- crossings --------------------------------------------------------------
-# Block benches at the crossings of the supply, temperature and process ranges,
-# run outside CI; the results go into doc/crossings.rst.
+# Block benches and the driver's loop and step at the crossings of the supply,
+# temperature and process ranges, run outside CI into build/signoff/crossings.
+# The document is written even when rows miss, and make then fails.
 crossings: layout
-	$(PYTHON) bench/crossings/crossings.py
+	@status=0; signoff run bench/crossings/crossings.toml -j 2 || status=$$?; \
+	$(PYTHON) bench/crossings/table.py && exit $$status
 
 # ---- layout -----------------------------------------------------------------
 PYTHON_EXE ?= /opt/eda/bin/python3

@@ -3,20 +3,22 @@
 * bias_ref.sp    Bias voltages, leg currents and start-up of the reference
 * ----------------------------------------------------------------------------
 
-* ---- corner -----------------------------------------------------------------
+* ---- typical corner, for a run by hand ---------------------------------------
+* signoff drops these .lib lines and sets the corner's own models, vdd and
+* temperature. The deck holds no .temp, because a second one would override the
+* corner's, so a hand run is at ngspice's 27 C.
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.param supply = 3.3
-.temp 27
+.param vdd = 3.3
 
 .option num_threads=1
-.csparam supply = {supply}
+.csparam supply = {vdd}
 .include $ROOT/circuit/bias_ref.spice
 
-vsupply supply_source 0 pwl(0 0 10u {supply})
+vsupply supply_source 0 pwl(0 0 10u {vdd})
 rsupply supply_source vdd 1
-xbias vdd 0 vbp vbpc vbnc vbn bias_ref
+xbias vdd 0 vdd vbp vbpc vbnc vbn sleep bias_ref
 
 * ---- loads standing in for the stage gates ----------------------------------
 cbp  vbp  0 2p

@@ -4,19 +4,18 @@ Feedback string and reservoir block testbench
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
-* Corner
+* Typical corner, for a run by hand
 * ----------------------------------------------------------------------------
-* Another corner or crossing sets its MOS, RES and CAP sections, supply and
-* temperature on these five lines.
+* signoff drops these .lib lines and sets the corner's own models, vdd and
+* temperature. A hand run is at ngspice's 27 C.
 
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.param supply = 3.3
-.temp 27
+.param vdd = 3.3
 
 .option num_threads=1
-.csparam supply = {supply}
+.csparam supply = {vdd}
 
 .include $ROOT/circuit/feedback.spice
 .include $ROOT/circuit/reservoir.spice
@@ -25,7 +24,7 @@ Feedback string and reservoir block testbench
 * Sources
 * ----------------------------------------------------------------------------
 
-vsupply  supply_source  0      dc {supply}
+vsupply  supply_source  0      dc {vdd}
 rsupply  supply_source  vdd    10
 
 vamp     amp_source     0      dc 0.4  ac 0  pwl(0 0.4  500n 0.4  505n 2.0)
@@ -34,7 +33,7 @@ ramp     amp_source     amp    10
 vvref    vref_source    0      dc 1.2
 rvref    vref_source    vref   10
 
-vrange   range_source   0      dc 0  pwl(0 0  100n 0  105n {supply})
+vrange   range_source   0      dc 0  pwl(0 0  100n 0  105n {vdd})
 rrange   range_source   range  1k
 
 itest    0              inn    dc 0  ac 0
