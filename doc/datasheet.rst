@@ -21,11 +21,16 @@ output to vref sets the gain, and the range switch sits in the tap that feeds
 the inverting input, so it carries gate current alone. The output reaches res
 through a 2 kohm and 20 pF reservoir outside the loop, which supplies the
 charge that the sampling capacitor takes when the ADC's switch closes. A
-beta-multiplier reference with its own start-up biases both stages.
+beta-multiplier reference with its own start-up biases both stages. The
+enable pin powers the driver down, and the reference then turns every bias
+line off while res rests at vref.
 
 The driver has the following features:
 
-- gain of 2 or 8 with a gain error of at most 0.15 %
+- gain of 2 or 8 with a gain error of at most 0.15 %, and at most 0.33 %
+  (mean plus three sigma) over the string's mismatch
+- power-down to about 1 nA, with res held at vref, and wake-up in 1.5 us
+- range change and overload recovery within one 2.5 us track window
 - THD of -83 dBc or better for 1.6 Vpp held samples at gain 8
 - settling of a 1.6 V step to 0.1 % in 1.1 us or less
 - 10.7 uVrms input noise from 1 Hz to 10 kHz at 85 C
@@ -36,9 +41,11 @@ The block diagram below shows the cells of the driver and the sampling load.
 
 ::
 
-                       vbp vbpc vbnc vbn
+                       vbp vbpc vbnc vbn sleep
          bias_ref ──────────┬──────────────┐
       (beta multiplier)     │              │
+             ▲              │              │
+           enable           │              │
                        ┌────▼─────┐   ┌────▼─────┐ amp    ┌───────────┐  res  ┌──────────┐
      vin ─[1 kohm]────►│+ stage1  │   │ stage2   ├───┬───►│ reservoir ├──────►│ sampler  ├──► held
                        │  folded  ├──►│ CS, Cc,  │   │    │ 2 k, 20 p │       │ TG, 4 pF │
@@ -84,10 +91,18 @@ v(res) = vref + G (vin - vref), with G = 2 or 8.
      - digital input
      - range select, buffered inside the cell
      - low (vss) for gain 2, high (vdd) for gain 8
+   * - enable
+     - digital input
+     - power-down control, inverted inside the cell to make sleep
+     - high (vdd) for on, low (vss) for power-down
    * - res
      - analog output
      - reservoir node, to the ADC's sampling switch
      - 0.4 V to 2.0 V
+
+Enable must swing to the driver's own vdd, because the power-down switches
+are PMOS devices with their gates on enable, and a high level below vdd turns
+them partly on. The range pin has the same rule for its buffer.
 
 The sampler cell stands for the ADC's sampling load, so that every bench loads
 res with its real next stage. It is not part of the delivered IP. Its
@@ -169,6 +184,12 @@ The driver is specified under the conditions below.
      -
      -
      - static
+   * - enable pin
+     -
+     -
+     -
+     -
+     - at vdd when high
 
 4 Electrical characteristics
 ============================
@@ -207,8 +228,10 @@ ranges that the corners do not reach are summarized in section 8.
 4.2 Driver
 ----------
 
-The table below gives the driver's figures from one ``signoff run
-signoff/turvel.toml`` at commit d81dbf0. Typ is the tt corner. Min and max
+The table below gives the driver's figures from ``signoff sim`` runs of
+every bench of ``signoff/turvel.toml`` at each corner, on the circuits with
+the power-down switches, the 4 um string and the 0.65 pF lead capacitor. Typ
+is the tt corner. Min and max
 are the extremes over the three corners and over the conditions that a row
 names, with the corner in parentheses. Every bench simulates the drawn op-amp
 core, extracted with its wiring capacitance, together with the schematics of
@@ -249,20 +272,38 @@ kept for cases found during design.
      - \%
      - extracted core
      - driver
+   * - Gain error over mismatch, gain 2
+     - dc, 30 samples at tt, worst sample
+     -
+     - 0.053
+     -
+     - ≤ 0.5, project
+     - \%
+     - extracted core, mismatch
+     - dcgain
+   * - Gain error over mismatch, gain 8
+     - dc, 30 samples at tt, worst sample
+     -
+     - 0.262
+     -
+     - ≤ 0.5, project
+     - \%
+     - extracted core, mismatch
+     - dcgain
    * - Phase margin, gain 2
      - full load, sampler tracking
-     - 72.6 (fast)
-     - 75.9
-     - 77.9 (slow)
+     - 71.9 (fast)
+     - 75.4
+     - 77.6 (slow)
      - ≥ 55
      - deg
      - extracted core
      - loop
    * - Phase margin, gain 8
      - full load, sampler tracking
-     - 79.6 (fast)
-     - 80.6
-     - 81.0 (slow)
+     - 79.0 (fast)
+     - 80.2
+     - 80.7 (slow)
      - ≥ 55
      - deg
      - extracted core
@@ -306,7 +347,7 @@ kept for cases found during design.
    * - Input offset, sigma
      - 30 mismatch samples, tt
      -
-     - 1.04
+     - 0.81
      -
      - ≤ 2
      - mV
@@ -379,11 +420,13 @@ kept for cases found during design.
 The string current through the 10 ohm source of vref accounts for about
 0.11 % of the gain-8 error, by calculation. A start-up time of 0 us means that
 the core current is within 2 % of its static value by the time the supply
-passes 2.7 V. The hold bench resolves 1 uV, so a droop of 0 is below 1 uV. A
-separate run of 300 mismatch samples of the same extracted core
-(``signoff sim signoff/turvel.toml offset --samples 300``) gave an offset sigma
-of 0.93 mV. One THD run at tt takes 132 s on one core, and the whole sign-off
-run takes 32 CPU minutes.
+passes 2.7 V. The hold bench resolves 1 uV, so a droop of 0 is below 1 uV. The
+offset sigma of 30 samples reads 0.81 mV, against 1.04 mV before the
+power-down devices were added. Those devices take mismatch draws of their own,
+so the 30 samples are other draws than before, and the estimate of a sigma
+from 30 samples has a spread of about 13 %. A run of 300 mismatch samples of the extracted core before that
+change (``signoff sim signoff/turvel.toml offset --samples 300``) gave
+0.93 mV. One THD run at tt takes 132 s on one core.
 
 4.3 Op-amp core
 ---------------
@@ -392,8 +435,8 @@ The drawn op-amp core is judged on its own by ``signoff run
 signoff/opamp.toml``, which gives the figures below. The open-loop gain is
 simulated on the extracted core at the three corners of section 4.1, with
 bias_ref and the real feedback, reservoir and sampler cells as its bias and
-load, in the run of the revision that added the model. The other figures are
-measured on the layout in the run at commit d81dbf0.
+load, from ``signoff run signoff/opamp.toml`` on the core with its power-down
+clamp. The other figures are measured on the layout in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -419,7 +462,7 @@ measured on the layout in the run at commit d81dbf0.
      -
    * - LVS against stage1, stage2 and their dummies
      -
-     - 33 devices and 9 ports match
+     - 34 devices and 10 ports match
      -
      - match
      -
@@ -443,7 +486,7 @@ measured on the layout in the run at commit d81dbf0.
      - um²
    * - Wiring capacitance
      -
-     - 563
+     - 569
      -
      - reported
      - fF
@@ -615,6 +658,186 @@ failed run of the long records are kept in ``doc/long_records.rst``.
 The INL figures hold within 0.005 LSB for the 2^22-sample histogram. One LSB
 is 366 uV.
 
+4.6 Power-down, range change and overload
+-----------------------------------------
+
+With enable low, bias_ref pulls every gate line of the core, the bias legs and
+both stages to the rail that turns its devices off, cuts its start-up pull-up
+and holds the sense node low, and stage 2 holds out1 at vss. The op-amp output
+is then high-impedance and amp rests at vref through the string, so res holds
+1.2 V for the ADC. When enable rises, the start-up kick restarts the core and
+the bias lines return to their levels before the loop settles res. The range
+pin may change while the driver runs. The change is made on a rising edge of
+sample so that it is complete inside one track window. An input beyond the
+range drives amp to a rail, and the driver recovers within one track window
+once the input returns.
+
+The table below gives the figures at each corner from ``signoff sim`` runs of
+the powerdown, wake, range and overload benches of ``signoff/turvel.toml``,
+with the extracted op-amp core and the schematics of the other cells. Every
+time is to res within 1.6 mV (0.1 % of 1.6 V) of its final value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 30 9 9 9 9 6
+
+   * - Parameter
+     - Conditions
+     - tt
+     - slow
+     - fast
+     - Limit
+     - Unit
+   * - Supply current in power-down
+     - enable low, mean over 20 us of a transient
+     - 0.70
+     - 0.57
+     - 1.00
+     - ≤ 1000
+     - nA
+   * - Wake time, long power-down
+     - gain 8, res at 2.0 V, sampler tracking
+     - 1.09
+     - 1.43
+     - 0.89
+     - ≤ 10
+     - us
+   * - Wake time, long power-down
+     - gain 8, res at 0.4 V, sampler tracking
+     - 1.02
+     - 1.33
+     - 0.82
+     - ≤ 10
+     - us
+   * - Wake time, 200 ns power-down
+     - gain 8, res at 2.0 V, sampler tracking
+     - 1.03
+     - 1.31
+     - 0.84
+     - ≤ 10
+     - us
+   * - Wake time, 200 ns power-down
+     - gain 8, res at 0.4 V, sampler tracking
+     - 1.01
+     - 1.28
+     - 0.83
+     - ≤ 10
+     - us
+   * - Range change, gain 2 to 8
+     - vin at vref + 0.1 V, res 1.4 V to 2.0 V
+     - 0.64
+     - 0.78
+     - 0.52
+     - ≤ 2
+     - us
+   * - Range change, gain 8 to 2
+     - vin at vref + 0.1 V, res 2.0 V to 1.4 V
+     - 0.27
+     - 0.34
+     - 0.21
+     - ≤ 2
+     - us
+   * - Largest excursion of inn
+     - either range change
+     - 226
+     - 233
+     - 221
+     -
+     - mV
+   * - Excursion of inn outside both taps
+     - either range change
+     - 11.0
+     - 4.5
+     - 17.1
+     -
+     - mV
+   * - Overload recovery from the upper rail
+     - vin from vref + 0.35 V to vref + 0.1 V, gain 8
+     - 0.78
+     - 0.93
+     - 0.64
+     - ≤ 2
+     - us
+   * - Overload recovery from the lower rail
+     - vin from vref - 0.35 V to vref - 0.1 V, gain 8
+     - 1.12
+     - 1.12
+     - 1.01
+     - ≤ 2
+     - us
+   * - Distance of amp from its rail in overload
+     - worse of both rails, after 20 us
+     - 23
+     - 16
+     - 27
+     - ≤ 300
+     - mV
+
+The power-down current is leakage alone, about a thousandth of its limit. A
+long power-down starts the run from the power-down operating point, and the
+short one is a 200 ns low pulse on enable from a running driver. The two
+differ by at most 0.12 us. The wake time is measured with the sampler
+tracking, because with the clock running the figure would follow the clock
+phase. A driver that wakes during a hold also meets a kick of about 133 mV at
+the next track edge (0.8 V from vref, shared by 20 pF and 4 pF), which that
+track window must absorb.
+
+The excursion of inn during a range change is the step of inn to the new
+tap's voltage as the switches change over, which the loop then removes
+(75 mV when the gain rises, 300 mV less the loop's response when it falls).
+The range buffer breaks one switch device as it makes the other, so for a
+fraction of a nanosecond no switch conducts and inn floats on its
+capacitance. The second figure is how far inn leaves the span of the two tap
+voltages, which a float kicked by the switch gates would show and a loop
+transient alone would not. It reaches 17 mV at fast for a few nanoseconds,
+and the range-change times above include it. The overload figures show that
+amp reached within 27 mV of the rail it was driven to, so both recoveries
+start from saturation, with out1 and the fold nodes out of their working
+range.
+
+4.7 Gain error over mismatch
+----------------------------
+
+The gain is set by the ratio of the string units, whose own mismatch is the
+largest part of the gain error's spread. The table below gives the dc gain
+error of 30 mismatch samples at tt beside the nominal figure, from ``signoff
+sim`` of the dcgain bench with the extracted op-amp core. Every sample draws
+the mismatch of the MOS devices, the rppd units and the MIM capacitors. The
+signed error is negative, because the string current through the 10 ohm
+source of vref lowers the gain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Range
+     - Nominal
+     - Mean
+     - Sigma
+     - Worst
+     - Mean + 3 sigma
+     - Limit
+   * - Gain 2 (\%)
+     - -0.016
+     - -0.016
+     - 0.023
+     - 0.053
+     - 0.085
+     - ≤ 0.5
+   * - Gain 8 (\%)
+     - -0.111
+     - -0.120
+     - 0.071
+     - 0.262
+     - 0.333
+     - ≤ 0.5
+
+The mean and the sigma are those of the signed error, and mean plus three
+sigma is taken away from zero. The rows ``gain_mismatch`` (every sample),
+``gain_mismatch_3sigma`` (magnitudes) and ``gain_mismatch_signed_3sigma``
+(signed, within ±0.5 %) hold these figures. With the earlier units of 2 um by
+61.64 um the signed mean plus three sigma at gain 8 was 0.50 %.
+
 5 Layout of the op-amp core
 ===========================
 
@@ -745,8 +968,34 @@ The other benches measure their figures as given below.
        0.4 V. The droop is the change of held from 50 ns to 5 us after the
        sampler opens.
    * - bias
-     - The reference alone, swept from 2.7 V to 3.6 V. The figure is the
-       change of the core current relative to its value at 2.7 V, per volt.
+     - The reference alone, with enable on vdd through 1 kohm, swept from
+       2.7 V to 3.6 V. The figure is the change of the core current relative
+       to its value at 2.7 V, per volt.
+   * - dcgain
+     - The input steps from vref - d to vref + d (d = 75 mV at gain 8,
+       300 mV at gain 2) with the sampler tracking. The gain is the change of
+       res over the change of vin at the pin, each read after 10 us, and the
+       bench prints its error from 2 or 8 signed and as a magnitude.
+   * - powerdown
+     - Enable held low through 1 kohm. The figure is the mean current of vdd
+       from 20 us to 40 us of a transient, with the clock running.
+   * - wake
+     - Enable rises at 20 us after a 200 ns low pulse, or from the power-down
+       operating point, with vin set for res at 0.4 V or 2.0 V at gain 8 and
+       the sampler tracking. The figure is the last instant up to 60 us at
+       which res lies more than 1.6 mV from its value at 59.9 us, counted
+       from enable crossing half the supply.
+   * - range
+     - vin at vref + 0.1 V, range rising at 20 us and falling at 40 us, each
+       on a rising edge of sample, judged inside its track window like the
+       step. The bench also prints the largest excursion of inn from its
+       final value and the largest excursion outside the span of tap1 and
+       tap4.
+   * - overload
+     - vin at vref + 0.35 V from 10 us to 30 us and at vref - 0.35 V from
+       50 us to 70 us, returning to vref ± 0.1 V on a rising edge of sample,
+       judged inside its track window like the step. The rail gap is the
+       distance of amp from vdd or vss just before the input returns.
    * - switch
      - The feedback cell alone, with a unit AC current into inn at 1 Hz,
        worst over the tap voltages of the output range.
@@ -808,14 +1057,23 @@ INL that the driver adds.
 ==================
 
 The supply, temperature and process ranges also cross in ways that the three
-corners do not reach. Five crossings were run once outside CI with ``make
-crossings`` on the circuits of revision 6e214f3: ss at 2.7 V and 85 C, ff at
-2.7 V and 85 C, ff at 3.6 V and -40 C, ss with bcs passives and ff with wcs
-passives. At each of them the block benches of bias_ref, the op-amp, feedback
-and the sampler ran on the schematics, and the loop and step decks ran on the
-extracted core. Every judged figure met its criterion and no run failed. The
-lowest phase margin was 72.8 deg (ss with bcs passives, gain 2) and the
-longest settling 0.94 us (ff with wcs passives).
+corners do not reach. Five crossings are run outside CI by ``make
+crossings``, which is ``signoff run bench/crossings/crossings.toml``: ss at
+2.7 V and 85 C, ff at 2.7 V and 85 C, ff at 3.6 V and -40 C, ss with bcs
+passives and ff with wcs passives. At each of them the block benches of
+bias_ref, the op-amp, feedback and the sampler run on the schematics, and the
+loop, step, power-down and wake decks run with the extracted core. Each
+bench's working criteria are rows of that configuration with absolute limits.
+The last run, on the circuits with the power-down switches and the 4 um
+string, gave SIGNOFF PASS: every judged figure met its limit and no run
+failed. The lowest phase margin was 72.1 deg (ss with bcs passives, gain 2),
+the longest settling 0.94 us (ff with wcs passives), the largest power-down
+current 1.0 nA and the longest wake 1.20 us (both ff with wcs passives). The
+closest margin was the gain-2 feedback response at 20 MHz, -0.48 dB against
+±0.5 dB at ss with bcs passives. The first run of the same configuration
+refused the power-down current of about 1 nA as a figure that seemed to lack
+its unit's prefix, and the bench now lists it as printed. The full tables are
+in ``doc/crossings.rst``.
 
 Two cases were found at the crossings and mended before that run. At ff,
 3.6 V and -40 C the reference's start-up kick stayed on once the core ran, so
@@ -835,13 +1093,17 @@ above vref, gives gain 2 and the first tap gives gain 8. Because inn drives a
 MOS gate alone, the selected transmission gate carries no DC current, and the
 gain is set by the unit ratio alone. The range pin is buffered by two
 inverters inside the cell, and the pin and its complement drive the two
-transmission gates, so that exactly one gate is on in each range. The buffer
-is sized for a static select, so the range is meant to change between
-conversions. No bench measures the settling after a range change.
+transmission gates, so that exactly one gate is on in each range. The range
+may change while the driver runs, on a rising edge of sample, and res settles
+within 0.78 us at worst (section 4.6).
 
-A 0.5 pF lead capacitor across the top four units cancels the pole that the
+The units are 4 um by 123.28 um, four times the area that their ratio needs,
+so that the string's own mismatch keeps the gain error within 0.5 % over
+mismatch (section 4.7).
+
+A 0.65 pF lead capacitor across the top four units cancels the pole that the
 capacitance at inn forms with the resistance behind the gain-2 tap, which
-would otherwise sit at about 20 MHz. The capacitor matches the gate and the
+would otherwise sit at about 16 MHz. The capacitor matches the gate and the
 switches, wires and string at inn together. In gain 8 it still bypasses the
 top four units, so the feedback factor rises above about 10 MHz. The gain-8
 phase margin of section 4.2 includes this.
@@ -863,13 +1125,13 @@ at res_typ and 27 C, every rppd bulk is on vss, and every MOS is sg13_hv.
      - Purpose
    * - xunit1 to xunit8
      - rppd
-     - 2 um x 61.64 um
-     - 8.00 kohm
-     - string units, wide for ratio matching
+     - 4 um x 123.28 um
+     - 8.01 kohm
+     - string units, area for ratio matching
    * - xlead
      - cap_cmim
-     - 18.2 um x 18.2 um
-     - 0.50 pF
+     - 20.8 um x 20.8 um
+     - 0.65 pF
      - lead capacitor, bottom plate on amp
    * - xgain2n, xgain8n
      - NMOS
@@ -911,8 +1173,8 @@ ss, 2.7 V and 85 C to be worse, because mobility falls faster than the
 threshold, and both devices were widened by half. The two gates add about
 15 fF to 22 fF at inn.
 
-The block bench of the string and reservoir gives the figures below at tt
-(``make blocks`` at commit d81dbf0, schematic).
+The block bench of the string and reservoir gives the figures below at tt,
+from the tt corner of the last ``make crossings`` run (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -922,7 +1184,7 @@ The block bench of the string and reservoir gives the figures below at tt
      - Value
      - Unit
    * - Tap ratio error, gain 2, amp 0.6 V to 1.8 V
-     - 0.00007
+     - 0.00005
      - \%
    * - Tap ratio error, gain 8, amp 0.4 V to 2.0 V
      - 0.00011
@@ -937,13 +1199,13 @@ The block bench of the string and reservoir gives the figures below at tt
      - 593
      - ohm
    * - Gain-2 feedback pole without the lead capacitor
-     - 20.1
+     - 16.5
      - MHz
    * - Gain-2 feedback deviation at 20 MHz
-     - -0.05
+     - -0.02
      - dB
    * - Gain-8 feedback deviation at 20 MHz
-     - +2.54
+     - +2.01
      - dB
    * - Reservoir time constant
      - 48.5
@@ -954,7 +1216,7 @@ The block bench of the string and reservoir gives the figures below at tt
 
 The lead capacitor follows the MIM corners while the gate load at inn does
 not. At the crossings of section 8 the gain-2 feedback response at 20 MHz
-ranged from -0.46 dB (ss with bcs passives) to +0.28 dB (ff with wcs
+ranged from -0.48 dB (ss with bcs passives) to +0.35 dB (ff with wcs
 passives).
 
 9.2 Output reservoir
@@ -1116,6 +1378,82 @@ rails. Ripple on the sampler's supply therefore reaches held at about 0.4 %
 of its amplitude. The leakage of held grows with temperature, so the droop is
 largest at the fast corner.
 
+9.4 Power-down
+--------------
+
+One inverter in bias_ref makes sleep from enable, and the switches below pull
+each line to the rail that turns its devices off. The start-up pull-up is cut
+by a series switch and the sense node is held low, so that the kick neither
+fights the pgate pull-up nor draws current. Stage 2 holds out1 at vss, so the
+driver transistor is off and the reference source feeds no current into it.
+Every device is sg13_hv.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 16 18 38
+
+   * - Device
+     - Type
+     - Size
+     - Gate
+     - Pulls in power-down
+   * - xmslpn, xmslpp
+     - inverter
+     - 1 / 0.45, 2 / 0.4 um
+     - enable
+     - makes sleep
+   * - xmoffng
+     - NMOS
+     - 1 / 0.45 um
+     - sleep
+     - ngate to vss, core NMOS off
+   * - xmoffpg
+     - PMOS
+     - 2 / 0.4 um
+     - enable
+     - pgate to vdd, core PMOS off
+   * - xmoffbp
+     - PMOS
+     - 4 / 0.4 um
+     - enable
+     - vbp to vdd, tail and stage-2 source off
+   * - xmoffpc
+     - PMOS
+     - 2 / 0.4 um
+     - enable
+     - vbpc to vdd, PMOS cascodes off
+   * - xmoffbn
+     - NMOS
+     - 2 / 0.45 um
+     - sleep
+     - vbn to vss, sinks off
+   * - xmoffnc
+     - NMOS
+     - 1 / 0.45 um
+     - sleep
+     - vbnc to vss, NMOS cascodes off
+   * - xmscut
+     - PMOS
+     - 1 / 0.4 um
+     - sleep
+     - opens the start-up pull-up
+   * - xmshold
+     - NMOS
+     - 1 / 0.45 um
+     - sleep
+     - sense to vss, kick off
+   * - xmclamp (stage 2)
+     - NMOS
+     - 1 / 0.45 um
+     - sleep
+     - out1 to vss, driver off
+
+A deck that runs the op-amp without the top cell must connect its sleep port
+to bias_ref's sleep, never to a supply, because a high sleep holds out1 at
+vss. The fault startup_pullup_uncut wires the pull-up straight to vdd. It then
+draws about 1.15 uA at tt and 1.26 uA at fast in power-down, and the row
+powerdown_current fails.
+
 10 Open items
 =============
 
@@ -1129,5 +1467,13 @@ and the figures that the model does not reproduce, are listed below.
   instants (section 4.4). No row holds it.
 - Noise is a ``.noise`` estimate of the continuous-time driver and leaves out
   the noise that sampling folds into the held value.
-- The range is meant to change between conversions. No bench measures the
-  settling after a range change.
+- Only the op-amp core is drawn. bias_ref, feedback, the reservoir and the
+  sampler are simulated from their schematics with estimated wire loads, so
+  the string's gain accuracy rests on the kit's mismatch model alone, without
+  the gradients of a drawn string.
+- The wake time is measured with the sampler tracking. A driver that wakes
+  during a hold with the clock running also meets the 133 mV kick of the next
+  track edge, which no row times.
+- The range change and the wake are judged on the settling of res. During a
+  range change inn leaves the span of the two tap voltages by up to 17 mV for
+  a few nanoseconds (section 4.6), which no row limits.

@@ -182,6 +182,18 @@ loop still had 73.6 deg of phase margin there, but the switch pole had lost its
 margin. Both switches are now 4 um (NMOS) and 9 um (PMOS) wide, and the
 project row ``range_switch`` reads 1.61 kohm at slow and 85 C.
 
+1.7 Phase margin lost to the larger string
+------------------------------------------
+
+The string units grew from 2 um by 61.64 um to 4 um by 123.28 um for their
+mismatch. With the lead capacitor left at 0.50 pF the phase margin at fast and
+gain 2 fell from 72.6 deg to 68.8 deg, below the 70 deg kept for the step and
+the kick recovery, because each tap carries four times the substrate
+capacitance. A sweep of Clead at fast gave 70.4, 71.9, 73.3 and 74.8 deg at
+0.55, 0.65, 0.71 and 0.83 pF, with gain 8 between 77.7 and 80.4 deg. Clead is
+now 0.65 pF (20.8 um square), which gives 71.9 deg at fast (``signoff sim``
+of the loop bench on the extracted core).
+
 2 Benches
 =========
 
@@ -247,6 +259,35 @@ includes those cells as schematics, with the string at gain 8 and the sampler
 tracking. The gain moved from 112.0 dB to 112.5 dB at slow and from 106.9 dB
 to 106.4 dB at fast (111.7 dB at tt either way), and now equals the gain that
 the model bench fits.
+
+2.8 Enable held below the swept supply
+--------------------------------------
+
+The bias bench first drove enable from its own source at the corner supply.
+Its line sweep then raised vdd to 3.6 V with enable still at 2.7 V at slow,
+so the power-down PMOS switches, whose gates sit on enable, turned partly on
+and pulled pgate and vbp toward vdd. The bench read -79 %/V. Enable now follows
+vdd through 1 kohm in that bench, as it does in the start-up bench, and the
+row reads 4.2 %/V to 6.0 %/V. The datasheet states that enable must be
+driven from the driver's own supply.
+
+2.9 Magnitude spread hides the mismatch tail
+--------------------------------------------
+
+The dc gain bench prints the gain error as a magnitude, and the 3-sigma row
+takes mean plus three sigma of those magnitudes. Folding the sign shrinks both
+the mean and the spread, so with the first string the row read 0.41 % over 30
+samples at gain 8, while the signed errors gave 0.50 % for their mean plus
+three sigma. The bench also prints the signed error, and the row
+``gain_mismatch_signed_3sigma`` holds it to ±0.5 % on both sides.
+
+2.10 Power-down current under the unit guard
+--------------------------------------------
+
+The power-down current is about 1 nA, a thousandth of its 1 uA limit, and the
+first crossings run refused the figure as one that seems to lack its unit's
+prefix. Both configurations list ``idd_ua`` of the power-down bench as printed
+as it is.
 
 3 Layout
 ========

@@ -241,3 +241,93 @@ now covers it.
      - ``signoff sim`` of the model bench at each corner: 0.23 dB, 0.50 dB
        and 0.04 dB between model and transistor THD; design notes, section
        4.1.
+
+4 Review of the modes and gain accuracy
+=======================================
+
+The work beyond the specification (gain accuracy over mismatch, power-down,
+range change and overload, and the drawn driver) was read against the current
+circuits and benches before it was built. R25 is the project's own entry,
+found while the mismatch rows were written. Figures come from ``signoff sim``
+of ``signoff/turvel.toml``, which simulates the extracted op-amp core with the
+schematics of the other cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - Once bias_ref and the sampler are drawn, sign-off simulates their
+       extraction, so a patch to their schematics no longer moves a figure
+       and both circuit faults (bias_leg_narrow, sampler_well_on_res) stop
+       failing their rows.
+     - high
+     - Each circuit fault in a drawn leaf becomes one slip in both the
+       schematic and the layout script, built with ``make layout``.
+     - Not built yet. It belongs to drawing the remaining leaves. Today
+       bias_ref and the sampler are schematics, so both faults still move
+       their rows.
+   * - R20
+     - With the sample clock running, a driver that wakes during a hold
+       meets a 133 mV kick at the next track edge, so the wake time follows
+       the clock phase and can pass 10 us whatever the driver does.
+     - medium
+     - The wake bench holds sample high through 1 kohm and judges the last
+       instant that res is outside 1.6 mV in a fixed window.
+     - Row ``wake`` at every corner, res at 0.4 V and 2.0 V, after a long
+       power-down and a 200 ns pulse: 0.82 us to 1.43 us (worst at slow,
+       2.0 V, long power-down).
+   * - R21
+     - An overdrive of vref ± 0.2 V at gain 8 asks for only 2.8 V, which the
+       output reaches unsaturated at 3.3 V and 3.6 V, so the recovery row
+       would time a plain step.
+     - medium
+     - The overload bench drives vin to vref ± 0.35 V for 20 us and prints
+       the distance of amp from its rail at the end.
+     - Rows ``overload_saturated`` (16 mV to 27 mV from the rail) and
+       ``overload_recovery`` (1.01 us to 1.12 us) at every corner.
+   * - R22
+     - A sleep port breaks the model bench, which wrote the op-amp's ports
+       from a constant, and four decks that connect bias_ref and the op-amp
+       by position. Tying sleep to the supply holds out1 at vss.
+     - medium
+     - The port lists are fixed, the model takes sleep and ignores it, the
+       model bench reads the ports from the netlist's .subckt line, and every
+       such deck changed with the ports. Decks that run the op-amp alone take
+       sleep from bias_ref.
+     - ``tests/test_ports.py`` and rows ``model_agreement`` and
+       ``model_open_loop_gain`` at every corner.
+   * - R23
+     - The range buffer breaks one switch device as it makes the other, so
+       for a fraction of a nanosecond inn can float on its capacitance.
+     - low
+     - None to the circuit. The range bench prints the largest excursion of
+       inn from its final value and the largest excursion outside the span
+       of the two tap voltages.
+     - Row ``range_change`` (0.52 us to 0.78 us). inn moves by up to 233 mV,
+       which is the step to the new tap that the loop then removes. It leaves
+       the span of the two taps by 4.5 mV (slow) to 17 mV (fast).
+   * - R24
+     - The string unit of 2 um by 61.64 um has a relative sigma of 0.145 %,
+       so the gain-8 error's mean plus three sigma is about 0.53 % at tt,
+       over the specification's 0.5 %, which the nominal row never sees.
+     - high
+     - The units are 4 um by 123.28 um (half the sigma) and Clead is 0.65 pF
+       for their larger capacitance.
+     - Rows ``gain_mismatch`` and ``gain_mismatch_3sigma``, 30 samples at
+       tt: worst sample 0.26 % and mean plus three sigma 0.33 % at gain 8.
+       The phase margin is at least 71.9 deg (fast, gain 2).
+   * - R25
+     - The 3-sigma row takes the spread of the gain error's magnitude, which
+       folds about zero. With the first string it read 0.41 % at gain 8
+       where the signed errors gave 0.50 %.
+     - medium
+     - The dc gain bench prints the signed error as well, and a row holds its
+       mean and three sigma within ±0.5 %.
+     - Row ``gain_mismatch_signed_3sigma``, 30 samples at tt: -0.33 % to
+       +0.09 % over both ranges.

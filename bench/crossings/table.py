@@ -17,7 +17,7 @@ CONFIG   = "bench/crossings/crossings.toml"
 RUN      = ROOT / "build/signoff/crossings"
 DOCUMENT = ROOT / "doc/crossings.rst"
 
-HEAD = f"""\
+TITLE = """\
 .. ----------------------------------------------------------------------------
 .. crossings.rst    Benches at the crossings of the ranges
 .. ----------------------------------------------------------------------------
@@ -26,18 +26,18 @@ HEAD = f"""\
 =====================================
 Turvel benches at the range crossings
 =====================================
-
-Turvel is signed off at the corners tt, slow and fast. The specification's
-supply, temperature and process ranges also cross in ways that these corners
-do not reach. Each block's testbench, the whole driver's loop and step benches
-and the power-down and wake benches were run once at the crossings below,
-outside CI, by ``signoff run {CONFIG}``, which ``make crossings`` starts. The
-op-amp core is simulated from its extraction with capacitance and every other
-cell from its schematic, as in sign-off, except that the op-amp testbench
-places both stages from their schematics so that its device probes reach them.
-The limits are the working criteria of each bench, given as rows of the
-configuration with the reason for each.
 """
+
+INTRODUCTION = (
+    "Turvel is signed off at the corners tt, slow and fast. The specification's supply, temperature and "
+    "process ranges also cross in ways that these corners do not reach. Each block's testbench, the whole "
+    "driver's loop and step benches and the power-down and wake benches were run once at the crossings "
+    f"below, outside CI, by ``signoff run {CONFIG}``, which ``make crossings`` starts. The op-amp core is "
+    "simulated from its extraction with capacitance and every other cell from its schematic, as in "
+    "sign-off, except that the op-amp testbench places both stages from their schematics so that its "
+    "device probes reach them. The limits are the working criteria of each bench, given as rows of the "
+    "configuration with the reason for each."
+)
 
 
 def paragraph(words):
@@ -74,7 +74,7 @@ def main():
     names = [corner["name"] for corner in corners]
 
     # ---- corners ------------------------------------------------------------
-    text = [HEAD, "1 Crossings\n===========\n",
+    text = [TITLE, paragraph(INTRODUCTION), "1 Crossings\n===========\n",
             "The crossings are given in the table below, with tt as the reference.\n",
             table(["Name", "MOS", "Supply (V)", "Temperature (C)", "Resistors", "Capacitors"],
                   [[corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
