@@ -39,13 +39,13 @@ xrpc  vdd   plift vss    rppd w=0.5u l=380u                                     
 * ---- power-down --------------------------------------------------------------
 * Sleep is the inverse of enable. Every gate line is pulled to the rail that
 * turns its devices off, so no branch of the core, legs or stages conducts.
-xmslpn sleep enable vss  vss sg13_hv_nmos w=1u  l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u  ; drives six small gates and the stage-2 clamp
+xmslpn sleep enable vss  vss sg13_hv_nmos w=1u  l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u  ; drives five small gates and the stage-2 clamp
 xmslpp sleep enable vdd  vdd sg13_hv_pmos w=2u  l=0.4u  as=0.8p ad=0.8p ps=4.8u pd=4.8u  ; twice the NMOS for equal edges
 xmoffng ngate sleep vss  vss sg13_hv_nmos w=1u  l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u  ; core NMOS off
 xmoffpg pgate enable vdd vdd sg13_hv_pmos w=2u  l=0.4u  as=0.8p ad=0.8p ps=4.8u pd=4.8u  ; core PMOS off
-xmoffbp vbp   enable vdd vdd sg13_hv_pmos w=4u  l=0.4u  as=1.6p ad=1.6p ps=8.8u pd=8.8u  ; tail and stage-2 source off, 2.5 pF of gate
+xmoffbp vbp   enable vdd vdd sg13_hv_pmos w=4u  l=0.4u  as=1.6p ad=1.6p ps=8.8u pd=8.8u  ; tail and stage-2 source off, the largest gate line
 xmoffpc vbpc  enable vdd vdd sg13_hv_pmos w=2u  l=0.4u  as=0.8p ad=0.8p ps=4.8u pd=4.8u  ; PMOS cascodes off
-xmoffbn vbn   sleep  vss vss sg13_hv_nmos w=2u  l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u  ; sinks off, 1.5 pF of gate
+xmoffbn vbn   sleep  vss vss sg13_hv_nmos w=2u  l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u  ; sinks off, their long gates
 xmoffnc vbnc  sleep  vss vss sg13_hv_nmos w=1u  l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u  ; NMOS cascodes off
 
 * ---- wire estimates --------------------------------------------------------

@@ -498,8 +498,9 @@ The Verilog-A macromodel ``model/opamp.va`` stands in for the op-amp core in
 the driver's benches and carries the long records of section 4.5. The model
 bench fits it to the extracted core with its real bias at each corner and
 compares the two on the THD record. The table below gives the fitted figures
-and the comparison from ``signoff sim signoff/turvel.toml model`` at each
-corner (``make fits``) on the revision that added the model. The source of
+and the comparison from the model bench in the final ``signoff run
+signoff/turvel.toml`` of CI on this revision, with the power-down ports and
+the 4 um string. The source of
 the fitted figures is the extracted core, and the THD pairs name the model
 first.
 
@@ -518,9 +519,9 @@ first.
      - 106.4
      - dB
    * - Dominant pole
-     - 36.3
+     - 36.2
      - 27.6
-     - 81.0
+     - 80.9
      - Hz
    * - Gain-bandwidth product, at 100 kHz
      - 13.9
@@ -533,7 +534,7 @@ first.
      - 7.8
      - V/us
    * - Slew rate, falling
-     - 12.0
+     - 11.9
      - 7.7
      - 18.0
      - V/us
@@ -545,7 +546,7 @@ first.
    * - Systematic input offset
      - 125
      - 72
-     - 171
+     - 170
      - uV
    * - Quadratic and cubic terms, k2 and k3
      - -0.058, 0.083
@@ -568,9 +569,9 @@ first.
      - -83.2, -83.2
      - dBc
    * - Model against transistor THD (limit ≤ 3 dB)
-     - 0.23
-     - 0.50
-     - 0.04
+     - 0.21
+     - 0.51
+     - 0.06
      - dB
    * - THD of res at the sampling instants, model and transistors
      - -119.0, -104.1
@@ -578,9 +579,9 @@ first.
      - -117.0, -102.1
      - dBc
    * - CPU time of the record, model and transistors
-     - 39, 108
-     - 39, 109
-     - 39, 108
+     - 71, 186
+     - 75, 177
+     - 70, 173
      - s
 
 The model meets the specification's 3 dB agreement on the held samples at
@@ -589,8 +590,10 @@ transistors in both runs. The distortion of res is 13.3 dB to 14.9 dB lower in
 the model. Its harmonics are mostly in quadrature in the transistors, so they
 come from memory (most likely the level-dependent recovery from the sampling
 capacitor's kick), which the model does not have. The fitted open-loop gain is
-held to 80 dB by a project row of its own. The model saves a factor of about 3
-in CPU time, because bias_ref, feedback and the sampler stay transistors.
+held to 80 dB by a project row of its own. The model saves a factor of about
+2.5 in CPU time, because bias_ref, feedback and the sampler stay transistors.
+The CPU times were taken while the rest of the sign-off run shared the
+machine's cores, and an unloaded run gave 39 s and 108 s at tt.
 
 4.5 Long records and converter linearity
 ----------------------------------------
@@ -775,7 +778,11 @@ time is to res within 1.6 mV (0.1 % of 1.6 V) of its final value.
 
 The power-down current is leakage alone, about a thousandth of its limit. A
 long power-down starts the run from the power-down operating point, and the
-short one is a 200 ns low pulse on enable from a running driver. The two
+short one is a 200 ns low pulse on enable from a running driver. At slow the
+power-down operating point converged only through ngspice's transient
+fallback, most likely because the inner nodes of the off core are held by
+leakage alone, so the long case there starts from the end of that
+pseudo-transient. The two
 differ by at most 0.12 us. The wake time is measured with the sampler
 tracking, because with the clock running the figure would follow the clock
 phase. A driver that wakes during a hold also meets a kick of about 133 mV at

@@ -84,22 +84,22 @@ The drawn core is judged on its own by `signoff run signoff/opamp.toml`, which g
 | area | reported | 20,647 um² (65.4 x 315.7 um) |
 | wiring capacitance | reported | 569 fF |
 
-The model rows come from the model bench, which fits the Verilog-A macromodel `model/opamp.va` to the extracted core with its real bias at each corner and then runs the THD record twice, once with the model in place of the op-amp and once with the transistors. Its main figures are given below, from the same run.
+The model rows come from the model bench, which fits the Verilog-A macromodel `model/opamp.va` to the extracted core with its real bias at each corner and then runs the THD record twice, once with the model in place of the op-amp and once with the transistors. Its main figures are given below, from the model bench in the last `signoff run` of CI.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| open-loop gain (dB) and dominant pole (Hz) | 111.7, 36.3 | 112.5, 27.6 | 106.4, 81.0 |
+| open-loop gain (dB) and dominant pole (Hz) | 111.7, 36.2 | 112.5, 27.6 | 106.4, 80.9 |
 | gain-bandwidth product at 100 kHz (MHz) | 13.9 | 11.7 | 16.9 |
-| slew rate, rising and falling (V/us) | 5.3, 12.0 | 3.4, 7.7 | 7.8, 18.0 |
-| input offset, systematic (uV) | 125 | 72 | 171 |
+| slew rate, rising and falling (V/us) | 5.3, 11.9 | 3.4, 7.7 | 7.8, 18.0 |
+| input offset, systematic (uV) | 125 | 72 | 170 |
 | THD of the held samples, model and transistors (dBc) | -87.0, -87.2 | -86.0, -86.5 | -83.2, -83.2 |
 | THD of res at the sampling instants, model and transistors (dBc) | -119.0, -104.1 | -118.6, -105.3 | -117.0, -102.1 |
 | largest static transfer departure, 0.4 V to 2.0 V, input-referred (uV) | 0.04 | 0.03 | 0.09 |
-| CPU time of the record, model and transistors (s) | 39, 108 | 39, 109 | 39, 108 |
+| CPU time of the record, model and transistors, with the rest of the run sharing the cores (s) | 71, 186 | 75, 177 | 70, 173 |
 
 The model agrees with the transistors on the held samples, whose distortion the sampler sets. It does not reproduce the distortion of res, which is 13.3 dB to 14.9 dB lower in the model and mostly in quadrature in the transistors, so it comes from memory that the model leaves out (design notes, section 4.5). The model saves less CPU time than its size suggests, because bias_ref, feedback and the sampler stay transistors in both runs.
 
-The string current through the 10 ohm source of vref accounts for about 0.11 % of the gain-8 error, by calculation. The noise figure is a `.noise` estimate with the sampler held in track, because ngspice has no periodic noise analysis. A start-up time of 0 us means that the core current is within 2 % of its static value by the time the supply passes 2.7 V. The offset sigma of 300 mismatch samples of the extracted core was 0.93 mV before the power-down devices were added, and the 30 samples read 0.81 mV now (1.04 mV before, with other draws). The mismatch rows run at tt alone. The nominal dc gain error is 0.016 % at gain 2 and 0.111 % at gain 8 at tt, and the mean plus three sigma of the signed error over the string's mismatch is 0.085 % and 0.333 % (datasheet, section 4.7). The power-down, wake, range-change and overload figures are described in the datasheet, section 4.6. One THD run at tt takes 132 s on one core, and the whole sign-off run takes 32 CPU minutes. The supply, temperature and process crossings that the corners do not reach are recorded in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside CI).
+The string current through the 10 ohm source of vref accounts for about 0.11 % of the gain-8 error, by calculation. The noise figure is a `.noise` estimate with the sampler held in track, because ngspice has no periodic noise analysis. A start-up time of 0 us means that the core current is within 2 % of its static value by the time the supply passes 2.7 V. The offset sigma of 300 mismatch samples of the extracted core was 0.93 mV before the power-down devices were added, and the 30 samples read 0.81 mV now (1.04 mV before, with other draws). The mismatch rows run at tt alone. The nominal dc gain error is 0.016 % at gain 2 and 0.111 % at gain 8 at tt, and the mean plus three sigma of the signed error over the string's mismatch is 0.085 % and 0.333 % (datasheet, section 4.7). The power-down, wake, range-change and overload figures are described in the datasheet, section 4.6. One THD run at tt takes 132 s on one core. The last `.ci/run` on a clean clone with an empty HOME took 15 min 53 s of wall time on 8 cores (88 CPU minutes), within the 30-minute aim, with 142 unit tests passed and SIGNOFF PASS from both configurations. The supply, temperature and process crossings that the corners do not reach are recorded in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside CI).
 
 The spectrum of the held samples at gain 8 and the loop gain in both ranges are shown below, both from `signoff sim` at tt (`make plots`). The datasheet has the step at res and the noise density as well. The drawn core follows, made by `layout/plot.py`: the Miller capacitor at the top, stage 2 below it, then the PMOS mirror and cascodes, the NMOS cascodes and sinks, the common-centroid input pair and its tail at the bottom.
 
