@@ -668,8 +668,8 @@ With enable low, bias_ref pulls every gate line of the core, the bias legs and
 both stages to the rail that turns its devices off, cuts its start-up pull-up
 and holds the sense node low, and stage 2 holds out1 at vss. The op-amp output
 is then high-impedance and amp rests at vref through the string, so res holds
-1.2 V for the ADC. When enable rises, the start-up kick restarts the core and
-the bias lines return to their levels before the loop settles res. The range
+1.2 V for the ADC. When enable rises, the start-up kick restarts the core, the
+bias lines return and the loop settles res. The range
 pin may change while the driver runs. The change is made on a rising edge of
 sample so that it is complete inside one track window. An input beyond the
 range drives amp to a rail, and the driver recovers within one track window
@@ -778,12 +778,11 @@ time is to res within 1.6 mV (0.1 % of 1.6 V) of its final value.
 
 The power-down current is leakage alone, about a thousandth of its limit. A
 long power-down starts the run from the power-down operating point, and the
-short one is a 200 ns low pulse on enable from a running driver. At slow the
-power-down operating point converged only through ngspice's transient
-fallback, most likely because the inner nodes of the off core are held by
-leakage alone, so the long case there starts from the end of that
-pseudo-transient. The two
-differ by at most 0.12 us. The wake time is measured with the sampler
+short one is a 200 ns low pulse on enable from a running driver. The two
+differ by at most 0.12 us. At slow the power-down operating point converged
+only through ngspice's transient fallback, most likely because the inner nodes
+of the off core are held by leakage alone, so the long case there starts from
+the end of that pseudo-transient. The wake time is measured with the sampler
 tracking, because with the clock running the figure would follow the clock
 phase. A driver that wakes during a hold also meets a kick of about 133 mV at
 the next track edge (0.8 V from vref, shared by 20 pF and 4 pF), which that
@@ -796,11 +795,10 @@ The range buffer breaks one switch device as it makes the other, so for a
 fraction of a nanosecond no switch conducts and inn floats on its
 capacitance. The second figure is how far inn leaves the span of the two tap
 voltages, which a float kicked by the switch gates would show and a loop
-transient alone would not. It reaches 17 mV at fast for a few nanoseconds,
-and the range-change times above include it. The overload figures show that
-amp reached within 27 mV of the rail it was driven to, so both recoveries
-start from saturation, with out1 and the fold nodes out of their working
-range.
+transient alone would not. It reaches 17 mV at fast, and the range-change
+times above include its effect on res. The overload figures show that amp
+reached within 27 mV of the rail it was driven to, so both recoveries start
+from saturation.
 
 4.7 Gain error over mismatch
 ----------------------------

@@ -187,12 +187,11 @@ project row ``range_switch`` reads 1.61 kohm at slow and 85 C.
 
 The string units grew from 2 um by 61.64 um to 4 um by 123.28 um for their
 mismatch. With the lead capacitor left at 0.50 pF the phase margin at fast and
-gain 2 fell from 72.6 deg to 68.8 deg, below the 70 deg kept for the step and
-the kick recovery, because each tap carries four times the substrate
-capacitance. A sweep of Clead at fast gave 70.4, 71.9, 73.3 and 74.8 deg at
-0.55, 0.65, 0.71 and 0.83 pF, with gain 8 between 77.7 and 80.4 deg. Clead is
-now 0.65 pF (20.8 um square), which gives 71.9 deg at fast (``signoff sim``
-of the loop bench on the extracted core).
+gain 2 fell from 72.6 deg to 68.8 deg, below the 70 deg aimed for, because each
+tap carries four times the substrate capacitance. A sweep of Clead at fast gave
+70.4, 71.9, 73.3 and 74.8 deg at 0.55, 0.65, 0.71 and 0.83 pF, with gain 8
+between 77.7 and 80.4 deg. Clead is now 0.65 pF (20.8 um square), which gives
+71.9 deg at fast (``signoff sim`` of the loop bench on the extracted core).
 
 2 Benches
 =========
