@@ -99,7 +99,7 @@ The model rows come from the model bench, which fits the Verilog-A macromodel `m
 
 The model agrees with the transistors on the held samples, whose distortion the sampler sets. It does not reproduce the distortion of res, which is 13.3 dB to 14.9 dB lower in the model and mostly in quadrature in the transistors, so it comes from memory that the model leaves out (design notes, section 4.5). The model saves less CPU time than its size suggests, because bias_ref, feedback and the sampler stay transistors in both runs.
 
-The string current through the 10 ohm source of vref accounts for about 0.11 % of the gain-8 error, by calculation. The noise figure is a `.noise` estimate with the sampler held in track, because ngspice has no periodic noise analysis. A start-up time of 0 us means that the core current is within 2 % of its static value by the time the supply passes 2.7 V. The offset sigma of 300 mismatch samples of the extracted core was 0.93 mV before the power-down devices were added, and the 30 samples read 0.81 mV now (1.04 mV before, with other draws). The mismatch rows run at tt alone. The nominal dc gain error is 0.016 % at gain 2 and 0.111 % at gain 8 at tt, and the mean plus three sigma of the signed error over the string's mismatch is 0.085 % and 0.333 % (datasheet, section 4.7). The power-down, wake, range-change and overload figures are described in the datasheet, section 4.6. One THD run at tt takes 132 s on one core. The last `.ci/run` on a clean clone with an empty HOME took 15 min 53 s of wall time on 8 cores (88 CPU minutes), within the 30-minute aim, with 142 unit tests passed and SIGNOFF PASS from both configurations. The supply, temperature and process crossings that the corners do not reach are recorded in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside CI).
+The string current through the 10 ohm source of vref accounts for about 0.11 % of the gain-8 error, by calculation. The noise figure is a `.noise` estimate with the sampler held in track, because ngspice has no periodic noise analysis. A start-up time of 0 us means that the core current is within 2 % of its static value by the time the supply passes 2.7 V. The offset sigma of 300 mismatch samples of the extracted core was 0.93 mV before the power-down devices were added, and the 30 samples read 0.81 mV now (1.04 mV before, with other draws). The mismatch rows run at tt alone. The nominal dc gain error is 0.016 % at gain 2 and 0.111 % at gain 8 at tt, and the mean plus three sigma of the signed error over the string's mismatch is 0.085 % and 0.333 % (datasheet, section 4.7). The power-down, wake, range-change and overload figures are described in the datasheet, section 4.6. One THD run at tt takes 132 s on one core. `.ci/run` on a clean clone with an empty HOME takes about 16 minutes of wall time on 8 cores (15 min 53 s and 15 min 46 s in two runs, 88 and 89 CPU minutes), within the 30-minute aim, with 142 unit tests passed and SIGNOFF PASS from both configurations. The supply, temperature and process crossings that the corners do not reach are recorded in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside CI).
 
 The spectrum of the held samples at gain 8 and the loop gain in both ranges are shown below, both from `signoff sim` at tt (`make plots`). The datasheet has the step at res and the noise density as well. The drawn core follows, made by `layout/plot.py`: the Miller capacitor at the top, stage 2 below it, then the PMOS mirror and cascodes, the NMOS cascodes and sinks, the common-centroid input pair and its tail at the bottom.
 
