@@ -56,6 +56,7 @@ cwbp  vbp   vss 10f
 cwbn  vbn   vss 10f
 cwbnc vbnc  vss 10f
 cwbpc vbpc  vss 10f
+cwsp  spsw  vss 1f
 cwsl  sleep vss 10f
 cwen  enable vss 4f
 

@@ -779,7 +779,9 @@ time is to res within 1.6 mV (0.1 % of 1.6 V) of its final value.
 The power-down current is leakage alone, about a thousandth of its limit. A
 long power-down starts the run from the power-down operating point, and the
 short one is a 200 ns low pulse on enable from a running driver. The two
-differ by at most 0.12 us. At slow the power-down operating point converged
+differ by at most 0.12 us. As the bias lines return, the loop overshoots: at
+slow after a long power-down res peaks at 2.16 V on its way to 2.0 V (amp at
+2.21 V) before it settles. At slow the power-down operating point converged
 only through ngspice's transient fallback, most likely because the inner nodes
 of the off core are held by leakage alone, so the long case there starts from
 the end of that pseudo-transient. The wake time is measured with the sampler
