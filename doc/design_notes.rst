@@ -397,3 +397,14 @@ change between samples and whose speed follows the output level in the
 transistors but not in the model. The comparison is printed by the model
 bench and has no row. The held-sample THD, which the sampler dominates,
 agrees within 0.5 dB at every corner.
+
+4.6 Slew deck stopped with the larger string
+--------------------------------------------
+
+Once the string units grew, the model bench stopped at tt and slow, because
+ngspice's timestep became too small in the macromodel's run of the slew deck
+at the 5 ns falling input edge. The fast corner still ran, and the same deck
+with the old string ran at every corner. The input edges of the slew deck now
+take 20 ns, which is still far shorter than the slew of about 0.3 us. The
+fitted slew rates at fast stayed within 0.1 % (7.77 V/us and 17.98 V/us), and
+model_agreement reads 0.21 dB, 0.51 dB and 0.06 dB at tt, slow and fast.
