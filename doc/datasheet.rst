@@ -375,7 +375,7 @@ kept for cases found during design.
      - gain 2, 1.2 Vpp at res, 5.469 kHz
      - 82.9 (fast)
      - 87.2
-     - 89.1 (slow)
+     - 89.0 (slow)
      - ≥ 76, goal
      - dB
      - extracted core
@@ -569,19 +569,19 @@ first.
      - -83.2, -83.2
      - dBc
    * - Model against transistor THD (limit ≤ 3 dB)
-     - 0.21
-     - 0.51
-     - 0.06
+     - 0.20
+     - 0.54
+     - 0.04
      - dB
    * - THD of res at the sampling instants, model and transistors
-     - -119.0, -104.1
+     - -118.9, -104.1
      - -118.6, -105.3
      - -117.0, -102.1
      - dBc
    * - CPU time of the record, model and transistors
-     - 71, 186
-     - 75, 177
-     - 70, 173
+     - 65, 155
+     - 66, 167
+     - 69, 168
      - s
 
 The model meets the specification's 3 dB agreement on the held samples at
@@ -716,7 +716,7 @@ time is to res within 1.6 mV (0.1 % of 1.6 V) of its final value.
      - gain 8, res at 2.0 V, sampler tracking
      - 1.03
      - 1.31
-     - 0.84
+     - 0.85
      - ≤ 10
      - us
    * - Wake time, 200 ns power-down

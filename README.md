@@ -56,12 +56,12 @@ The table gives each row's figure at each corner from `signoff sim` runs of ever
 | input offset sigma, 30 samples (offset) | ≤ 2 mV | 0.81 mV | | | extracted core, mismatch |
 | start-up after 2.7 V, 10 us and 1 ms ramps (startup) | ≤ 20 us | 0 us | 0 us | 0 us | extracted core |
 | supply current (supply) | ≤ 360 uA | 287 uA | | | extracted core |
-| SFDR, gain 2, 1.2 Vpp (sfdr, stretch) | ≥ 76 dB | 87.2 dB | 89.1 dB | 82.9 dB | extracted core |
+| SFDR, gain 2, 1.2 Vpp (sfdr, stretch) | ≥ 76 dB | 87.2 dB | 89.0 dB | 82.9 dB | extracted core |
 | PSRR at 1 kHz, gain 8 (psrr, stretch) | ≥ 60 dB | 83.4 dB | 82.7 dB | 80.3 dB | extracted core |
 | droop of a held sample as res falls 1.6 V (hold, own row) | ≤ 2 mV | 0 mV | 0 mV | 0.007 mV | schematic (sampler) |
 | reference line regulation, -40 C and 85 C (bias, own row) | ≤ 10 %/V | 5.9 %/V | 6.0 %/V | 5.8 %/V | schematic (bias_ref) |
 | range switch resistance, -40 C and 85 C (switch, own row) | ≤ 2000 ohm | 747 ohm | 1610 ohm | 565 ohm | schematic (feedback) |
-| model against transistor THD, held samples (model) | ≤ 3 dB | 0.21 dB | 0.51 dB | 0.06 dB | model and extracted core |
+| model against transistor THD, held samples (model) | ≤ 3 dB | 0.20 dB | 0.54 dB | 0.04 dB | model and extracted core |
 | open-loop gain fitted for the model, with bias_ref (model, own row) | ≥ 80 dB | 111.7 dB | 112.5 dB | 106.4 dB | extracted core |
 | dc gain error over mismatch, worst of 30 samples, gain 2 and gain 8 (dcgain, own row) | ≤ 0.5 % | 0.053 %, 0.262 % | | | extracted core, mismatch |
 | dc gain error over mismatch, mean plus 3 sigma of magnitudes, gain 2 and gain 8 (dcgain, own row) | ≤ 0.5 % | 0.069 %, 0.329 % | | | extracted core, mismatch |
@@ -93,13 +93,13 @@ The model rows come from the model bench, which fits the Verilog-A macromodel `m
 | slew rate, rising and falling (V/us) | 5.3, 11.9 | 3.4, 7.7 | 7.8, 18.0 |
 | input offset, systematic (uV) | 125 | 72 | 170 |
 | THD of the held samples, model and transistors (dBc) | -87.0, -87.2 | -86.0, -86.5 | -83.2, -83.2 |
-| THD of res at the sampling instants, model and transistors (dBc) | -119.0, -104.1 | -118.6, -105.3 | -117.0, -102.1 |
+| THD of res at the sampling instants, model and transistors (dBc) | -118.9, -104.1 | -118.6, -105.3 | -117.0, -102.1 |
 | largest static transfer departure, 0.4 V to 2.0 V, input-referred (uV) | 0.04 | 0.03 | 0.09 |
-| CPU time of the record, model and transistors, with the rest of the run sharing the cores (s) | 71, 186 | 75, 177 | 70, 173 |
+| CPU time of the record, model and transistors, with the rest of the run sharing the cores (s) | 65, 155 | 66, 167 | 69, 168 |
 
 The model agrees with the transistors on the held samples, whose distortion the sampler sets. It does not reproduce the distortion of res, which is 13.3 dB to 14.9 dB lower in the model and mostly in quadrature in the transistors, so it comes from memory that the model leaves out (design notes, section 4.5). The model saves less CPU time than its size suggests, because bias_ref, feedback and the sampler stay transistors in both runs.
 
-The string current through the 10 ohm source of vref accounts for about 0.11 % of the gain-8 error, by calculation. The noise figure is a `.noise` estimate with the sampler held in track, because ngspice has no periodic noise analysis. A start-up time of 0 us means that the core current is within 2 % of its static value by the time the supply passes 2.7 V. The offset sigma of 300 mismatch samples of the extracted core was 0.93 mV before the power-down devices were added, and the 30 samples read 0.81 mV now (1.04 mV before, with other draws). The mismatch rows run at tt alone. The nominal dc gain error is 0.016 % at gain 2 and 0.111 % at gain 8 at tt, and the mean plus three sigma of the signed error over the string's mismatch is 0.085 % and 0.333 % (datasheet, section 4.7). The power-down, wake, range-change and overload figures are described in the datasheet, section 4.6. One THD run at tt takes 132 s on one core. `.ci/run` on a clean clone with an empty HOME takes about 16 minutes of wall time on 8 cores (15 min 53 s and 15 min 46 s in two runs, 88 and 89 CPU minutes), within the 30-minute aim, with 142 unit tests passed and SIGNOFF PASS from both configurations. The supply, temperature and process crossings that the corners do not reach are recorded in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside CI).
+The string current through the 10 ohm source of vref accounts for about 0.11 % of the gain-8 error, by calculation. The noise figure is a `.noise` estimate with the sampler held in track, because ngspice has no periodic noise analysis. A start-up time of 0 us means that the core current is within 2 % of its static value by the time the supply passes 2.7 V. The offset sigma of 300 mismatch samples of the extracted core was 0.93 mV before the power-down devices were added, and the 30 samples read 0.81 mV now (1.04 mV before, with other draws). The mismatch rows run at tt alone. The nominal dc gain error is 0.016 % at gain 2 and 0.111 % at gain 8 at tt, and the mean plus three sigma of the signed error over the string's mismatch is 0.085 % and 0.333 % (datasheet, section 4.7). The power-down, wake, range-change and overload figures are described in the datasheet, section 4.6. One THD run at tt takes 132 s on one core. `.ci/run` on a clean clone with an empty HOME takes about 16 minutes of wall time on 8 cores (15 min 53 s, 15 min 46 s and 13 min 36 s in three runs, 78 to 89 CPU minutes), within the 30-minute aim, with 142 unit tests passed and SIGNOFF PASS from both configurations. The supply, temperature and process crossings that the corners do not reach are recorded in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside CI).
 
 The spectrum of the held samples at gain 8 and the loop gain in both ranges are shown below, both from `signoff sim` at tt (`make plots`). The datasheet has the step at res and the noise density as well. The drawn core follows, made by `layout/plot.py`: the Miller capacitor at the top, stage 2 below it, then the PMOS mirror and cascodes, the NMOS cascodes and sinks, the common-centroid input pair and its tail at the bottom.
 
