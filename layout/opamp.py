@@ -2,24 +2,11 @@
 # opamp.py    Op-amp core drawn from the SG13G2 PCells
 # ----------------------------------------------------------------------------
 
-import os
 import sys
 from collections import defaultdict
 from dataclasses import dataclass
-from pathlib import Path
 
-if "PDK_ROOT" not in os.environ:
-    sys.exit("opamp.py: PDK_ROOT is not set")
-KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
-sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api" / "source" / "python")]
-
-try:
-    import klayout.db as db
-    import sg13g2_pycell_lib  # noqa: F401
-except ImportError as error:
-    sys.exit(f"opamp.py: {error}, run it with $PYTHON_EXE")
-
-GDS = Path(__file__).parent.parent / "build" / "gds" / "opamp.gds"
+from canvas import METAL1, METAL2, METAL3, METAL5, NWELL, POLY, THICK, TOPMETAL1, Canvas, db, um
 
 
 # ----------------------------------------------------------------------------
@@ -55,18 +42,8 @@ CC_L = 51.6
 
 
 # ----------------------------------------------------------------------------
-# Layers and spacings (um)
+# Spacings (um)
 # ----------------------------------------------------------------------------
-
-POLY      = (5, 0)
-METAL1    = (8, 0)
-METAL2    = (10, 0)
-METAL3    = (30, 0)
-METAL5    = (67, 0)
-TOPMETAL1 = (126, 0)
-NWELL     = (31, 0)
-THICK     = (44, 0)
-LABEL     = (30, 25)
 
 UNIT_GAP    = 1.0    # Activ to Activ between units
 STRAP_W     = 0.8    # Metal2 straps
@@ -86,49 +63,9 @@ RIGHT = [["fold2", "sleep"], ["inp", "out1"], ["vbpc", "top2", "zero"], ["vbp"],
 PORTS = ["vdd", "vss", "inp", "inn", "amp", "vbp", "vbpc", "vbnc", "vbn", "sleep"]
 
 
-def um(value):
-    return f"{value:g}u"
-
-
 # ----------------------------------------------------------------------------
-# Drawing
+# Trunks
 # ----------------------------------------------------------------------------
-
-class Canvas:
-    def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("opamp")
-        self.variants = {}
-
-    def box(self, layer, x1, y1, x2, y2):
-        index = self.layout.layer(*layer)
-        self.top.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def variant(self, name, **params):
-        key = (name, *sorted(params.items()))
-        if key not in self.variants:
-            cell = self.layout.create_cell(name, "SG13_dev", params)
-            if cell is None:
-                sys.exit(f"opamp.py: the kit has no PCell {name}")
-            self.variants[key] = cell
-        return self.variants[key]
-
-    def place(self, cell, trans):
-        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
-
-    def via(self, bottom, top, x, y, columns=1, rows=2, **more):
-        cell = self.variant("via_stack", b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows, **more)
-        self.place(cell, db.DTrans(x, y))
-
-    def shapes(self, cell, layer):
-        index = self.layout.layer(*layer)
-        return sorted((polygon.bbox() for polygon in db.Region(cell.begin_shapes_rec(index)).merged().each()),
-                      key=lambda box: box.left)
-
-    def label(self, text, x, y):
-        self.top.shapes(self.layout.layer(*LABEL)).insert(db.DText(text, x, y))
-
 
 class Router:
     """Metal2 straps and Metal1 tie rails, joined by vertical Metal3 trunks."""
@@ -268,9 +205,8 @@ class Stack:
             second.draw(router, self.x0, top_origin, True)
             ties.append(top_origin - second.gate_tie + TIE_H / 2)
         tap = "ntap1" if first.pmos else "ptap1"
-        cell = canvas.variant(tap, w=um(2 * self.half), l=um(TIE_H))
         for middle in ties:
-            canvas.place(cell, db.DTrans(self.x0 - self.half, middle - TIE_H / 2))
+            canvas.tie(tap, self.x0 - self.half, middle - TIE_H / 2, self.x0 + self.half, middle + TIE_H / 2)
             router.rail(body, middle, self.x0 - self.half, self.x0 + self.half)
         if first.pmos:
             canvas.box(NWELL, self.x0 - self.half - WELL_MARGIN, y - WELL_MARGIN,
@@ -294,7 +230,7 @@ def split(units):
 # ----------------------------------------------------------------------------
 
 def draw():
-    canvas = Canvas()
+    canvas = Canvas("opamp")
 
     # ---- rows ---------------------------------------------------------------
     lower, upper = split(PAIR.units)
@@ -386,14 +322,7 @@ def draw():
 
 
 def main():
-    canvas = draw()
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    options.select_cell(canvas.top.cell_index())
-    canvas.layout.write(str(GDS), options)
-    box = canvas.top.dbbox()
-    print(f"{GDS}: opamp {box.width():.2f} x {box.height():.2f} um")
+    draw().write()
 
 
 if __name__ == "__main__":

@@ -9,45 +9,33 @@ import re
 import sys
 from pathlib import Path
 
-try:
-    import klayout.db as db
-except ImportError:
-    sys.exit("rules.py: klayout.db is not importable here, run it with $PYTHON_EXE")
+from canvas import (ACTIV, CONT, IND, METAL1, METAL2, METAL3, METAL4, METAL5, NSD_BLOCK, NWELL, PSD, PWELL_BLOCK,
+                    TEXT_DATATYPE, TOPMETAL1, TOPMETAL2, TOPVIA1, TOPVIA2, VIA1, VIA2, VIA3, VIA4, db)
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "opamp.gds"
 CELL = "opamp"
 TIE_NET = "vss"
 
-# ----------------------------------------------------------------------------
-# SG13G2 layers (GDS layer, datatype)
-# ----------------------------------------------------------------------------
-
-ACTIV       = (1, 0)
-PSD         = (14, 0)
-NSD_BLOCK   = (7, 21)
-NWELL       = (31, 0)
-PWELL_BLOCK = (46, 21)
-IND         = (27, 0)
-CONT        = (6, 0)
-
-# Conductors from the first contact up, with their label datatypes (text 25,
-# pin 2) where the layer is a metal.
+# Conductors from the first contact up, with their label datatypes (text and
+# pin) where the layer is a metal.
+PIN_DATATYPE = 2
+LABELS = (TEXT_DATATYPE, PIN_DATATYPE)
 STACK = [
-    ("cont",      CONT,       ()),
-    ("metal1",    (8, 0),     (25, 2)),
-    ("via1",      (19, 0),    ()),
-    ("metal2",    (10, 0),    (25, 2)),
-    ("via2",      (29, 0),    ()),
-    ("metal3",    (30, 0),    (25, 2)),
-    ("via3",      (49, 0),    ()),
-    ("metal4",    (50, 0),    (25, 2)),
-    ("via4",      (66, 0),    ()),
-    ("metal5",    (67, 0),    (25, 2)),
-    ("topvia1",   (125, 0),   ()),
-    ("topmetal1", (126, 0),   (25, 2)),
-    ("topvia2",   (133, 0),   ()),
-    ("topmetal2", (134, 0),   (25, 2)),
+    ("cont",      CONT,      ()),
+    ("metal1",    METAL1,    LABELS),
+    ("via1",      VIA1,      ()),
+    ("metal2",    METAL2,    LABELS),
+    ("via2",      VIA2,      ()),
+    ("metal3",    METAL3,    LABELS),
+    ("via3",      VIA3,      ()),
+    ("metal4",    METAL4,    LABELS),
+    ("via4",      VIA4,      ()),
+    ("metal5",    METAL5,    LABELS),
+    ("topvia1",   TOPVIA1,   ()),
+    ("topmetal1", TOPMETAL1, LABELS),
+    ("topvia2",   TOPVIA2,   ()),
+    ("topmetal2", TOPMETAL2, LABELS),
 ]
 
 # ----------------------------------------------------------------------------
@@ -62,12 +50,12 @@ LU_B_UM = 20.0
 # as wide when it is wider than the width, and a place fails when its space
 # is below the space over a parallel run above the run.
 WIDE_SPACE = {
-    "metal1":    ((8, 0),   [("M1.e", 0.22, 0.30, 1.0), ("M1.f", 0.60, 10.0, 10.0)]),
-    "metal2":    ((10, 0),  [("M2.e", 0.24, 0.39, 1.0), ("M2.f", 0.60, 10.0, 10.0)]),
-    "metal3":    ((30, 0),  [("M3.e", 0.24, 0.39, 1.0), ("M3.f", 0.60, 10.0, 10.0)]),
-    "metal4":    ((50, 0),  [("M4.e", 0.24, 0.39, 1.0), ("M4.f", 0.60, 10.0, 10.0)]),
-    "metal5":    ((67, 0),  [("M5.e", 0.24, 0.39, 1.0), ("M5.f", 0.60, 10.0, 10.0)]),
-    "topmetal2": ((134, 0), [("TM2.bR", 5.0, 5.0, 50.0)]),
+    "metal1":    (METAL1,    [("M1.e", 0.22, 0.30, 1.0), ("M1.f", 0.60, 10.0, 10.0)]),
+    "metal2":    (METAL2,    [("M2.e", 0.24, 0.39, 1.0), ("M2.f", 0.60, 10.0, 10.0)]),
+    "metal3":    (METAL3,    [("M3.e", 0.24, 0.39, 1.0), ("M3.f", 0.60, 10.0, 10.0)]),
+    "metal4":    (METAL4,    [("M4.e", 0.24, 0.39, 1.0), ("M4.f", 0.60, 10.0, 10.0)]),
+    "metal5":    (METAL5,    [("M5.e", 0.24, 0.39, 1.0), ("M5.f", 0.60, 10.0, 10.0)]),
+    "topmetal2": (TOPMETAL2, [("TM2.bR", 5.0, 5.0, 50.0)]),
 }
 
 # The run limit is raised by 1 nm, as in the kit's deck, because a projection
