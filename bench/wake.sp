@@ -13,6 +13,7 @@
 .param wakeat = 20u
 .csparam wakeat = {wakeat}
 .csparam halfway = {vdd / 2}
+.csparam target = {target}
 
 vsource source      0 dc {1.2 + (target - 1.2) / gain}
 vclock  clocksource 0 {vdd}
@@ -37,6 +38,7 @@ if wake_us < 0
   let wake_us = 0
 end
 let res_v = final
-print wake_us res_v
+let final_error_mv = abs(final - $&target) * 1e3
+print wake_us res_v final_error_mv
 .endc
 .end

@@ -36,17 +36,31 @@ xlbpc vbpc  ngate vss    vss sg13_hv_nmos w=5u  l=2u as=2p   ad=2p   ps=10.8u pd
 xrbpc vbpc  vbpc  plift  vdd sg13_hv_pmos w=2u  l=1u as=0.8p ad=0.8p ps=4.8u  pd=4.8u   ; cascode unit
 xrpc  vdd   plift vss    rppd w=0.5u l=380u                                              ; mirror drain headroom
 
-* ---- power-down --------------------------------------------------------------
-* Sleep is the inverse of enable. Every gate line is pulled to the rail that
-* turns its devices off, so no branch of the core, legs or stages conducts.
-xmslpn sleep enable vss  vss sg13_hv_nmos w=1u  l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u  ; drives five small gates and the stage-2 clamp
-xmslpp sleep enable vdd  vdd sg13_hv_pmos w=2u  l=0.4u  as=0.8p ad=0.8p ps=4.8u pd=4.8u  ; twice the NMOS for equal edges
+* ---- enable input ------------------------------------------------------------
+* The pin drives only this Schmitt trigger, whose output is sleep, so every
+* pull switch below changes state at its one threshold. Two thresholds, one on
+* the pin and one on an inverter, let the start-up kick the core against the
+* pgate pull-up on every slow enable edge. The long devices set the thresholds
+* by their ratios and keep the crowbar current near 2 uA.
+xmstn1 stn    enable vss    vss sg13_hv_nmos w=0.5u l=20u as=0.2p ad=0.2p ps=1.8u pd=1.8u   ; VT+ near 0.6 vdd with xmstn3
+xmstn2 sleep  enable stn    vss sg13_hv_nmos w=1u   l=2u  as=0.4p ad=0.4p ps=2.8u pd=2.8u   ; output edge only
+xmstn3 vdd    sleep  stn    vss sg13_hv_nmos w=0.5u l=20u as=0.2p ad=0.2p ps=1.8u pd=1.8u   ; feedback, sets the crowbar current
+xmstp1 stp    enable vdd    vdd sg13_hv_pmos w=1u   l=20u as=0.4p ad=0.4p ps=2.8u pd=2.8u   ; VT- near 0.4 vdd with xmstp3
+xmstp2 sleep  enable stp    vdd sg13_hv_pmos w=2u   l=2u  as=0.8p ad=0.8p ps=4.8u pd=4.8u   ; output edge only
+xmstp3 vss    sleep  stp    vdd sg13_hv_pmos w=0.5u l=20u as=0.2p ad=0.2p ps=1.8u pd=1.8u   ; feedback, sets the crowbar current
+
+xmawn  awake  sleep  vss    vss sg13_hv_nmos w=1u   l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u ; complement for the PMOS pull-ups
+xmawp  awake  sleep  vdd    vdd sg13_hv_pmos w=2u   l=0.4u  as=0.8p ad=0.8p ps=4.8u pd=4.8u ; twice the NMOS for equal edges
+
+* ---- power-down ----------------------------------------------------------------
+* Every gate line is pulled to the rail that turns its devices off, so no
+* branch of the core, legs or stages conducts.
 xmoffng ngate sleep vss  vss sg13_hv_nmos w=1u  l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u  ; core NMOS off
-xmoffpg pgate enable vdd vdd sg13_hv_pmos w=2u  l=0.4u  as=0.8p ad=0.8p ps=4.8u pd=4.8u  ; core PMOS off
-xmoffbp vbp   enable vdd vdd sg13_hv_pmos w=4u  l=0.4u  as=1.6p ad=1.6p ps=8.8u pd=8.8u  ; tail and stage-2 source off, the largest gate line
-xmoffpc vbpc  enable vdd vdd sg13_hv_pmos w=2u  l=0.4u  as=0.8p ad=0.8p ps=4.8u pd=4.8u  ; PMOS cascodes off
-xmoffbn vbn   sleep  vss vss sg13_hv_nmos w=2u  l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u  ; sinks off, their long gates
-xmoffnc vbnc  sleep  vss vss sg13_hv_nmos w=1u  l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u  ; NMOS cascodes off
+xmoffpg pgate awake vdd  vdd sg13_hv_pmos w=2u  l=0.4u  as=0.8p ad=0.8p ps=4.8u pd=4.8u  ; core PMOS off
+xmoffbp vbp   awake vdd  vdd sg13_hv_pmos w=4u  l=0.4u  as=1.6p ad=1.6p ps=8.8u pd=8.8u  ; tail and stage-2 source off, the largest gate line
+xmoffpc vbpc  awake vdd  vdd sg13_hv_pmos w=2u  l=0.4u  as=0.8p ad=0.8p ps=4.8u pd=4.8u  ; PMOS cascodes off
+xmoffbn vbn   sleep vss  vss sg13_hv_nmos w=2u  l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u  ; sinks off, their long gates
+xmoffnc vbnc  sleep vss  vss sg13_hv_nmos w=1u  l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u  ; NMOS cascodes off
 
 * ---- wire estimates --------------------------------------------------------
 cwng  ngate vss 5f
@@ -59,5 +73,8 @@ cwbpc vbpc  vss 10f
 cwsp  spsw  vss 1f
 cwsl  sleep vss 10f
 cwen  enable vss 4f
+cwaw  awake vss 5f
+cwstn stn   vss 1f
+cwstp stp   vss 1f
 
 .ends bias_ref

@@ -1,0 +1,74 @@
+* Turvel enable ramp bench: slow enable edges with the supply steady
+* ----------------------------------------------------------------------------
+* enable_ramp.sp    Start-up kicks, wake and thresholds on enable ramps
+* ----------------------------------------------------------------------------
+* Enable ramps up over ramp, holds, ramps down over ramp and holds, through
+* the pin's 1 kohm. The voltage across the core resistor stands for the core
+* current, and every rise of it through half its on value is a kick. The
+* thresholds are read where sleep crosses half the supply.
+
+.param gain   = 8
+.param target = 2.0
+.param ramp   = 10u
+.param rise   = 5u
+.param high   = {rise + ramp}
+.param fall   = {high + 40u}
+.param low    = {fall + ramp}
+.param stop   = {low + 20u}
+.csparam rise = {rise}
+.csparam high = {high}
+.csparam fall = {fall}
+.csparam low  = {low}
+.csparam stop = {stop}
+.csparam halfway = {vdd / 2}
+.csparam supplyv = {vdd}
+.csparam target  = {target}
+
+vsource source       0 dc {1.2 + (target - 1.2) / gain}
+vclock  clocksource  0 {vdd}
+vsupply supply       0 {vdd}
+venable enablesource 0 pwl(0 0 {rise} 0 {rise + ramp} {vdd} {fall} {vdd} {fall + ramp} 0)
+.include $ROOT/bench/sources.inc
+xdut    vdd 0 vin vref range enable res turvel
+xadc    vddadc 0 res sample held sampler
+
+.tran 5n {stop} 0 20n
+
+.control
+run
+
+* ---- kicks -----------------------------------------------------------------
+meas tran coreon find v(xdut.xbias.nsrc) at=$&fall
+let core = v(xdut.xbias.nsrc)
+let points = length(core)
+let above = core gt (coreon / 2)
+let rises = above[1, points - 1] * (1 - above[0, points - 2])
+let kicks = mean(rises) * length(rises)
+
+* ---- thresholds ------------------------------------------------------------
+meas tran vtplus  find v(enable) when v(xdut.sleep) = $&halfway fall=1
+meas tran vtminus find v(enable) when v(xdut.sleep) = $&halfway rise=1 from=$&fall
+let hysteresis_v = vtplus - vtminus
+let vtplus_frac  = vtplus / $&supplyv
+let vtminus_frac = vtminus / $&supplyv
+
+* ---- wake ------------------------------------------------------------------
+meas tran awake when v(xdut.sleep) = $&halfway fall=1
+meas tran final find v(res) at=$&fall
+let outside = (abs(v(res) - final) gt 1.6m) * (time ge awake) * (time le $&fall)
+let wake_us = (vecmax(outside * time) - awake) * 1e6
+if wake_us < 0
+  let wake_us = 0
+end
+let final_error_mv = abs(final - $&target) * 1e3
+
+* ---- supply current on each ramp -------------------------------------------
+meas tran riseworst min i(vsupply) from=$&rise to=$&fall
+meas tran fallworst min i(vsupply) from=$&fall to=$&stop
+let peak_rise_ua = -riseworst * 1e6
+let peak_fall_ua = -fallworst * 1e6
+let core_on_mv = coreon * 1e3
+
+print kicks wake_us final_error_mv hysteresis_v vtplus_frac vtminus_frac vtplus vtminus peak_rise_ua peak_fall_ua core_on_mv
+.endc
+.end
