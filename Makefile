@@ -65,8 +65,12 @@ crossings: layout
 # ---- layout -----------------------------------------------------------------
 PYTHON_EXE ?= /opt/eda/bin/python3
 
+# Every drawn cell has its own script, so that a slip planted in one reaches
+# its GDS.
+CELLS = opamp bias_ref feedback reservoir sampler
+
 layout:
-	$(PYTHON_EXE) layout/opamp.py
+	@for cell in $(CELLS); do $(PYTHON_EXE) layout/$$cell.py || exit 1; done
 
 # ---- op-amp model ---------------------------------------------------------------
 MODEL = build/model/opamp.osdi

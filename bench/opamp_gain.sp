@@ -5,12 +5,6 @@
 * The 1 G and 1 F pair closes the loop at DC only, so the AC response is open
 * loop around the operating point of a unity-gain follower at 1.2 V.
 
-* ---- next stages, as schematics --------------------------------------------
-.include $ROOT/circuit/bias_ref.spice
-.include $ROOT/circuit/feedback.spice
-.include $ROOT/circuit/reservoir.spice
-.include $ROOT/circuit/sampler.spice
-
 vsupply vdd    0 {vdd}
 vref    vref   0 1.2
 vinput  inp    0 dc 1.2 ac 1

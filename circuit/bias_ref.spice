@@ -5,9 +5,12 @@
 .subckt bias_ref vdd vss enable vbp vbpc vbnc vbn sleep
 
 * ---- core, 5 uA per branch -------------------------------------------------
+* Each rppd is drawn as straight bars joined in Metal1, one instance a bar,
+* because a bent rppd PCell counts its bends in the length.
 xmna  ngate ngate vss    vss sg13_hv_nmos w=10u l=2u as=4p   ad=4p   ps=20.8u pd=20.8u  ; unit S
 xmnb  pgate ngate nsrc   vss sg13_hv_nmos w=40u l=2u as=16p  ad=16p  ps=80.8u pd=80.8u  ; K = 4
-xrcore nsrc vss vss rppd w=1u l=61u                                                     ; sets 5 uA
+xrcore1 nsrc   nsrc1  vss    rppd w=1u l=30.5u                                          ; sets 5 uA, bar 1 of 2
+xrcore2 nsrc1  vss    vss    rppd w=1u l=30.5u                                          ; bar 2 of 2
 xmpa  ngate pgate vdd    vdd sg13_hv_pmos w=8u  l=2u as=3.2p ad=3.2p ps=16.8u pd=16.8u  ; 1:1 mirror, bias-unit density
 xmpb  pgate pgate vdd    vdd sg13_hv_pmos w=8u  l=2u as=3.2p ad=3.2p ps=16.8u pd=16.8u  ; matched to xmpa
 
@@ -30,11 +33,23 @@ xrbn  vbn   vbn   vss    vss sg13_hv_nmos w=3u  l=4u as=1.2p ad=1.2p ps=6.8u  pd
 
 xlbnc vbnc  pgate vdd    vdd sg13_hv_pmos w=4u  l=2u as=1.6p ad=1.6p ps=8.8u  pd=8.8u   ; half of mirror
 xrbnc vbnc  vbnc  nlift  vss sg13_hv_nmos w=2u  l=1u as=0.8p ad=0.8p ps=4.8u  pd=4.8u   ; cascode unit
-xrnc  nlift vss   vss    rppd w=0.5u l=300u                                              ; sink drain headroom
+xrnc1   nlift  nlift1 vss    rppd w=0.5u l=50u                                          ; sink drain headroom, bar 1 of 6
+xrnc2   nlift1 nlift2 vss    rppd w=0.5u l=50u                                          ; bar 2 of 6
+xrnc3   nlift2 nlift3 vss    rppd w=0.5u l=50u                                          ; bar 3 of 6
+xrnc4   nlift3 nlift4 vss    rppd w=0.5u l=50u                                          ; bar 4 of 6
+xrnc5   nlift4 nlift5 vss    rppd w=0.5u l=50u                                          ; bar 5 of 6
+xrnc6   nlift5 vss    vss    rppd w=0.5u l=50u                                          ; bar 6 of 6
 
 xlbpc vbpc  ngate vss    vss sg13_hv_nmos w=5u  l=2u as=2p   ad=2p   ps=10.8u pd=10.8u  ; half of S
 xrbpc vbpc  vbpc  plift  vdd sg13_hv_pmos w=2u  l=1u as=0.8p ad=0.8p ps=4.8u  pd=4.8u   ; cascode unit
-xrpc  vdd   plift vss    rppd w=0.5u l=380u                                              ; mirror drain headroom
+xrpc1   vdd    plift1 vss    rppd w=0.5u l=47.5u                                        ; mirror drain headroom, bar 1 of 8
+xrpc2   plift1 plift2 vss    rppd w=0.5u l=47.5u                                        ; bar 2 of 8
+xrpc3   plift2 plift3 vss    rppd w=0.5u l=47.5u                                        ; bar 3 of 8
+xrpc4   plift3 plift4 vss    rppd w=0.5u l=47.5u                                        ; bar 4 of 8
+xrpc5   plift4 plift5 vss    rppd w=0.5u l=47.5u                                        ; bar 5 of 8
+xrpc6   plift5 plift6 vss    rppd w=0.5u l=47.5u                                        ; bar 6 of 8
+xrpc7   plift6 plift7 vss    rppd w=0.5u l=47.5u                                        ; bar 7 of 8
+xrpc8   plift7 plift  vss    rppd w=0.5u l=47.5u                                        ; bar 8 of 8
 
 * ---- enable input ------------------------------------------------------------
 * The pin drives only this Schmitt trigger, whose output is sleep, so every
@@ -61,20 +76,5 @@ xmoffbp vbp   awake vdd  vdd sg13_hv_pmos w=4u  l=0.4u  as=1.6p ad=1.6p ps=8.8u 
 xmoffpc vbpc  awake vdd  vdd sg13_hv_pmos w=2u  l=0.4u  as=0.8p ad=0.8p ps=4.8u pd=4.8u  ; PMOS cascodes off
 xmoffbn vbn   sleep vss  vss sg13_hv_nmos w=2u  l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u  ; sinks off, their long gates
 xmoffnc vbnc  sleep vss  vss sg13_hv_nmos w=1u  l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u  ; NMOS cascodes off
-
-* ---- wire estimates --------------------------------------------------------
-cwng  ngate vss 5f
-cwpg  pgate vss 5f
-cwsr  nsrc  vss 2f
-cwbp  vbp   vss 10f
-cwbn  vbn   vss 10f
-cwbnc vbnc  vss 10f
-cwbpc vbpc  vss 10f
-cwsp  spsw  vss 1f
-cwsl  sleep vss 10f
-cwen  enable vss 4f
-cwaw  awake vss 5f
-cwstn stn   vss 1f
-cwstp stp   vss 1f
 
 .ends bias_ref

@@ -7,21 +7,30 @@
 * ----------------------------------------------------------------------------
 * Resistor string
 * ----------------------------------------------------------------------------
-* Net tapN sits N units above vref.
+* Net tapN sits N units above vref. Each unit is two series halves, drawn
+* on either side of the row's centre.
 
-xunit8  amp   tap7  vss  rppd  w=4u  l=123.28u  ; 8 kohm, area for gain-8 ratio sigma near 0.07 %
-xunit7  tap7  tap6  vss  rppd  w=4u  l=123.28u  ; matched unit
-xunit6  tap6  tap5  vss  rppd  w=4u  l=123.28u  ; matched unit
-xunit5  tap5  tap4  vss  rppd  w=4u  l=123.28u  ; matched unit
-xunit4  tap4  tap3  vss  rppd  w=4u  l=123.28u  ; matched unit
-xunit3  tap3  tap2  vss  rppd  w=4u  l=123.28u  ; matched unit
-xunit2  tap2  tap1  vss  rppd  w=4u  l=123.28u  ; matched unit
-xunit1  tap1  vref  vss  rppd  w=4u  l=123.28u  ; matched unit
+xunit8a  amp   mid8  vss  rppd  w=4u  l=61.64u  ; half of an 8 kohm unit, whose area sets gain-8 ratio sigma near 0.07 %
+xunit8b  mid8  tap7  vss  rppd  w=4u  l=61.64u  ; matched half
+xunit7a  tap7  mid7  vss  rppd  w=4u  l=61.64u  ; matched half
+xunit7b  mid7  tap6  vss  rppd  w=4u  l=61.64u  ; matched half
+xunit6a  tap6  mid6  vss  rppd  w=4u  l=61.64u  ; matched half
+xunit6b  mid6  tap5  vss  rppd  w=4u  l=61.64u  ; matched half
+xunit5a  tap5  mid5  vss  rppd  w=4u  l=61.64u  ; matched half
+xunit5b  mid5  tap4  vss  rppd  w=4u  l=61.64u  ; matched half
+xunit4a  tap4  mid4  vss  rppd  w=4u  l=61.64u  ; matched half
+xunit4b  mid4  tap3  vss  rppd  w=4u  l=61.64u  ; matched half
+xunit3a  tap3  mid3  vss  rppd  w=4u  l=61.64u  ; matched half
+xunit3b  mid3  tap2  vss  rppd  w=4u  l=61.64u  ; matched half
+xunit2a  tap2  mid2  vss  rppd  w=4u  l=61.64u  ; matched half
+xunit2b  mid2  tap1  vss  rppd  w=4u  l=61.64u  ; matched half
+xunit1a  tap1  mid1  vss  rppd  w=4u  l=61.64u  ; matched half
+xunit1b  mid1  vref  vss  rppd  w=4u  l=61.64u  ; matched half
 
 * Lead capacitor
 * The bottom plate goes on amp, which the op-amp output drives at low
 * impedance. Its parasitic would load the gain-2 tap if it were on tap4.
-xlead   tap4  amp   cap_cmim  w=20.8u  l=20.8u   ; 0.65 pF, inn load plus switch and string parasitics
+xlead   tap4  amp   cap_cmim  w=21.4u  l=21.4u   ; 0.69 pF, matches the drawn tap4 load so the gain-2 divider stays flat
 
 * ----------------------------------------------------------------------------
 * Range buffer
@@ -43,25 +52,5 @@ xgain2p  tap4  select_gain8  inn  vdd  sg13_hv_pmos  w=9u  l=0.4u   as=3.6p  ad=
 * Gain 8, on while range is high
 xgain8n  tap1  select_gain8  inn  vss  sg13_hv_nmos  w=4u  l=0.45u  as=1.6p  ad=1.6p  ps=8.8u   pd=8.8u    ; same as gain 2 switch
 xgain8p  tap1  select_gain2  inn  vdd  sg13_hv_pmos  w=9u  l=0.4u   as=3.6p  ad=3.6p  ps=18.8u  pd=18.8u   ; same as gain 2 switch
-
-* ----------------------------------------------------------------------------
-* Parasitic estimates
-* ----------------------------------------------------------------------------
-
-cwire_vdd           vdd           vss  4f     ; wire estimate
-cwire_amp           amp           vss  4f     ; wire estimate
-cwire_vref          vref          vss  4f     ; wire estimate
-cwire_inn           inn           vss  4f     ; wire estimate
-cwire_range         range         vss  2f     ; wire estimate
-cwire_tap7          tap7          vss  1f     ; wire estimate
-cwire_tap6          tap6          vss  1f     ; wire estimate
-cwire_tap5          tap5          vss  1f     ; wire estimate
-cwire_tap4          tap4          vss  4f     ; wire estimate
-cwire_tap3          tap3          vss  1f     ; wire estimate
-cwire_tap2          tap2          vss  1f     ; wire estimate
-cwire_tap1          tap1          vss  4f     ; wire estimate
-cwire_select_gain2  select_gain2  vss  2f     ; wire estimate
-cwire_select_gain8  select_gain8  vss  2f     ; wire estimate
-cplate_lead         amp           vss  3f     ; bottom plate estimate
 
 .ends feedback

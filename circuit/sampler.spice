@@ -39,21 +39,7 @@ xm10  held     gate_n   held     vdd  sg13_hv_pmos  w=6u    l=0.4u   as=2.4p  ad
 * ----------------------------------------------------------------------------
 * Hold capacitor
 * ----------------------------------------------------------------------------
-* The bottom plate sits on vss, so its parasitic is shorted and needs no
-* estimate.
 
 xc1   held     vss      cap_cmim  w=51.6u  l=51.6u                                                                ; 4 pF sampling load
-
-* ----------------------------------------------------------------------------
-* Parasitic estimates
-* ----------------------------------------------------------------------------
-
-cw1   sample   vss  4f    ; wire estimate
-cw2   track_b  vss  4f    ; wire estimate
-cw3   gate_n   vss  6f    ; wire estimate
-cw4   gate_p   vss  6f    ; wire estimate
-cw5   res      vss  4f    ; wire estimate
-cw6   held     vss  8f    ; wire estimate
-cw7   vdd      vss  10f   ; wire estimate
 
 .ends sampler

@@ -93,16 +93,19 @@ v(res) = vref + G (vin - vref), with G = 2 or 8.
      - low (vss) for gain 2, high (vdd) for gain 8
    * - enable
      - digital input
-     - power-down control, inverted inside the cell to make sleep
-     - high (vdd) for on, low (vss) for power-down
+     - power-down control, through a Schmitt trigger that makes sleep
+     - high for on, low for power-down, VT+ at most 0.7 vdd, VT- at least
+       0.3 vdd
    * - res
      - analog output
      - reservoir node, to the ADC's sampling switch
      - 0.4 V to 2.0 V
 
-Enable must swing to the driver's own vdd, because the power-down switches
-are PMOS devices with their gates on enable, and a high level below vdd turns
-them partly on. The range pin has the same rule for its buffer.
+Enable goes to a Schmitt trigger, so a high level needs only to pass VT+ and
+a low level to fall below VT- (section 4.6). A level between VT+ and vdd, or
+between vss and VT-, leaves one input device of the trigger partly on, which
+draws a few microamps. The range pin must swing to the driver's own vdd,
+because its buffer is a plain inverter.
 
 The sampler cell stands for the ADC's sampling load, so that every bench loads
 res with its real next stage. It is not part of the delivered IP. Its
@@ -1388,12 +1391,16 @@ largest at the fast corner.
 9.4 Power-down
 --------------
 
-One inverter in bias_ref makes sleep from enable, and the switches below pull
-each line to the rail that turns its devices off. The start-up pull-up is cut
-by a series switch and the sense node is held low, so that the kick neither
-fights the pgate pull-up nor draws current. Stage 2 holds out1 at vss, so the
-driver transistor is off and the reference source feeds no current into it.
-Every device is sg13_hv.
+The enable pin drives only a Schmitt trigger in bias_ref, whose output is
+sleep, and one inverter on sleep makes its complement, awake. The switches
+below pull each line to the rail that turns its devices off. Every switch
+takes its gate from sleep or awake, so all of them change state at the one
+threshold of the trigger, and its hysteresis keeps a slow or noisy enable edge
+from restarting the core more than once. The start-up pull-up is cut by a
+series switch and the sense node is held low, so that the kick neither fights
+the pgate pull-up nor draws current. Stage 2 holds out1 at vss, so the driver
+transistor is off and the reference source feeds no current into it. Every
+device is sg13_hv.
 
 .. list-table::
    :header-rows: 1
@@ -1403,12 +1410,32 @@ Every device is sg13_hv.
      - Type
      - Size
      - Gate
-     - Pulls in power-down
-   * - xmslpn, xmslpp
+     - Function
+   * - xmstn1, xmstn2
+     - NMOS
+     - 0.5 / 20, 1 / 2 um
+     - enable
+     - trigger pull-down, output edge
+   * - xmstn3
+     - NMOS
+     - 0.5 / 20 um
+     - sleep
+     - trigger feedback, sets VT+
+   * - xmstp1, xmstp2
+     - PMOS
+     - 1 / 20, 2 / 2 um
+     - enable
+     - trigger pull-up, output edge
+   * - xmstp3
+     - PMOS
+     - 0.5 / 20 um
+     - sleep
+     - trigger feedback, sets VT-
+   * - xmawn, xmawp
      - inverter
      - 1 / 0.45, 2 / 0.4 um
-     - enable
-     - makes sleep
+     - sleep
+     - makes awake
    * - xmoffng
      - NMOS
      - 1 / 0.45 um
@@ -1417,17 +1444,17 @@ Every device is sg13_hv.
    * - xmoffpg
      - PMOS
      - 2 / 0.4 um
-     - enable
+     - awake
      - pgate to vdd, core PMOS off
    * - xmoffbp
      - PMOS
      - 4 / 0.4 um
-     - enable
+     - awake
      - vbp to vdd, tail and stage-2 source off
    * - xmoffpc
      - PMOS
      - 2 / 0.4 um
-     - enable
+     - awake
      - vbpc to vdd, PMOS cascodes off
    * - xmoffbn
      - NMOS
@@ -1454,6 +1481,11 @@ Every device is sg13_hv.
      - 1 / 0.45 um
      - sleep
      - out1 to vss, driver off
+
+The trigger's input and feedback devices are 20 um long, so that its crowbar
+current stays at a few microamps while the pin lingers near a threshold
+(design notes, section 1.9). Its thresholds and hysteresis are given in
+section 4.6.
 
 A deck that runs the op-amp without the top cell must connect its sleep port
 to bias_ref's sleep, never to a supply, because a high sleep holds out1 at

@@ -193,6 +193,37 @@ tap carries four times the substrate capacitance. A sweep of Clead at fast gave
 between 77.7 and 80.4 deg. Clead is now 0.65 pF (20.8 um square), which gives
 71.9 deg at fast (``signoff sim`` of the loop bench on the extracted core).
 
+1.8 Start-up limit cycle on a slow enable edge
+-----------------------------------------------
+
+With enable taking the PMOS pull-ups' gates straight from the pin and the
+rest of the switches from one inverter, the enable ramp bench counted 58, 41
+and 48 kicks of the core on the 10 us ramp at tt, slow and fast, and 1143, 814
+and 475 on the 200 us ramp, over the rising and falling edges together
+(``signoff sim`` of the enable_ramp bench, extracted core with the bias_ref
+schematic of the time). The kicks came about every 110 ns while enable lay
+between the inverter's threshold and vdd less one PMOS threshold. In that band
+the start-up was armed and the NMOS pull-downs released, while the pull-up
+still held pgate high, so each kick drew the core on for a moment, sense fell,
+the pull-up restored pgate and sense rose again. The pin now drives only a
+six-transistor Schmitt trigger, whose output is sleep, and one inverter on
+sleep drives every PMOS pull switch. The same bench then counts exactly one
+kick at every corner on both ramps, with 0.77 V of hysteresis at tt on the
+10 us ramp and 0.57 V on the 200 us ramp, where the trigger's own delay adds
+nothing.
+
+1.9 Crowbar current of the enable trigger
+-----------------------------------------
+
+The first trigger had 1/2 um devices. A standalone sweep of the pin over the
+nine combinations of process, supply and temperature gave a crowbar current
+of 20 uA to 94 uA with the pin near either threshold, which a slowly driven
+pin would draw for as long as it lingered. The input and feedback devices
+are now 0.5/20 um (NMOS) and 1/20 um and 0.5/20 um (PMOS), and only the two
+output devices stay short, to give the output edge. The same sweep gives at
+most 3.5 uA, with hysteresis between 0.49 V and 0.66 V and VT+ at most 0.62
+vdd and VT- at least 0.40 vdd.
+
 2 Benches
 =========
 
@@ -287,6 +318,15 @@ The power-down current is about 1 nA, a thousandth of its 1 uA limit, and the
 first crossings run refused the figure as one that seems to lack its unit's
 prefix. Both configurations list ``idd_ua`` of the power-down bench as printed
 as it is.
+
+2.11 Kick settling read on the hold edge
+----------------------------------------
+
+The reservoir's kick deck first took the final value of res where sample had
+fallen halfway at the end of the track phase. By then the switch gates had
+moved and coupled into res, so the final value sat 0.15 mV high and the
+settling time read 0.1 us long. The window now ends where sample has fallen
+only to 90 % of the supply.
 
 3 Layout
 ========

@@ -26,15 +26,34 @@ cbn  vbn  0 0.5p
 cbnc vbnc 0 0.1p
 cbpc vbpc 0 0.1p
 
+* ---- current replicas ---------------------------------------------------------
+* Extraction renames the drawn devices, so no device current can be probed by
+* name. Each current is read from a copy of its device in the bench, whose
+* every terminal follows the drawn device's node through a unity-gain source,
+* so the copy loads nothing and draws nothing from the supply.
+ecorenet  cored  0 xbias.pgate 0 1
+ecoregate coreg  0 xbias.ngate 0 1
+ecoresrc  cores  0 xbias.nsrc  0 1
+xcore     cored  coreg  cores  0     sg13_hv_nmos w=40u l=2u
+
+elegnet   legd   0 vbn         0 1
+eleggate  legg   0 xbias.pgate 0 1
+elegsrc   legs   0 vdd         0 1
+xleg      legd   legg   legs   legs  sg13_hv_pmos w=4u  l=2u
+
+ekicknet  kickd  0 xbias.pgate 0 1
+ekickgate kickg  0 xbias.sense 0 1
+xkick     kickd  kickg  0      0     sg13_hv_nmos w=1u  l=2u
+
 .tran 10n 40u
 
 .control
 * ---- operating point --------------------------------------------------------
 alter vsupply dc = $&supply
 op
-let core_ua  = @n.xbias.xmnb.nsg13_hv_nmos[ids] * 1e6
-let leg_ua   = @n.xbias.xlbn.nsg13_hv_pmos[ids] * 1e6
-let kick_na  = @n.xbias.xmskk.nsg13_hv_nmos[ids] * 1e9
+let core_ua  = i(ecoresrc) * 1e6
+let leg_ua   = -i(elegsrc) * 1e6
+let kick_na  = i(ekicknet) * -1e9
 let total_ua = -i(vsupply) * 1e6
 let vbp_v    = v(vbp)
 let vbpc_v   = v(vbpc)

@@ -150,18 +150,6 @@ meas ac deviation_db find deviation at = 20meg > /dev/null
 echo gain8_deviation_20mhz_db = $&deviation_db
 destroy
 
-* Clead is opened through its series resistor to show the pole it cancels.
-alter vrange dc = 0
-alter r.xfeedback.xlead.r1 = 1e15
-ac dec 100 1k 1g
-let response = db(v(inn) / v(amp))
-let deviation = response - response[0]
-meas ac corner_hz when deviation = -3 cross = 1 > /dev/null
-let corner_mhz = corner_hz / 1e6
-echo gain2_pole_without_lead_mhz = $&corner_mhz
-destroy
-alter r.xfeedback.xlead.r1 = 55m
-
 alter vamp ac = 0
 
 * reservoir step

@@ -38,7 +38,7 @@ The turvel cell has the pins below, in netlist order.
 | enable | digital input | high (vdd) for on, low for power-down |
 | res | analog output | 0.4 V to 2.0 V, to the ADC's sampling switch |
 
-With enable low, bias_ref pulls every bias line to the rail that turns its devices off and cuts its start-up leg, and stage 2 holds the op-amp's inner node at vss. The driver then draws about 1 nA, its output is high-impedance, and res rests at vref through the string. Enable and range must swing to the driver's own vdd, because their switches are PMOS devices whose gates sit on the pin. The range may change while the driver runs, on a rising edge of sample.
+With enable low, bias_ref pulls every bias line to the rail that turns its devices off and cuts its start-up leg, and stage 2 holds the op-amp's inner node at vss. The driver then draws about 1 nA, its output is high-impedance, and res rests at vref through the string. Enable drives only a Schmitt trigger, whose output is sleep, so every pull switch changes state at one threshold and a slow enable edge starts the core exactly once. The range pin must swing to the driver's own vdd, because its buffer is a plain inverter. The range may change while the driver runs, on a rising edge of sample.
 
 ## 2 Results
 
@@ -137,7 +137,7 @@ The repository is laid out as follows.
 | path | contents |
 |---|---|
 | `circuit/` | one hand-written SPICE subcircuit a cell: bias_ref, stage1, stage2, opamp, feedback, reservoir, sampler, turvel |
-| `layout/` | `opamp.py`, the klayout.db script that draws the op-amp core from the kit's PCells, `plot.py` for its picture, and `rules.py`, which measures LU.b and the wide-line spacing on the GDS |
+| `layout/` | one klayout.db script a drawn cell (`opamp.py`, `bias_ref.py`, `feedback.py`, `reservoir.py`, `sampler.py`), which places the kit's PCells and draws the wires, `canvas.py` with the layer table and drawing primitives that they share, `plot.py` for the pictures, and `rules.py`, which measures LU.b and the wide-line spacing on the GDS |
 | `model/` | `opamp.va`, the Verilog-A macromodel of the op-amp core |
 | `bench/` | the ngspice decks of the sign-off rows, with the shared pins and sources, the sine record, and `shares.py` |
 | `bench/model/` | the model bench (`model.py` and its decks), which fits the model and compares it with the transistors, and the long-record runner |
@@ -145,7 +145,7 @@ The repository is laid out as follows.
 | `bench/crossings/` | the crossings configuration for `signoff run`, with each bench's working criteria as rows, and `table.py`, which writes doc/crossings.rst from the run |
 | `turvel/` | the measurement code: three- and four-parameter sine fits, SINAD, THD, SFDR, ENOB, start-up time, the model's parameter fits, the behavioural SAR and the sine-wave histogram test |
 | `tests/` | pytest tests, with the inputs that the project writes in `tests/cases/` and planted faults in `tests/faults/` |
-| `signoff/` | `turvel.toml` (the driver, every bench on the extracted core), `opamp.toml` (the drawn core: DRC, LVS, gain, kit rules), the copy of the locked limits and the pending list |
+| `signoff/` | `turvel.toml` (the driver, every bench on the extracted cells), one configuration a drawn cell (`opamp.toml`, `bias_ref.toml`, `feedback.toml`, `reservoir.toml`, `sampler.toml`: DRC, LVS, kit rules and one row on the cell alone), the copy of the locked limits and the pending list |
 | `doc/` | the datasheet, design review, design notes, crossings, long records, and the plots with the script that makes them |
 
 ## 5 Status
