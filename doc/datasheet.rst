@@ -232,13 +232,10 @@ ranges that the corners do not reach are summarized in section 8.
 ----------
 
 The table below gives the driver's figures from ``signoff sim`` runs of
-every bench of ``signoff/turvel.toml`` at each corner, on the circuits with
-the power-down switches, the 4 um string and the 0.65 pF lead capacitor. Typ
-is the tt corner. Min and max
-are the extremes over the three corners and over the conditions that a row
-names, with the corner in parentheses. Every bench simulates the drawn op-amp
-core, extracted with its wiring capacitance, together with the schematics of
-bias_ref, feedback, reservoir and sampler. The source column names the part
+every bench of ``signoff/turvel.toml`` at each corner. Typ is the tt corner.
+Min and max are the extremes over the three corners and over the conditions
+that a row names, with the corner in parentheses. Every bench simulates the
+drawn cells, extracted with their wiring capacitance (section 5). The source column names the part
 that sets the figure. The limit column gives the specification's limit. Limits
 marked "goal" are the specification's stretch goals, which are printed without
 gating sign-off, and limits marked "project" belong to the project's own rows,
@@ -259,102 +256,102 @@ kept for cases found during design.
      - Bench
    * - Gain error, gain 2
      - 1.2 Vpp at res, 5.469 kHz
-     - 0.011 (slow)
-     - 0.025
-     - 0.043 (fast)
+     - 0.013 (slow)
+     - 0.024
+     - 0.036 (fast)
      - ≤ 0.5
      - \%
-     - extracted core
+     - extracted
      - driver
    * - Gain error, gain 8
      - 1.6 Vpp at res, 5.469 kHz
-     - 0.101 (slow)
+     - 0.102 (slow)
      - 0.117
-     - 0.145 (fast)
+     - 0.138 (fast)
      - ≤ 0.5
      - \%
-     - extracted core
+     - extracted
      - driver
    * - Gain error over mismatch, gain 2
      - dc, 30 samples at tt, worst sample
      -
-     - 0.053
+     - 0.070
      -
      - ≤ 0.5, project
      - \%
-     - extracted core, mismatch
+     - extracted, mismatch
      - dcgain
    * - Gain error over mismatch, gain 8
      - dc, 30 samples at tt, worst sample
      -
-     - 0.262
+     - 0.284
      -
      - ≤ 0.5, project
      - \%
-     - extracted core, mismatch
+     - extracted, mismatch
      - dcgain
    * - Phase margin, gain 2
      - full load, sampler tracking
-     - 71.9 (fast)
-     - 75.4
-     - 77.6 (slow)
+     - 72.1 (fast)
+     - 75.6
+     - 77.9 (slow)
      - ≥ 55
      - deg
-     - extracted core
+     - extracted
      - loop
    * - Phase margin, gain 8
      - full load, sampler tracking
      - 79.0 (fast)
-     - 80.2
-     - 80.7 (slow)
+     - 80.3
+     - 80.9 (slow)
      - ≥ 55
      - deg
-     - extracted core
+     - extracted
      - loop
    * - Settling time to 0.1 %
      - 1.6 V step at res, gain 8, worse of rising and falling
      - 0.62 (fast)
      - 0.79
-     - 1.08 (slow)
+     - 1.07 (slow)
      - ≤ 2
      - us
-     - extracted core
+     - extracted
      - step
    * - THD
      - gain 8, 1.6 Vpp at res, 5.469 kHz
-     - -87.2 (tt)
-     - -87.2
-     - -83.2 (fast)
+     - -89.2 (tt)
+     - -89.2
+     - -84.0 (fast)
      - ≤ -66
      - dBc
-     - extracted core
+     - extracted
      - thd
    * - Input noise, 1 Hz to 10 kHz
      - gain 8, 1 kohm source, tt, 27 C
      -
-     - 9.4
+     - 9.3
      -
      - ≤ 25
      - uVrms
-     - extracted core, .noise
+     - extracted, .noise
      - noise
    * - Input noise, 1 Hz to 10 kHz
      - gain 8, 1 kohm source, tt, 85 C
      -
-     - 10.7
+     - 10.6
      -
      - ≤ 25
      - uVrms
-     - extracted core, .noise
+     - extracted, .noise
      - noise
    * - Input offset, sigma
      - 30 mismatch samples, tt
      -
-     - 0.81
+     - 0.78
      -
      - ≤ 2
      - mV
-     - extracted core, mismatch
+     - extracted, mismatch
      - offset
    * - Start-up time
      - after vdd passes 2.7 V, 10 us and 1 ms ramps
@@ -363,73 +360,76 @@ kept for cases found during design.
      - 0 (every corner)
      - ≤ 20
      - us
-     - extracted core
+     - extracted
      - startup
    * - Supply current
      - tt, input at vref
      -
-     - 287
+     - 291
      -
      - ≤ 360
      - uA
-     - extracted core
+     - extracted
      - supply
    * - SFDR
      - gain 2, 1.2 Vpp at res, 5.469 kHz
-     - 82.9 (fast)
-     - 87.2
-     - 89.0 (slow)
+     - 84.0 (fast)
+     - 89.2
+     - 89.2 (tt)
      - ≥ 76, goal
      - dB
-     - extracted core
+     - extracted
      - sfdr
    * - PSRR, input-referred
      - 1 kHz, gain 8
-     - 80.3 (fast)
-     - 83.4
-     - 83.4 (tt)
+     - 80.4 (fast)
+     - 83.6
+     - 83.6 (tt)
      - ≥ 60, goal
      - dB
-     - extracted core
+     - extracted
      - psrr
    * - Droop of a held sample
      - 2.0 V held while res falls to 0.4 V
-     - 0 (tt, slow)
-     - 0
-     - 0.007 (fast)
+     - 0.53 (slow)
+     - 0.58
+     - 0.64 (fast)
      - ≤ 2, project
      - mV
-     - schematic (sampler)
+     - extracted
      - hold
    * - Reference line regulation
      - 2.7 V to 3.6 V, at -40 C and 85 C
-     - 4.2 (fast, 85 C)
+     - 4.1 (fast, 85 C)
      - 5.9 (-40 C)
-     - 6.0 (slow, -40 C)
+     - 5.9 (slow, -40 C)
      - ≤ 10, project
      - %/V
-     - schematic (bias_ref)
+     - extracted
      - bias
    * - Range switch on-resistance
      - worst tap, both ranges, at -40 C and 85 C
      - 354 (fast, gain 8, -40 C)
      - 747 (gain 2, 85 C)
-     - 1610 (slow, gain 2, 85 C)
+     - 1551 (slow, gain 2, 85 C)
      - ≤ 2000, project
      - ohm
-     - schematic (feedback)
+     - extracted
      - switch
 
 The string current through the 10 ohm source of vref accounts for about
 0.11 % of the gain-8 error, by calculation. A start-up time of 0 us means that
 the core current is within 2 % of its static value by the time the supply
-passes 2.7 V. The hold bench resolves 1 uV, so a droop of 0 is below 1 uV. The
-offset sigma of 30 samples reads 0.81 mV, against 1.04 mV before the
-power-down devices were added. Those devices take mismatch draws of their own,
-so the 30 samples are other draws than before, and the estimate of a sigma
-from 30 samples has a spread of about 13 %. A run of 300 mismatch samples of the extracted core before that
-change (``signoff sim signoff/turvel.toml offset --samples 300``) gave
-0.93 mV. One THD run at tt takes 132 s on one core.
+passes 2.7 V. The held sample droops by 0.5 mV to 0.6 mV, because the held and
+res wires of the drawn sampler couple by 1.5 fF (design notes, section 3.5).
+The offset sigma of 30 samples reads 0.78 mV. The estimate of a sigma from 30
+samples has a spread of about 13 %, and a run of 300 mismatch samples of the
+extracted core before the power-down devices were added (``signoff sim
+signoff/turvel.toml offset --samples 300``) gave 0.93 mV. In 3 of the 60
+mismatch samples of the dc gain bench ngspice reached the operating point only
+through its transient fallback. That bench reads res after 10 us of transient
+at each input level, so the operating point is only its starting state.
+THD_TIME_PLACEHOLDER
 
 4.3 Op-amp core
 ---------------
@@ -437,9 +437,9 @@ change (``signoff sim signoff/turvel.toml offset --samples 300``) gave
 The drawn op-amp core is judged on its own by ``signoff run
 signoff/opamp.toml``, which gives the figures below. The open-loop gain is
 simulated on the extracted core at the three corners of section 4.1, with
-bias_ref and the real feedback, reservoir and sampler cells as its bias and
-load, from ``signoff run signoff/opamp.toml`` on the core with its power-down
-clamp. The other figures are measured on the layout in the same run.
+the extracted bias_ref, feedback, reservoir and sampler cells as its bias and
+load. The other figures are measured on the layout in the same run. The leaf
+cells are judged in the same way by their own configurations (section 5).
 
 .. list-table::
    :header-rows: 1
@@ -452,9 +452,9 @@ clamp. The other figures are measured on the layout in the same run.
      - Limit
      - Unit
    * - Open-loop gain at 1 Hz with the driver's load (opamp_gain)
-     - 106.4 (fast)
-     - 111.7
-     - 112.5 (slow)
+     - 106.6 (fast)
+     - 112.0
+     - 113.0 (slow)
      - ≥ 80
      - dB
    * - DRC with the kit's KLayout deck
@@ -501,9 +501,8 @@ The Verilog-A macromodel ``model/opamp.va`` stands in for the op-amp core in
 the driver's benches and carries the long records of section 4.5. The model
 bench fits it to the extracted core with its real bias at each corner and
 compares the two on the THD record. The table below gives the fitted figures
-and the comparison from the model bench in the final ``signoff run
-signoff/turvel.toml`` of CI on this revision, with the power-down ports and
-the 4 um string. The source of
+and the comparison from the model bench in the ``signoff run
+signoff/turvel.toml`` on this revision, with every cell extracted. The source of
 the fitted figures is the extracted core, and the THD pairs name the model
 first.
 
@@ -517,29 +516,29 @@ first.
      - fast
      - Unit
    * - Open-loop gain at 0.1 Hz with the driver's load
-     - 111.7
-     - 112.5
-     - 106.4
+     - 112.0
+     - 113.0
+     - 106.6
      - dB
    * - Dominant pole
-     - 36.2
-     - 27.6
-     - 80.9
+     - 35.5
+     - 26.7
+     - 79.8
      - Hz
    * - Gain-bandwidth product, at 100 kHz
-     - 13.9
-     - 11.7
-     - 16.9
+     - 14.1
+     - 11.9
+     - 17.0
      - MHz
    * - Slew rate, rising
      - 5.3
-     - 3.4
+     - 3.5
      - 7.8
      - V/us
    * - Slew rate, falling
-     - 11.9
-     - 7.7
-     - 18.0
+     - 12.2
+     - 7.9
+     - 18.2
      - V/us
    * - Output swing, open loop
      - 0.009 to 3.28
@@ -547,19 +546,19 @@ first.
      - 0.013 to 3.57
      - V
    * - Systematic input offset
-     - 125
-     - 72
-     - 170
+     - 121
+     - 69
+     - 167
      - uV
    * - Quadratic and cubic terms, k2 and k3
-     - -0.058, 0.083
-     - -0.044, 0.069
-     - -0.044, 0.113
+     - -0.060, 0.084
+     - -0.047, 0.070
+     - -0.045, 0.115
      - 1/V, 1/V²
    * - Output resistance at 100 kHz
-     - 853
-     - 949
-     - 791
+     - 845
+     - 935
+     - 786
      - ohm
    * - Largest static transfer departure, 0.4 V to 2.0 V, input-referred
      - 0.04
@@ -567,36 +566,37 @@ first.
      - 0.09
      - uV
    * - THD of the held samples, model and transistors
-     - -87.0, -87.2
-     - -86.0, -86.5
-     - -83.2, -83.2
+     - -88.8, -89.2
+     - -86.8, -87.4
+     - -83.9, -84.0
      - dBc
    * - Model against transistor THD (limit ≤ 3 dB)
-     - 0.20
-     - 0.54
-     - 0.04
+     - 0.35
+     - 0.64
+     - 0.06
      - dB
    * - THD of res at the sampling instants, model and transistors
-     - -118.9, -104.1
-     - -118.6, -105.3
-     - -117.0, -102.1
+     - -119.1, -104.1
+     - -119.4, -105.5
+     - -116.9, -102.1
      - dBc
    * - CPU time of the record, model and transistors
-     - 65, 155
-     - 66, 167
-     - 69, 168
+     - 113, 235
+     - 149, 255
+     - 119, 223
      - s
 
 The model meets the specification's 3 dB agreement on the held samples at
 every corner. Their distortion is set by the sampler, which stays
-transistors in both runs. The distortion of res is 13.3 dB to 14.9 dB lower in
+transistors in both runs. The distortion of res is 13.9 dB to 15.0 dB lower in
 the model. Its harmonics are mostly in quadrature in the transistors, so they
 come from memory (most likely the level-dependent recovery from the sampling
 capacitor's kick), which the model does not have. The fitted open-loop gain is
 held to 80 dB by a project row of its own. The model saves a factor of about
-2.5 in CPU time, because bias_ref, feedback and the sampler stay transistors.
+2 in CPU time, because bias_ref, feedback and the sampler stay transistors.
 The CPU times were taken while the rest of the sign-off run shared the
-machine's cores, and an unloaded run gave 39 s and 108 s at tt.
+machine's cores. An unloaded run on the earlier revision, whose leaves were
+schematics, gave 39 s and 108 s at tt.
 
 4.5 Long records and converter linearity
 ----------------------------------------
@@ -672,16 +672,18 @@ both stages to the rail that turns its devices off, cuts its start-up pull-up
 and holds the sense node low, and stage 2 holds out1 at vss. The op-amp output
 is then high-impedance and amp rests at vref through the string, so res holds
 1.2 V for the ADC. When enable rises, the start-up kick restarts the core, the
-bias lines return and the loop settles res. The range
-pin may change while the driver runs. The change is made on a rising edge of
-sample so that it is complete inside one track window. An input beyond the
+bias lines return and the loop settles res. The enable pin drives a
+Schmitt trigger (section 9.4), so a slow or noisy edge restarts the core
+exactly once. The range pin may change while the driver runs. The change is
+made on a rising edge of sample so that it is complete inside one track
+window. An input beyond the
 range drives amp to a rail, and the driver recovers within one track window
 once the input returns.
 
-The table below gives the figures at each corner from ``signoff sim`` runs of
-the powerdown, wake, range and overload benches of ``signoff/turvel.toml``,
-with the extracted op-amp core and the schematics of the other cells. Every
-time is to res within 1.6 mV (0.1 % of 1.6 V) of its final value.
+The table below gives the figures at each corner from the ``signoff run`` of
+``signoff/turvel.toml`` (powerdown, wake, enable_ramp, range and overload
+benches), with every cell extracted. Every time is to res within 1.6 mV
+(0.1 % of 1.6 V) of its final value.
 
 .. list-table::
    :header-rows: 1
@@ -696,43 +698,106 @@ time is to res within 1.6 mV (0.1 % of 1.6 V) of its final value.
      - Unit
    * - Supply current in power-down
      - enable low, mean over 20 us of a transient
-     - 0.70
-     - 0.57
-     - 1.00
+     - 0.93
+     - 0.76
+     - 0.88
      - ≤ 1000
      - nA
    * - Wake time, long power-down
      - gain 8, res at 2.0 V, sampler tracking
-     - 1.09
-     - 1.43
-     - 0.89
+     - 1.14
+     - 1.47
+     - 0.95
      - ≤ 10
      - us
    * - Wake time, long power-down
      - gain 8, res at 0.4 V, sampler tracking
-     - 1.02
-     - 1.33
-     - 0.82
+     - 1.08
+     - 1.37
+     - 0.89
      - ≤ 10
      - us
    * - Wake time, 200 ns power-down
      - gain 8, res at 2.0 V, sampler tracking
-     - 1.03
-     - 1.31
-     - 0.85
+     - 1.08
+     - 1.35
+     - 0.91
      - ≤ 10
      - us
    * - Wake time, 200 ns power-down
      - gain 8, res at 0.4 V, sampler tracking
-     - 1.01
-     - 1.28
-     - 0.83
+     - 1.06
+     - 1.32
+     - 0.90
      - ≤ 10
      - us
+   * - res from its target at the end of a wake run
+     - worst of the four cases above
+     - 1.85
+     - 1.37
+     - 2.32
+     - ≤ 10
+     - mV
+   * - Kicks of the core
+     - enable 0 to vdd and back through 1 kohm, 10 us and 200 us ramps
+     - 1
+     - 1
+     - 1
+     - exactly 1
+     - \-
+   * - Wake time on an enable ramp
+     - from sleep crossing half the supply, worse ramp
+     - 1.12
+     - 1.44
+     - 0.93
+     - ≤ 10
+     - us
+   * - res from its target at the end of the on phase
+     - either ramp
+     - 1.85
+     - 1.36
+     - 2.32
+     - ≤ 10
+     - mV
+   * - Enable threshold VT+
+     - 200 us ramp
+     - 1.94
+     - 1.67
+     - 2.07
+     - ≤ 0.7 vdd
+     - V
+   * - Enable threshold VT-
+     - 200 us ramp
+     - 1.37
+     - 1.08
+     - 1.50
+     - ≥ 0.3 vdd
+     - V
+   * - Enable hysteresis, VT+ minus VT-
+     - 200 us ramp
+     - 0.57
+     - 0.59
+     - 0.56
+     - ≥ 0.2
+     - V
+   * - Enable hysteresis, VT+ minus VT-
+     - 10 us ramp
+     - 0.80
+     - 0.79
+     - 0.81
+     - ≥ 0.2
+     - V
+   * - Peak supply current on an enable ramp
+     - either ramp, either direction
+     - 292
+     - 213
+     - 386
+     -
+     - uA
    * - Range change, gain 2 to 8
      - vin at vref + 0.1 V, res 1.4 V to 2.0 V
-     - 0.64
-     - 0.78
+     - 0.63
+     - 0.77
      - 0.52
      - ≤ 2
      - us
@@ -745,30 +810,30 @@ time is to res within 1.6 mV (0.1 % of 1.6 V) of its final value.
      - us
    * - Largest excursion of inn
      - either range change
+     - 231
+     - 236
      - 226
-     - 233
-     - 221
      -
      - mV
    * - Excursion of inn outside both taps
      - either range change
-     - 11.0
-     - 4.5
-     - 17.1
+     - 12.1
+     - 4.4
+     - 11.6
      -
      - mV
    * - Overload recovery from the upper rail
      - vin from vref + 0.35 V to vref + 0.1 V, gain 8
      - 0.78
-     - 0.93
+     - 0.91
      - 0.64
      - ≤ 2
      - us
    * - Overload recovery from the lower rail
      - vin from vref - 0.35 V to vref - 0.1 V, gain 8
-     - 1.12
-     - 1.12
-     - 1.01
+     - 1.11
+     - 1.10
+     - 1.00
      - ≤ 2
      - us
    * - Distance of amp from its rail in overload
@@ -782,16 +847,25 @@ time is to res within 1.6 mV (0.1 % of 1.6 V) of its final value.
 The power-down current is leakage alone, about a thousandth of its limit. A
 long power-down starts the run from the power-down operating point, and the
 short one is a 200 ns low pulse on enable from a running driver. The two
-differ by at most 0.12 us. As the bias lines return, the loop overshoots: at
-slow after a long power-down res peaks at 2.16 V on its way to 2.0 V (amp at
-2.21 V) before it settles. At slow the power-down operating point converged
-only through ngspice's transient fallback, most likely because the inner nodes
-of the off core are held by leakage alone, so the long case there starts from
-the end of that pseudo-transient. The wake time is measured with the sampler
+differ by at most 0.12 us. As the bias lines return, the loop overshoots
+before res settles. The power-down operating point of the powerdown, wake
+and enable_ramp benches converged only through ngspice's transient fallback,
+most likely because the inner nodes of the off core are held by leakage
+alone, so those runs start from the end of that pseudo-transient. The wake time is measured with the sampler
 tracking, because with the clock running the figure would follow the clock
 phase. A driver that wakes during a hold also meets a kick of about 133 mV at
 the next track edge (0.8 V from vref, shared by 20 pF and 4 pF), which that
 track window must absorb.
+
+The enable ramp bench drives enable from 0 to vdd through 1 kohm, holds it,
+ramps it back to 0 and holds it again, with the supply steady, the sampler
+tracking and gain 8 toward res = 2.0 V. A kick is counted each time the
+voltage across the core resistor rises through half its on value, so a core
+that never starts reads 0 and one that restarts on the falling ramp reads 2.
+The thresholds are read where sleep crosses half the supply. On the 10 us
+ramp the trigger's own delay adds about 0.2 V to the hysteresis, so the
+200 us ramp gives the static figure. The peak supply current is the driver's
+own on current, with no spike from the start-up.
 
 The excursion of inn during a range change is the step of inn to the new
 tap's voltage as the switches change over, which the loop then removes
@@ -800,7 +874,7 @@ The range buffer breaks one switch device as it makes the other, so for a
 fraction of a nanosecond no switch conducts and inn floats on its
 capacitance. The second figure is how far inn leaves the span of the two tap
 voltages, which a float kicked by the switch gates would show and a loop
-transient alone would not. It reaches 17 mV at fast, and the range-change
+transient alone would not. It reaches 12.1 mV at tt, and the range-change
 times above include its effect on res. The overload figures show that amp
 reached within 27 mV of the rail it was driven to, so both recoveries start
 from saturation.
@@ -810,8 +884,9 @@ from saturation.
 
 The gain is set by the ratio of the string units, whose own mismatch is the
 largest part of the gain error's spread. The table below gives the dc gain
-error of 30 mismatch samples at tt beside the nominal figure, from ``signoff
-sim`` of the dcgain bench with the extracted op-amp core. Every sample draws
+error of 30 mismatch samples at tt from the ``signoff run`` of
+``signoff/turvel.toml``, beside the nominal figure from ``signoff sim`` of the
+dcgain bench without mismatch, both with every cell extracted. Every sample draws
 the mismatch of the MOS devices, the rppd units and the MIM capacitors. The
 signed error is negative, because the string current through the 10 ohm
 source of vref lowers the gain.
@@ -829,27 +904,78 @@ source of vref lowers the gain.
      - Limit
    * - Gain 2 (\%)
      - -0.016
-     - -0.016
+     - -0.020
      - 0.023
-     - 0.053
-     - 0.085
+     - 0.070
+     - 0.089
      - ≤ 0.5
    * - Gain 8 (\%)
      - -0.111
-     - -0.120
-     - 0.071
-     - 0.262
-     - 0.333
+     - -0.136
+     - 0.062
+     - 0.284
+     - 0.322
      - ≤ 0.5
 
 The mean and the sigma are those of the signed error, and mean plus three
 sigma is taken away from zero. The rows ``gain_mismatch`` (every sample),
 ``gain_mismatch_3sigma`` (magnitudes) and ``gain_mismatch_signed_3sigma``
 (signed, within ±0.5 %) hold these figures. With the earlier units of 2 um by
-61.64 um the signed mean plus three sigma at gain 8 was 0.50 %.
+61.64 um the signed mean plus three sigma at gain 8 was 0.50 %. The drawn
+string adds no figure of its own here, because ngspice draws mismatch from
+the kit's model alone and knows nothing of the gradients that the common
+centroid of the drawn string cancels.
 
-5 Layout of the op-amp core
-===========================
+5 Layout
+========
+
+Every cell is drawn from the kit's PCells by its own short klayout.db script
+under ``layout/``, which places one device at a time and draws its own
+straight wires. The scripts share only the layer table and the drawing
+primitives of ``layout/canvas.py``. Every bench of sign-off simulates the
+extracted cells with their wiring capacitance, and each cell is judged alone
+by its own configuration under ``signoff/``, which runs DRC, LVS, the kit
+rules that the project measures itself (LU.b and the wide-line spacing) and
+one row on the cell alone. The table below gives the area and the extracted
+wiring of each cell, from the ``signoff run`` of each configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 14 14 34
+
+   * - Cell
+     - Size
+     - Area
+     - Wiring
+     - Row on the cell alone
+   * - opamp
+     - 65.40 x 315.70 um
+     - 20,647 um²
+     - 569 fF
+     - open-loop gain with the driver's load
+   * - bias_ref
+     - 57.56 x 83.98 um
+     - 4,834 um²
+     - 326 fF
+     - line regulation
+   * - feedback
+     - 89.46 x 131.48 um
+     - 11,762 um²
+     - 634 fF
+     - gain-8 ratio with wire resistance
+   * - reservoir
+     - 134.29 x 120.66 um
+     - 16,203 um²
+     - 87 fF
+     - settling of res after a sample kick
+   * - sampler
+     - 54.83 x 81.03 um
+     - 4,443 um²
+     - 50 fF
+     - hold droop as res falls
+
+5.1 Op-amp core
+---------------
 
 The op-amp core is drawn from the kit's PCells by ``layout/opamp.py`` as one
 column of device rows, whose size is given in section 4.3. The Miller
@@ -873,6 +999,45 @@ extracted netlist. The extracted core holds 66 devices with its dummies.
 
    Drawn op-amp core, made by ``layout/plot.py`` from the GDS that
    ``layout/opamp.py`` writes.
+
+5.2 Leaf cells
+--------------
+
+The feedback string is one row of 18 rppd bars of 4 um x 61.64 um, a dummy at
+each end and the two halves of every unit placed symmetrically about the
+row's centre, so that both the 1 : 7 and the 4 : 4 ratios are immune to a
+linear gradient. Unit 8 takes the outer pair and unit 1 the inner pair. The
+taps join neighbouring bars at the top, and the mid links between halves run
+along the bottom on 2 um Metal2 and Metal3 tracks, all of the same length.
+Clead stands above units 8 to 5, and the two transmission gates and the range
+buffer sit at the inn end, with inn rising on Metal4 between the gates, clear
+of range and the select lines. Extracted with its wire resistance, the string
+keeps the gain-8 ratio within 0.00015 % of eight and the gain-2 ratio within
+0.0011 % of two.
+
+In bias_ref the K = 4 NMOS pair is one row of five 10 um x 2 um units, B B A B
+B, with a dummy at each end, and the core resistor lies below it. The PMOS
+mirror is interdigitated as A B B A of 4 um halves with dummies, in one n-well
+with the bias legs' PMOS. The long lift resistors are straight rppd bars in
+series (design notes, section 3.7). The Schmitt trigger, its inverter and the
+pull switches sit in the top rows, at the end away from the core.
+
+The reservoir is a 2 x 2 array of the four 5 pF cap_cmim with res on the top
+plates, joined on TopMetal1, and vss on a Metal5 sheet under the bottom
+plates. Riso (4 um x 30.7 um) lies beside the array. At the 0.8 mA peak of a
+full-scale step it carries 0.2 mA per um of width, and each of its heads has
+contacts and via arrays rated above that current.
+
+The sampler holds its transmission gate, the half-size dummies and the clock
+inverters in two rows below the 4 pF cap_cmim, with held kept short. The
+switch PMOS has an n-well and tie of its own, apart from its dummy's.
+
+.. figure:: leaves_layout.png
+   :width: 100%
+   :alt: Drawn leaf cells
+
+   bias_ref, feedback, the reservoir and the sampler, left to right at one
+   scale, made by ``layout/plot.py`` from the GDS that their scripts write.
 
 6 Typical performance
 =====================
@@ -1012,14 +1177,14 @@ The other benches measure their figures as given below.
    * - opamp_gain
      - A unity-gain follower at 1.2 V, closed at DC alone through 1 Gohm and
        1 F, with bias_ref and with the feedback cell at gain 8, the reservoir
-       and the tracking sampler as load, all as schematics. The figure is the
+       and the tracking sampler as load, all extracted. The figure is the
        AC gain at 1 Hz.
 
 7.3 Model bench
 ---------------
 
 The model bench runs at every corner on the extracted core, with bias_ref,
-feedback, the reservoir and the sampler as schematics. It first sweeps the
+feedback, the reservoir and the sampler extracted as well. It first sweeps the
 op-amp open loop, with both inputs driven and the feedback string, reservoir
 and tracking sampler as its load. Three dc sweeps narrow onto the span where
 amp runs from 0.3 V to 2.1 V, and the input voltage is fitted over 0.4 V to
@@ -1500,19 +1665,21 @@ The sign-off pending list is empty. Every row of the specification is met at
 every corner, and every part of it is built. The checks that are not made,
 and the figures that the model does not reproduce, are listed below.
 
-- LVS drops shorted dummies, so the dummies of the drawn core are listed in
-  its schematic but not checked.
+- LVS drops shorted dummies, so the dummies of the drawn cells are listed in
+  their schematics or described in their scripts but not checked.
 - The model does not reproduce the distortion of res at the sampling
   instants (section 4.4). No row holds it.
 - Noise is a ``.noise`` estimate of the continuous-time driver and leaves out
   the noise that sampling folds into the held value.
-- Only the op-amp core is drawn. bias_ref, feedback, the reservoir and the
-  sampler are simulated from their schematics with estimated wire loads, so
-  the string's gain accuracy rests on the kit's mismatch model alone, without
-  the gradients of a drawn string.
+- The cells are drawn and judged alone, but the macro that joins the
+  delivered cells, with its pins, its vref route and its LEF abstract, is not
+  drawn yet, so the wiring between the cells is not extracted.
+- The mismatch samples draw the kit's device mismatch alone. The gradients
+  that the common-centroid string and the interdigitated mirror cancel are
+  not simulated.
 - The wake time is measured with the sampler tracking. A driver that wakes
   during a hold with the clock running also meets the 133 mV kick of the next
   track edge, which no row times.
 - The range change and the wake are judged on the settling of res. During a
-  range change inn leaves the span of the two tap voltages by up to 17 mV for
-  a few nanoseconds (section 4.6), which no row limits.
+  range change inn leaves the span of the two tap voltages by up to 12.1 mV
+  for a few nanoseconds (section 4.6), which no row limits.

@@ -7,7 +7,8 @@ Turvel design notes
 ===================
 
 Each failure met while the driver was built is listed with its cause and
-fix. Figures are from the schematic unless a note names the extracted core.
+fix. Figures are from the schematic unless a note names the extracted core
+or the extracted cells.
 
 1 Circuits
 ==========
@@ -224,6 +225,18 @@ output devices stay short, to give the output edge. The same sweep gives at
 most 3.5 uA, with hysteresis between 0.49 V and 0.66 V and VT+ at most 0.62
 vdd and VT- at least 0.40 vdd.
 
+1.10 Lead capacitor short of the drawn string
+---------------------------------------------
+
+Once feedback was drawn and extracted, the gain-2 feedback response of its
+block bench at 20 MHz fell from -0.02 dB to -0.18 dB at tt and to -0.62 dB at
+the crossing of ss with bcs passives, past its ±0.5 dB working criterion,
+because the drawn string, its links and the switch wiring put more
+capacitance on tap4 than the estimates had. The same extracted netlist with
+Clead of 20.8 um, 21.2 um, 21.5 um and 21.8 um squares gave -0.62, -0.47,
+-0.36 and -0.25 dB at ss with bcs and +0.20, +0.35, +0.46 and +0.57 dB at ff
+with wcs. Clead is now 21.4 um square (0.69 pF), which centres the two ends.
+
 2 Benches
 =========
 
@@ -328,6 +341,19 @@ moved and coupled into res, so the final value sat 0.15 mV high and the
 settling time read 0.1 us long. The window now ends where sample has fallen
 only to 90 % of the supply.
 
+2.12 Device probes lost in extraction
+-------------------------------------
+
+Once bias_ref was drawn, its block bench gave no figures at the crossings,
+because it read the core, leg and kick currents from device probes by name,
+and extraction renames every device. The bench now reads each current from a
+copy of its device whose every terminal follows the drawn device's nodes
+through a unity-gain source, so the copy loads nothing. The core current
+then reads 4.95 uA at tt against 5.02 uA on the schematic. The feedback block
+bench opened Clead through its internal resistor to show the pole that it
+cancels, which the extracted capacitor does not allow, and that figure has
+been dropped (16.5 MHz at tt on the schematic).
+
 3 Layout
 ========
 
@@ -370,6 +396,46 @@ LVS drops shorted dummies on both sides, so a missing or extra dummy is never
 reported. The schematic lists every drawn dummy (the pair's in stage1, on the
 tail, and the others in opamp on their rails), so that the two match device
 for device, but LVS does not check that they do.
+
+3.5 Held sample coupled to res
+------------------------------
+
+The hold droop rose from 0 mV on the sampler's schematic to 0.58 mV at tt on
+its extraction (0.53 mV to 0.64 mV over the corners in
+``signoff/sampler.toml``), still within the 2 mV row. The held and res wires
+of the transmission gate lie side by side, and Magic extracts 1.47 fF between
+them. A 1.6 V fall of res then moves the 4 pF hold capacitor by 1.6 V x
+1.47 fF / 4 pF, or 0.59 mV. No change was made, because the margin is still a
+factor of three.
+
+3.6 Narrow tracks left Metal2 notches
+-------------------------------------
+
+The first drawing of bias_ref ran its Metal2 tracks 0.36 um wide under via
+pads of 0.7 um. Two pads of one net side by side on a track then left notches
+narrower than 0.21 um, which DRC reported as M2.b. The tracks are now as wide
+as the pads.
+
+3.7 Bent rppd cell
+------------------
+
+The kit's rppd PCell stopped with a Python NameError when asked for five
+bends at 0.4 um spacing, and it counts the bends in the resistor's length.
+The long lift resistors of bias_ref are therefore drawn as straight bars in
+series, joined on Metal1, and the schematic lists one instance a bar with
+the same total length.
+
+3.8 Parallel layout builds deleted each other's PCell code
+---------------------------------------------------------
+
+The first fault run with every leaf drawn built three patched copies at once,
+and two of the builds stopped with a FileNotFoundError for a PCell module of
+the kit that was in its place. The kit's PCell library writes each module,
+once preprocessed, to one fixed name in the temporary folder and deletes it
+after loading, so two scripts that load the library at the same moment delete
+each other's file. ``layout/canvas.py`` now gives each process a temporary
+folder of its own while the library loads. Ten scripts started at once then
+all built.
 
 4 Model
 =======

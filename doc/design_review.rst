@@ -269,9 +269,10 @@ schematics of the other cells.
      - high
      - Each circuit fault in a drawn leaf becomes one slip in both the
        schematic and the layout script, built with ``make layout``.
-     - Not built yet. It belongs to drawing the remaining leaves. Today
-       bias_ref and the sampler are schematics, so both faults still move
-       their rows.
+     - Faults ``bias_leg_narrow`` and ``sampler_well_on_res`` in
+       ``signoff/turvel.toml``, each a patch to the schematic and the layout
+       script together, caught by ``model_open_loop_gain`` and
+       ``hold_droop`` (section 5, R28).
    * - R20
      - With the sample clock running, a driver that wakes during a hold
        meets a 133 mV kick at the next track edge, so the wake time follows
@@ -331,3 +332,78 @@ schematics of the other cells.
        mean and three sigma within ±0.5 %.
      - Row ``gain_mismatch_signed_3sigma``, 30 samples at tt: -0.33 % to
        +0.09 % over both ranges.
+
+5 Review of the enable input and the drawn leaves
+=================================================
+
+The enable input was run with a slow edge before the leaves were drawn, and
+the plan for the enable input and the drawn leaves was then read against the
+circuits, benches and layout script of the time. Figures come from
+``signoff sim`` and ``signoff run`` of the configurations named, on the
+extracted cells unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - On a slow enable edge with the supply steady, the start-up kicked the
+       core again and again, about every 100 ns, while enable lay between
+       the inverter's threshold near mid-supply and vdd less one PMOS
+       threshold, where the PMOS pull-ups still held pgate high against the
+       kick.
+     - high
+     - The pin drives only a Schmitt trigger, whose output is sleep, and one
+       inverter on sleep drives every PMOS pull switch.
+     - Row ``enable_ramp_kicks``, exactly one kick at every corner on ramps
+       of 10 us and 200 us. With the old input the same bench counted 58 to
+       1143 (design notes, section 1.8).
+   * - R27
+     - A driver that never wakes leaves res at vref, its own final value, so
+       a wake time reads 0, and a trigger sized at one corner can lose its
+       hysteresis at another while one clean kick still passes.
+     - high
+     - Kicks are counted over a rising and a falling ramp and must be
+       exactly one. res at the end of the on phase must be within 10 mV of
+       its 2.0 V target. The wake clock starts where sleep crosses half the
+       supply. The hysteresis and both thresholds have rows.
+     - Rows ``wake_final``, ``enable_ramp_final``, ``enable_ramp_wake``,
+       ``enable_hysteresis``, ``enable_threshold_high`` and
+       ``enable_threshold_low`` at every corner.
+   * - R28
+     - Once bias_ref and the sampler are drawn, a fault patched into their
+       schematics reaches only LVS's reference, and a well fault in a shared
+       n-well would move the dummy's body as well. The layout target drew
+       only the core.
+     - medium
+     - Each fault is one slip in the schematic and the layout script, built
+       with ``make layout``, which runs every cell's script. The sampler's
+       switch PMOS has an n-well and tie of its own.
+     - Faults ``bias_leg_narrow``, ``startup_pullup_uncut`` and
+       ``sampler_well_on_res`` in ``signoff/turvel.toml``, and the last in
+       ``signoff/sampler.toml`` as well, each with LVS still matching.
+   * - R29
+     - Wire resistance in series with the string is gain error that
+       capacitance-only extraction never shows. Links between the split
+       halves on minimum Metal1 would move the ratio by +0.3 % to +0.56 %.
+     - high
+     - The links are 2 um wide on Metal2 and Metal3 with via arrays, and
+       every unit has the same mid link. The feedback cell is judged with
+       resistance extraction.
+     - Row ``gain8_ratio`` of ``signoff/feedback.toml``, extracted with
+       ``rc``: at most 0.00015 % over the corners, against 0.05 %. The vref route
+       belongs to the macro and is not built yet.
+   * - R30
+     - The op-amp's gain bench and the crossings configuration loaded the
+       core with the leaves' schematics, which lose their wire estimates
+       once drawn.
+     - low
+     - Both configurations give every leaf its layout, and the gain bench
+       no longer includes their schematics.
+     - ``signoff/opamp.toml`` and ``bench/crossings/crossings.toml`` list
+       every cell with ``build/gds/{cell}.gds`` and capacitance extraction.

@@ -2,8 +2,10 @@
 # canvas.py    SG13G2 layer table and drawing primitives
 # ----------------------------------------------------------------------------
 
+import atexit
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 try:
@@ -66,10 +68,20 @@ def load_pcells():
         sys.exit(f"{Path(sys.argv[0]).name}: PDK_ROOT is not set")
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
     sys.path[:0] = [str(kit), str(kit / "pycell4klayout-api" / "source" / "python")]
+
+    # The library writes each preprocessed module to one fixed name in the
+    # temporary folder and deletes it after loading, so two scripts that load
+    # it at once can delete each other's file. Each process gets a folder of
+    # its own.
+    folder = tempfile.TemporaryDirectory(prefix="pcells_")
+    atexit.register(folder.cleanup)
+    tempfile.tempdir = folder.name
     try:
         import sg13g2_pycell_lib  # noqa: F401
     except ImportError as error:
         sys.exit(f"{Path(sys.argv[0]).name}: {error}, run it with $PYTHON_EXE")
+    finally:
+        tempfile.tempdir = None
 
 
 # ----------------------------------------------------------------------------

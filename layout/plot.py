@@ -21,7 +21,7 @@ DOC = ROOT / "doc"
 LEAVES = ["bias_ref", "feedback", "reservoir", "sampler"]
 LEAF_GAP_UM = 20.0
 CORE_HEIGHT = 1400
-LEAVES_WIDTH = 1600
+LEAVES_WIDTH = 1200
 
 
 def tagged(path, text):

@@ -42,64 +42,71 @@ With enable low, bias_ref pulls every bias line to the rail that turns its devic
 
 ## 2 Results
 
-The table gives each row's figure at each corner from `signoff sim` runs of every bench of `signoff/turvel.toml` on this revision, and the last `signoff run` of CI gave the same figures. Every bench simulates the drawn op-amp core, extracted with its wiring capacitance by `signoff`, together with the schematics of bias_ref, feedback, reservoir and sampler, which carry estimated junction areas and wire loads. The corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives).
+The table gives each row's figure at each corner from the `signoff run` of `signoff/turvel.toml` on this revision. Every bench simulates the drawn cells (the op-amp core, bias_ref, feedback, reservoir and sampler), each extracted with its wiring capacitance by `signoff`. The corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives).
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| gain error, gain 2 (driver) | ≤ 0.5 % | 0.025 % | 0.011 % | 0.043 % | extracted core |
-| gain error, gain 8 (driver) | ≤ 0.5 % | 0.117 % | 0.101 % | 0.145 % | extracted core |
-| phase margin, gain 2 (loop) | ≥ 55 deg | 75.4 deg | 77.6 deg | 71.9 deg | extracted core |
-| phase margin, gain 8 (loop) | ≥ 55 deg | 80.2 deg | 80.7 deg | 79.0 deg | extracted core |
-| settling of a 1.6 V step to 0.1 % (step) | ≤ 2 us | 0.79 us | 1.08 us | 0.62 us | extracted core |
-| THD, gain 8, 1.6 Vpp (thd) | ≤ -66 dBc | -87.2 dBc | -86.5 dBc | -83.2 dBc | extracted core |
-| input noise, 1 Hz to 10 kHz (noise) | ≤ 25 uVrms | 9.4 uVrms at 27 C, 10.7 uVrms at 85 C | | | extracted core, .noise estimate |
-| input offset sigma, 30 samples (offset) | ≤ 2 mV | 0.81 mV | | | extracted core, mismatch |
-| start-up after 2.7 V, 10 us and 1 ms ramps (startup) | ≤ 20 us | 0 us | 0 us | 0 us | extracted core |
-| supply current (supply) | ≤ 360 uA | 287 uA | | | extracted core |
-| SFDR, gain 2, 1.2 Vpp (sfdr, stretch) | ≥ 76 dB | 87.2 dB | 89.0 dB | 82.9 dB | extracted core |
-| PSRR at 1 kHz, gain 8 (psrr, stretch) | ≥ 60 dB | 83.4 dB | 82.7 dB | 80.3 dB | extracted core |
-| droop of a held sample as res falls 1.6 V (hold, own row) | ≤ 2 mV | 0 mV | 0 mV | 0.007 mV | schematic (sampler) |
-| reference line regulation, -40 C and 85 C (bias, own row) | ≤ 10 %/V | 5.9 %/V | 6.0 %/V | 5.8 %/V | schematic (bias_ref) |
-| range switch resistance, -40 C and 85 C (switch, own row) | ≤ 2000 ohm | 747 ohm | 1610 ohm | 565 ohm | schematic (feedback) |
-| model against transistor THD, held samples (model) | ≤ 3 dB | 0.20 dB | 0.54 dB | 0.04 dB | model and extracted core |
-| open-loop gain fitted for the model, with bias_ref (model, own row) | ≥ 80 dB | 111.7 dB | 112.5 dB | 106.4 dB | extracted core |
-| dc gain error over mismatch, worst of 30 samples, gain 2 and gain 8 (dcgain, own row) | ≤ 0.5 % | 0.053 %, 0.262 % | | | extracted core, mismatch |
-| dc gain error over mismatch, mean plus 3 sigma of magnitudes, gain 2 and gain 8 (dcgain, own row) | ≤ 0.5 % | 0.069 %, 0.329 % | | | extracted core, mismatch |
-| signed dc gain error over mismatch, mean ± 3 sigma, gain 8 (dcgain, own row) | ±0.5 % | -0.333 % to +0.093 % | | | extracted core, mismatch |
-| supply current in power-down (powerdown, own row) | ≤ 1 uA | 0.70 nA | 0.57 nA | 1.00 nA | extracted core |
-| wake to res within 1.6 mV, gain 8, worst of 0.4 V and 2.0 V, long and 200 ns power-down (wake, own row) | ≤ 10 us | 1.09 us | 1.43 us | 0.89 us | extracted core |
-| range change to res within 1.6 mV, worse direction (range, own row) | ≤ 2 us | 0.64 us | 0.78 us | 0.52 us | extracted core |
-| overload recovery to res within 1.6 mV, worse rail (overload, own row) | ≤ 2 us | 1.12 us | 1.12 us | 1.01 us | extracted core |
-| distance of amp from its rail at the end of the overload (overload, own row) | ≤ 0.3 V | 23 mV | 16 mV | 27 mV | extracted core |
+| gain error, gain 2 (driver) | ≤ 0.5 % | 0.024 % | 0.013 % | 0.036 % | extracted |
+| gain error, gain 8 (driver) | ≤ 0.5 % | 0.117 % | 0.102 % | 0.138 % | extracted |
+| phase margin, gain 2 (loop) | ≥ 55 deg | 75.6 deg | 77.9 deg | 72.1 deg | extracted |
+| phase margin, gain 8 (loop) | ≥ 55 deg | 80.3 deg | 80.9 deg | 79.0 deg | extracted |
+| settling of a 1.6 V step to 0.1 % (step) | ≤ 2 us | 0.79 us | 1.07 us | 0.62 us | extracted |
+| THD, gain 8, 1.6 Vpp (thd) | ≤ -66 dBc | -89.2 dBc | -87.4 dBc | -84.0 dBc | extracted |
+| input noise, 1 Hz to 10 kHz (noise) | ≤ 25 uVrms | 9.3 uVrms at 27 C, 10.6 uVrms at 85 C | | | extracted, .noise estimate |
+| input offset sigma, 30 samples (offset) | ≤ 2 mV | 0.78 mV | | | extracted, mismatch |
+| start-up after 2.7 V, 10 us and 1 ms ramps (startup) | ≤ 20 us | 0 us | 0 us | 0 us | extracted |
+| supply current (supply) | ≤ 360 uA | 291 uA | | | extracted |
+| SFDR, gain 2, 1.2 Vpp (sfdr, stretch) | ≥ 76 dB | 89.2 dB | 88.8 dB | 84.0 dB | extracted |
+| PSRR at 1 kHz, gain 8 (psrr, stretch) | ≥ 60 dB | 83.6 dB | 83.0 dB | 80.4 dB | extracted |
+| droop of a held sample as res falls 1.6 V (hold, own row) | ≤ 2 mV | 0.58 mV | 0.53 mV | 0.64 mV | extracted |
+| reference line regulation, -40 C and 85 C (bias, own row) | ≤ 10 %/V | 5.9 %/V | 5.9 %/V | 5.8 %/V | extracted |
+| range switch resistance, -40 C and 85 C (switch, own row) | ≤ 2000 ohm | 747 ohm | 1551 ohm | 573 ohm | extracted |
+| model against transistor THD, held samples (model) | ≤ 3 dB | 0.35 dB | 0.64 dB | 0.06 dB | model and extracted |
+| open-loop gain fitted for the model, with bias_ref (model, own row) | ≥ 80 dB | 112.0 dB | 113.0 dB | 106.6 dB | extracted |
+| dc gain error over mismatch, worst of 30 samples, gain 2 and gain 8 (dcgain, own row) | ≤ 0.5 % | 0.070 %, 0.284 % | | | extracted, mismatch |
+| dc gain error over mismatch, mean plus 3 sigma of magnitudes, gain 2 and gain 8 (dcgain, own row) | ≤ 0.5 % | 0.078 %, 0.315 % | | | extracted, mismatch |
+| signed dc gain error over mismatch, mean ± 3 sigma, gain 8 (dcgain, own row) | ±0.5 % | -0.322 % to +0.050 % | | | extracted, mismatch |
+| supply current in power-down (powerdown, own row) | ≤ 1 uA | 0.93 nA | 0.76 nA | 0.88 nA | extracted |
+| wake to res within 1.6 mV, gain 8, worst of 0.4 V and 2.0 V, long and 200 ns power-down (wake, own row) | ≤ 10 us | 1.14 us | 1.47 us | 0.95 us | extracted |
+| res at the end of the wake run from its target, worst case (wake, own row) | ≤ 10 mV | 1.85 mV | 1.37 mV | 2.32 mV | extracted |
+| kicks of the core over a 10 us and a 200 us enable ramp up and down (enable_ramp, own row) | exactly 1 | 1 | 1 | 1 | extracted |
+| wake from sleep crossing half the supply on an enable ramp (enable_ramp, own row) | ≤ 10 us | 1.12 us | 1.44 us | 0.93 us | extracted |
+| res at the end of the on phase from its target (enable_ramp, own row) | ≤ 10 mV | 1.85 mV | 1.36 mV | 2.32 mV | extracted |
+| enable hysteresis, VT+ minus VT-, least of the two ramps (enable_ramp, own row) | ≥ 0.2 V | 0.57 V | 0.59 V | 0.56 V | extracted |
+| enable VT+ as a fraction of vdd, highest (enable_ramp, own row) | ≤ 0.7 | 0.62 | 0.65 | 0.61 | extracted |
+| enable VT- as a fraction of vdd, lowest (enable_ramp, own row) | ≥ 0.3 | 0.38 | 0.36 | 0.38 | extracted |
+| range change to res within 1.6 mV, worse direction (range, own row) | ≤ 2 us | 0.63 us | 0.77 us | 0.52 us | extracted |
+| overload recovery to res within 1.6 mV, worse rail (overload, own row) | ≤ 2 us | 1.11 us | 1.10 us | 1.00 us | extracted |
+| distance of amp from its rail at the end of the overload (overload, own row) | ≤ 0.3 V | 23 mV | 16 mV | 27 mV | extracted |
 
-The drawn core is judged on its own by `signoff run signoff/opamp.toml`, which gives the figures below.
+Each drawn cell is judged on its own by its configuration in `signoff/`, which runs the kit's KLayout DRC deck, LVS against its schematic, extraction, the kit rules that the project's own script measures (the worst distance from N+ outside a well to a substrate tie, LU.b, at most 20 um, and no wide-line spacing fault on Metal1 to Metal5 and TopMetal2) and one row on the cell alone at every corner. Every configuration gave SIGNOFF PASS with the figures below.
 
-| figure | limit | value |
-|---|---|---|
-| DRC, the kit's KLayout deck | no error | no error |
-| LVS against stage1, stage2 and their dummies | match | 34 devices and 10 ports match |
-| open-loop gain at 1 Hz with the driver's load (opamp_gain) | ≥ 80 dB | 111.7 dB tt, 112.5 dB slow, 106.4 dB fast |
-| worst distance from N+ outside a well to a substrate tie (LU.b, own script) | ≤ 20 um | 16.7 um |
-| wide-line spacing faults on Metal1 to Metal5 and TopMetal2 (own script) | 0 | 0 on every layer |
-| area | reported | 20,647 um² (65.4 x 315.7 um) |
-| wiring capacitance | reported | 569 fF |
+| cell | size | area | wiring | LVS | LU.b | row on the cell alone | limit | tt, slow, fast |
+|---|---|---|---|---|---|---|---|---|
+| opamp | 65.40 x 315.70 um | 20,647 um² | 569 fF | 34 devices, 10 ports | 16.7 um | open-loop gain at 1 Hz with the driver's load | ≥ 80 dB | 112.0, 113.0, 106.6 dB |
+| bias_ref | 57.56 x 83.98 um | 4,834 um² | 326 fF | 47 devices, 8 ports | 14.6 um | line regulation, worst of -40 C and 85 C | ≤ 10 %/V | 5.9, 5.9, 5.8 %/V |
+| feedback | 89.46 x 131.48 um | 11,762 um² | 634 fF, 162 resistors | 25 devices, 6 ports | 3.0 um | gain-8 ratio error, extracted with wire resistance | ≤ 0.05 % | 0.00015, 0.00014, 0.00008 % |
+| reservoir | 134.29 x 120.66 um | 16,203 um² | 87 fF | 5 devices, 3 ports | no N+ | res within 0.2 mV after a sample kick | ≤ 2.5 us | 0.53, 0.62, 0.45 us |
+| sampler | 54.83 x 81.03 um | 4,443 um² | 50 fF | 11 devices, 5 ports | 6.1 um | droop of a held 2.0 V as res falls to 0.4 V | ≤ 2 mV | 0.58, 0.53, 0.64 mV |
 
-The model rows come from the model bench, which fits the Verilog-A macromodel `model/opamp.va` to the extracted core with its real bias at each corner and then runs the THD record twice, once with the model in place of the op-amp and once with the transistors. Its main figures are given below, from the model bench in the last `signoff run` of CI.
+The delivered cells (all but the sampler) add up to 53,446 um². Only feedback is extracted with wire resistance, because its ratio row is a dc ratio that series resistance would move. Every other configuration, and every transient bench, extracts capacitance alone.
+
+The model rows come from the model bench, which fits the Verilog-A macromodel `model/opamp.va` to the extracted core with its real bias at each corner and then runs the THD record twice, once with the model in place of the op-amp and once with the transistors. Its main figures are given below, from the model bench in the same `signoff run`.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| open-loop gain (dB) and dominant pole (Hz) | 111.7, 36.2 | 112.5, 27.6 | 106.4, 80.9 |
-| gain-bandwidth product at 100 kHz (MHz) | 13.9 | 11.7 | 16.9 |
-| slew rate, rising and falling (V/us) | 5.3, 11.9 | 3.4, 7.7 | 7.8, 18.0 |
-| input offset, systematic (uV) | 125 | 72 | 170 |
-| THD of the held samples, model and transistors (dBc) | -87.0, -87.2 | -86.0, -86.5 | -83.2, -83.2 |
-| THD of res at the sampling instants, model and transistors (dBc) | -118.9, -104.1 | -118.6, -105.3 | -117.0, -102.1 |
+| open-loop gain (dB) and dominant pole (Hz) | 112.0, 35.5 | 113.0, 26.7 | 106.6, 79.8 |
+| gain-bandwidth product at 100 kHz (MHz) | 14.1 | 11.9 | 17.0 |
+| slew rate, rising and falling (V/us) | 5.3, 12.2 | 3.5, 7.9 | 7.8, 18.2 |
+| input offset, systematic (uV) | 121 | 69 | 167 |
+| THD of the held samples, model and transistors (dBc) | -88.8, -89.2 | -86.8, -87.4 | -83.9, -84.0 |
+| THD of res at the sampling instants, model and transistors (dBc) | -119.1, -104.1 | -119.4, -105.5 | -116.9, -102.1 |
 | largest static transfer departure, 0.4 V to 2.0 V, input-referred (uV) | 0.04 | 0.03 | 0.09 |
-| CPU time of the record, model and transistors, with the rest of the run sharing the cores (s) | 65, 155 | 66, 167 | 69, 168 |
+| CPU time of the record, model and transistors, with the rest of the run sharing the cores (s) | 113, 235 | 149, 255 | 119, 223 |
 
-The model agrees with the transistors on the held samples, whose distortion the sampler sets. It does not reproduce the distortion of res, which is 13.3 dB to 14.9 dB lower in the model and mostly in quadrature in the transistors, so it comes from memory that the model leaves out (design notes, section 4.5). The model saves less CPU time than its size suggests, because bias_ref, feedback and the sampler stay transistors in both runs.
+The model agrees with the transistors on the held samples, whose distortion the sampler sets. It does not reproduce the distortion of res, which is 13.9 dB to 15.0 dB lower in the model and mostly in quadrature in the transistors, so it comes from memory that the model leaves out (design notes, section 4.5). The model saves less CPU time than its size suggests, because bias_ref, feedback and the sampler stay transistors in both runs.
 
-The string current through the 10 ohm source of vref accounts for about 0.11 % of the gain-8 error, by calculation. The noise figure is a `.noise` estimate with the sampler held in track, because ngspice has no periodic noise analysis. A start-up time of 0 us means that the core current is within 2 % of its static value by the time the supply passes 2.7 V. The offset sigma of 300 mismatch samples of the extracted core was 0.93 mV before the power-down devices were added, and the 30 samples read 0.81 mV now (1.04 mV before, with other draws). The mismatch rows run at tt alone. The nominal dc gain error is 0.016 % at gain 2 and 0.111 % at gain 8 at tt, and the mean plus three sigma of the signed error over the string's mismatch is 0.085 % and 0.333 % (datasheet, section 4.7). The power-down, wake, range-change and overload figures are described in the datasheet, section 4.6. One THD run at tt takes 132 s on one core. `.ci/run` on a clean clone with an empty HOME takes about 16 minutes of wall time on 8 cores (15 min 53 s, 15 min 46 s and 13 min 36 s in three runs, 78 to 89 CPU minutes), within the 30-minute aim, with 142 unit tests passed and SIGNOFF PASS from both configurations. The supply, temperature and process crossings that the corners do not reach are recorded in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside CI).
+The string current through the 10 ohm source of vref accounts for about 0.11 % of the gain-8 error, by calculation. The noise figure is a `.noise` estimate with the sampler held in track, because ngspice has no periodic noise analysis. A start-up time of 0 us means that the core current is within 2 % of its static value by the time the supply passes 2.7 V. The offset sigma of 300 mismatch samples of the extracted core was 0.93 mV before the power-down devices were added, and the 30 samples read 0.78 mV now. The mismatch rows run at tt alone. The nominal dc gain error is 0.016 % at gain 2 and 0.111 % at gain 8 at tt (`signoff sim` of the dcgain bench without mismatch), and the signed error's mean ± three sigma over the string's mismatch spans -0.089 % to +0.049 % at gain 2 and -0.322 % to +0.050 % at gain 8 (datasheet, section 4.7). The enable input's thresholds are read where sleep crosses half the supply, and the hysteresis on the 10 us ramp is larger (0.79 V to 0.81 V) than on the 200 us ramp, because the trigger's own delay adds to it. The power-down, wake, enable, range-change and overload figures are described in the datasheet, section 4.6. CI_TIME_PLACEHOLDER The supply, temperature and process crossings that the corners do not reach are recorded in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside CI).
 
 The spectrum of the held samples at gain 8 and the loop gain in both ranges are shown below, both from `signoff sim` at tt (`make plots`). The datasheet has the step at res and the noise density as well. The drawn core follows, made by `layout/plot.py`: the Miller capacitor at the top, stage 2 below it, then the PMOS mirror and cascodes, the NMOS cascodes and sinks, the common-centroid input pair and its tail at the bottom.
 
@@ -109,6 +116,10 @@ The spectrum of the held samples at gain 8 and the loop gain in both ranges are 
 
 <img src="doc/opamp_layout.png" alt="Drawn op-amp core" height="600">
 
+The four leaf cells follow at one scale, bias_ref, feedback, the reservoir and the sampler from left to right. bias_ref has its resistor bars at the bottom, then the core NMOS row, the PMOS rows and the enable trigger at the top. The string's 18 bars stand in one row, with the mid links below and Clead and the range switches above. The reservoir is a 2 x 2 MIM array with Riso at its left, and the sampler's switch rows sit below its hold capacitor.
+
+![Drawn leaf cells](doc/leaves_layout.png)
+
 ## 3 Use
 
 The project needs these tools on the machine:
@@ -116,13 +127,13 @@ The project needs these tools on the machine:
 - ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 - OpenVAF, which compiles `model/opamp.va` for ngspice.
 - Python 3.11. `make thd` and `make test` install numpy and pytest with pip first (nothing is fetched when they are there). `make plots` needs matplotlib as well.
-- KLayout's Python module, for the layout script and the kit's PCells. `make layout` runs it with `$PYTHON_EXE` (by default `/opt/eda/bin/python3`).
+- KLayout's Python module, for the layout scripts and the kit's PCells. `make layout` runs every script with `$PYTHON_EXE` (by default `/opt/eda/bin/python3`).
 
 The main job runs the THD bench at the typical corner and prints THD, SINAD, SFDR and ENOB:
 
     make thd
 
-The test command runs the unit tests with pytest, draws the op-amp core into `build/gds/opamp.gds` and then runs `signoff run` on every configuration in `signoff/`:
+The test command runs the unit tests with pytest, draws every cell into `build/gds/` and then runs `signoff run` on every configuration in `signoff/`:
 
     make test
 
@@ -150,4 +161,4 @@ The repository is laid out as follows.
 
 ## 5 Status
 
-Every part of the specification is built. The op-amp core is drawn, every bench simulates its extracted netlist, and the Verilog-A model is fitted and compared at every corner. Beyond the specification the driver has a power-down mode with its wake-up, range change while running and overload recovery, each held by a project row at every corner, and its gain error is held over the string's mismatch. bias_ref, feedback, the reservoir and the sampler are not drawn yet. The datasheet is [doc/datasheet.rst](doc/datasheet.rst). Anything that is not met is listed in `signoff/pending`, which CI prints.
+Every part of the specification is built. Every cell is drawn, every bench simulates the extracted cells, and each cell is judged alone by its own configuration. The Verilog-A model is fitted and compared at every corner. Beyond the specification the driver has a power-down mode with its wake-up, an enable input with one threshold and hysteresis, range change while running and overload recovery, each held by a project row at every corner, and its gain error is held over the string's mismatch. The macro that joins the delivered cells, with its pins and LEF abstract, is not drawn yet. The datasheet is [doc/datasheet.rst](doc/datasheet.rst). Anything that is not met is listed in `signoff/pending`, which CI prints.
