@@ -429,7 +429,9 @@ signoff/turvel.toml offset --samples 300``) gave 0.93 mV. In 3 of the 60
 mismatch samples of the dc gain bench ngspice reached the operating point only
 through its transient fallback. That bench reads res after 10 us of transient
 at each input level, so the operating point is only its starting state.
-THD_TIME_PLACEHOLDER
+One ``signoff sim`` of the THD bench at tt, with the extraction of the five
+cells, takes 3 min 44 s of wall time and 222 s of CPU time on this machine,
+against 132 s when only the core was drawn.
 
 4.3 Op-amp core
 ---------------
@@ -1160,6 +1162,16 @@ The other benches measure their figures as given below.
        the sampler tracking. The figure is the last instant up to 60 us at
        which res lies more than 1.6 mV from its value at 59.9 us, counted
        from enable crossing half the supply.
+   * - enable_ramp
+     - Enable ramps from 0 to vdd through 1 kohm over 10 us or 200 us,
+       starting at 5 us, holds for 40 us, ramps back to 0 over the same time
+       and holds for 20 us, with the supply steady, vin set for res at 2.0 V
+       at gain 8 and the sampler tracking. A kick is a rise of the voltage
+       across the core resistor through half its on value. The wake time
+       runs from sleep crossing half the supply on the rising ramp to the
+       last instant that res lies more than 1.6 mV from its value at the end
+       of the on phase, and the thresholds are the enable voltages where
+       sleep crosses half the supply.
    * - range
      - vin at vref + 0.1 V, range rising at 20 us and falling at 40 us, each
        on a rising edge of sample, judged inside its track window like the
@@ -1236,19 +1248,19 @@ corners do not reach. Five crossings are run outside CI by ``make
 crossings``, which is ``signoff run bench/crossings/crossings.toml``: ss at
 2.7 V and 85 C, ff at 2.7 V and 85 C, ff at 3.6 V and -40 C, ss with bcs
 passives and ff with wcs passives. At each of them the block benches of
-bias_ref, the op-amp, feedback and the sampler run on the schematics, and the
-loop, step, power-down and wake decks run with the extracted core. Each
-bench's working criteria are rows of that configuration with absolute limits.
-The last run, on the circuits with the power-down switches and the 4 um
-string, gave SIGNOFF PASS: every judged figure met its limit and no run
-failed. The lowest phase margin was 72.1 deg (ss with bcs passives, gain 2),
-the longest settling 0.94 us (ff with wcs passives), the largest power-down
-current 1.0 nA and the longest wake 1.20 us (both ff with wcs passives). The
-closest margin was the gain-2 feedback response at 20 MHz, -0.48 dB against
-±0.5 dB at ss with bcs passives. The first run of the same configuration
-refused the power-down current of about 1 nA as a figure that seemed to lack
-its unit's prefix, and the bench now lists it as printed. The full tables are
-in ``doc/crossings.rst``.
+bias_ref, the op-amp, feedback and the sampler and the loop, step, power-down
+and wake decks run with every cell extracted, except that the op-amp block
+bench places both stages from their schematics so that its device probes
+reach them. Each bench's working criteria are rows of that configuration with
+absolute limits. The last run, on this revision, gave SIGNOFF PASS: every
+judged figure met its limit and no run failed. The lowest phase margin was
+72.3 deg (ss with bcs passives, gain 2), the longest settling 0.94 us (ff with
+wcs passives), the largest power-down current 1.04 nA (ff at 3.6 V and
+-40 C) and the longest wake 1.27 us (ss at 2.7 V and 85 C). The gain-2
+feedback response at 20 MHz reached +0.43 dB at ff with wcs passives and
+-0.40 dB at ss with bcs passives, against ±0.5 dB, once the lead capacitor
+was set for the drawn string (design notes, section 1.10). The full tables
+are in ``doc/crossings.rst``.
 
 Two cases were found at the crossings and mended before that run. At ff,
 3.6 V and -40 C the reference's start-up kick stayed on once the core ran, so
@@ -1276,10 +1288,11 @@ The units are 4 um by 123.28 um, four times the area that their ratio needs,
 so that the string's own mismatch keeps the gain error within 0.5 % over
 mismatch (section 4.7).
 
-A 0.65 pF lead capacitor across the top four units cancels the pole that the
+A 0.69 pF lead capacitor across the top four units cancels the pole that the
 capacitance at inn forms with the resistance behind the gain-2 tap, which
-would otherwise sit at about 16 MHz. The capacitor matches the gate and the
-switches, wires and string at inn together. In gain 8 it still bypasses the
+would otherwise sit at about 16 MHz (schematic, before the string was drawn).
+The capacitor matches the gate and the switches, wires and string at inn
+together, as extracted from the drawn cell (design notes, section 1.10). In gain 8 it still bypasses the
 top four units, so the feedback factor rises above about 10 MHz. The gain-8
 phase margin of section 4.2 includes this.
 
@@ -1298,15 +1311,15 @@ at res_typ and 27 C, every rppd bulk is on vss, and every MOS is sg13_hv.
      - Size
      - Value
      - Purpose
-   * - xunit1 to xunit8
+   * - xunit1a to xunit8b
      - rppd
-     - 4 um x 123.28 um
-     - 8.01 kohm
-     - string units, area for ratio matching
+     - 4 um x 61.64 um
+     - 4.01 kohm
+     - string units, each as two series halves about the row's centre
    * - xlead
      - cap_cmim
-     - 20.8 um x 20.8 um
-     - 0.65 pF
+     - 21.4 um x 21.4 um
+     - 0.69 pF
      - lead capacitor, bottom plate on amp
    * - xgain2n, xgain8n
      - NMOS
@@ -1349,7 +1362,8 @@ threshold, and both devices were widened by half. The two gates add about
 15 fF to 22 fF at inn.
 
 The block bench of the string and reservoir gives the figures below at tt,
-from the tt corner of the last ``make crossings`` run (schematic).
+from the tt corner of the last ``make crossings`` run, with both cells
+extracted.
 
 .. list-table::
    :header-rows: 1
@@ -1368,30 +1382,27 @@ from the tt corner of the last ``make crossings`` run (schematic).
      - 12.5
      - uA
    * - Worst switch on-resistance, gain 2 (at the 1.5 V tap)
-     - 619
+     - 614
      - ohm
    * - Worst switch on-resistance, gain 8 (at the 1.3 V tap)
-     - 593
+     - 596
      - ohm
-   * - Gain-2 feedback pole without the lead capacitor
-     - 16.5
-     - MHz
    * - Gain-2 feedback deviation at 20 MHz
-     - -0.02
+     - +0.05
      - dB
    * - Gain-8 feedback deviation at 20 MHz
-     - +2.01
+     - +1.94
      - dB
    * - Reservoir time constant
-     - 48.5
+     - 48.6
      - ns
    * - Reservoir settling to 0.1 % after a 1.6 V step at amp
-     - 335
+     - 336
      - ns
 
 The lead capacitor follows the MIM corners while the gate load at inn does
 not. At the crossings of section 8 the gain-2 feedback response at 20 MHz
-ranged from -0.48 dB (ss with bcs passives) to +0.35 dB (ff with wcs
+ranged from -0.40 dB (ss with bcs passives) to +0.43 dB (ff with wcs
 passives).
 
 9.2 Output reservoir
@@ -1542,6 +1553,11 @@ commit d81dbf0, schematic, corners of section 4.1).
      - +30
      - -40
      - ps
+
+On the extracted sampler at tt, from the last ``make crossings`` run, the same
+bench reads 601 ohm, 479 ns, pedestals of +0.062 mV, +0.093 mV and +0.011 mV
+at 0.4 V, 1.2 V and 2.0 V, a droop of 0.58 mV (design notes, section 3.5) and
+a gate skew of -20 ps.
 
 The dummies cancel well only while about half of each channel's charge leaves
 toward held, which holds with the sub-ns gate edges of this buffer. Much

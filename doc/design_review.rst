@@ -248,9 +248,8 @@ now covers it.
 The work beyond the specification (gain accuracy over mismatch, power-down,
 range change and overload, and the drawn driver) was read against the current
 circuits and benches before it was built. R25 is the project's own entry,
-found while the mismatch rows were written. Figures come from ``signoff sim``
-of ``signoff/turvel.toml``, which simulates the extracted op-amp core with the
-schematics of the other cells.
+found while the mismatch rows were written. Figures come from the ``signoff
+run`` of ``signoff/turvel.toml`` on this revision, with every cell extracted.
 
 .. list-table::
    :header-rows: 1
@@ -281,7 +280,7 @@ schematics of the other cells.
      - The wake bench holds sample high through 1 kohm and judges the last
        instant that res is outside 1.6 mV in a fixed window.
      - Row ``wake`` at every corner, res at 0.4 V and 2.0 V, after a long
-       power-down and a 200 ns pulse: 0.82 us to 1.43 us (worst at slow,
+       power-down and a 200 ns pulse: 0.89 us to 1.47 us (worst at slow,
        2.0 V, long power-down).
    * - R21
      - An overdrive of vref ± 0.2 V at gain 8 asks for only 2.8 V, which the
@@ -291,7 +290,7 @@ schematics of the other cells.
      - The overload bench drives vin to vref ± 0.35 V for 20 us and prints
        the distance of amp from its rail at the end.
      - Rows ``overload_saturated`` (16 mV to 27 mV from the rail) and
-       ``overload_recovery`` (1.01 us to 1.12 us) at every corner.
+       ``overload_recovery`` (1.00 us to 1.11 us) at every corner.
    * - R22
      - A sleep port breaks the model bench, which wrote the op-amp's ports
        from a constant, and four decks that connect bias_ref and the op-amp
@@ -310,19 +309,19 @@ schematics of the other cells.
      - None to the circuit. The range bench prints the largest excursion of
        inn from its final value and the largest excursion outside the span
        of the two tap voltages.
-     - Row ``range_change`` (0.52 us to 0.78 us). inn moves by up to 233 mV,
+     - Row ``range_change`` (0.52 us to 0.77 us). inn moves by up to 236 mV,
        which is the step to the new tap that the loop then removes. It leaves
-       the span of the two taps by 4.5 mV (slow) to 17 mV (fast).
+       the span of the two taps by 4.4 mV (slow) to 12.1 mV (tt).
    * - R24
      - The string unit of 2 um by 61.64 um has a relative sigma of 0.145 %,
        so the gain-8 error's mean plus three sigma is about 0.53 % at tt,
        over the specification's 0.5 %, which the nominal row never sees.
      - high
      - The units are 4 um by 123.28 um (half the sigma) and Clead is 0.65 pF
-       for their larger capacitance.
+       for their larger capacitance (0.69 pF once the string was drawn).
      - Rows ``gain_mismatch`` and ``gain_mismatch_3sigma``, 30 samples at
-       tt: worst sample 0.26 % and mean plus three sigma 0.33 % at gain 8.
-       The phase margin is at least 71.9 deg (fast, gain 2).
+       tt: worst sample 0.28 % and mean plus three sigma 0.32 % at gain 8.
+       The phase margin is at least 72.1 deg (fast, gain 2).
    * - R25
      - The 3-sigma row takes the spread of the gain error's magnitude, which
        folds about zero. With the first string it read 0.41 % at gain 8
@@ -330,8 +329,8 @@ schematics of the other cells.
      - medium
      - The dc gain bench prints the signed error as well, and a row holds its
        mean and three sigma within ±0.5 %.
-     - Row ``gain_mismatch_signed_3sigma``, 30 samples at tt: -0.33 % to
-       +0.09 % over both ranges.
+     - Row ``gain_mismatch_signed_3sigma``, 30 samples at tt: -0.32 % to
+       +0.05 % over both ranges.
 
 5 Review of the enable input and the drawn leaves
 =================================================

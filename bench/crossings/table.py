@@ -32,11 +32,12 @@ INTRODUCTION = (
     "Turvel is signed off at the corners tt, slow and fast. The specification's supply, temperature and "
     "process ranges also cross in ways that these corners do not reach. Each block's testbench, the whole "
     "driver's loop and step benches and the power-down and wake benches were run once at the crossings "
-    f"below, outside CI, by ``signoff run {CONFIG}``, which ``make crossings`` starts. The op-amp core is "
-    "simulated from its extraction with capacitance and every other cell from its schematic, as in "
-    "sign-off, except that the op-amp testbench places both stages from their schematics so that its "
-    "device probes reach them. The limits are the working criteria of each bench, given as rows of the "
-    "configuration with the reason for each."
+    f"below, outside CI, by ``signoff run {CONFIG}``, which ``make crossings`` starts. "
+    "Every cell is simulated from its extraction with capacitance, as in sign-off, except that the "
+    "op-amp testbench places both stages of the core from their schematics so that its device probes "
+    "reach them. The bias_ref testbench reads its currents from copies of the drawn devices whose "
+    "terminals follow the extracted nodes. The limits are the working criteria of each bench, given as "
+    "rows of the configuration with the reason for each."
 )
 
 
