@@ -1045,7 +1045,7 @@ switch PMOS has an n-well and tie of its own, apart from its dummy's.
 =====================
 
 The plots below are made by ``doc/plots.py`` (``make plots``) from ``signoff
-sim`` runs at tt on the extracted core. The step and noise plots come from
+sim`` runs at tt with every cell extracted. The step and noise plots come from
 copies of the run decks that also write the waveform and the density, and
 each copy must print the figures of its run.
 
@@ -1053,25 +1053,25 @@ each copy must print the figures of its run.
    :alt: Spectrum of the held samples at gain 8
 
    Spectrum of the held samples at gain 8, 1.6 Vpp at 5.469 kHz. Bench thd,
-   corner tt, extracted core.
+   corner tt, extracted cells.
 
 .. figure:: loop_gain.png
    :alt: Loop gain at gain 2 and gain 8
 
    Loop gain and phase in both ranges with full load. Bench loop, corner tt,
-   extracted core.
+   extracted cells.
 
 .. figure:: step_response.png
    :alt: 1.6 V step at res
 
    The 1.6 V step at res at gain 8 (top) and its error against the final value
-   in each track window (bottom). Bench step, corner tt, extracted core.
+   in each track window (bottom). Bench step, corner tt, extracted cells.
 
 .. figure:: noise_density.png
    :alt: Input-referred noise density
 
    Input-referred noise density at gain 8 with the 1 kohm source, at 27 C and
-   85 C. Bench noise, corner tt, extracted core, ``.noise`` estimate.
+   85 C. Bench noise, corner tt, extracted cells, ``.noise`` estimate.
 
 7 Test methods
 ==============

@@ -42,7 +42,7 @@ RERUN_TIMEOUT   = 600
 FIGURE_LINE     = re.compile(r"^([a-z_0-9]+)[ \t]*=[ \t]*(\S+)[ \t]*$", re.MULTILINE)
 SIMULATOR_FAULT = re.compile(r"^(error|fatal)|simulation\(s\) aborted|no such vector|is not available",
                              re.IGNORECASE | re.MULTILINE)
-NOTE            = "Made by doc/plots.py from signoff sim run folders at tt, extracted op-amp core."
+NOTE            = "Made by doc/plots.py from signoff sim run folders at tt, every cell extracted."
 
 
 class PlotError(Exception):
@@ -146,7 +146,7 @@ def spectrum_plot(path):
     axes.set_xlim(0, 50)
     axes.set_xlabel("frequency (kHz)")
     axes.set_ylabel("level (dBc)")
-    axes.set_title(f"Held samples at gain 8, 1.6 Vpp, tt, extracted core: THD {result.thd_dbc:.1f} dBc", fontsize=10)
+    axes.set_title(f"Held samples at gain 8, 1.6 Vpp, tt, extracted: THD {result.thd_dbc:.1f} dBc", fontsize=10)
     axes.grid(alpha=0.3)
     saved(figure, path)
 
@@ -170,7 +170,7 @@ def loop_plot(path):
     for axes in (magnitude, phase):
         axes.grid(alpha=0.3, which="both")
         axes.legend(fontsize=8)
-    magnitude.set_title("Loop gain at tt, extracted core", fontsize=10)
+    magnitude.set_title("Loop gain at tt, extracted cells", fontsize=10)
     saved(figure, path)
 
 
@@ -205,7 +205,7 @@ def step_plot(path):
     wave.set_xlabel("time (us)")
     wave.set_ylabel("res (V)")
     wave.legend(fontsize=8, loc="center right")
-    wave.set_title(f"1.6 V step at res, gain 8, tt, extracted core: settles in {figures['settle_us']:.2f} us",
+    wave.set_title(f"1.6 V step at res, gain 8, tt, extracted: settles in {figures['settle_us']:.2f} us",
                    fontsize=10)
 
     for edge, start in STEP_STARTS.items():
@@ -240,7 +240,7 @@ def noise_plot(path):
     axes.set_xlim(1, 1e4)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise (nV/rtHz)")
-    axes.set_title("Input-referred noise at gain 8, tt, extracted core (.noise)", fontsize=10)
+    axes.set_title("Input-referred noise at gain 8, tt, extracted cells (.noise)", fontsize=10)
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=8)
     saved(figure, path)
