@@ -187,12 +187,18 @@ The driver is specified under the conditions below.
      -
      -
      - static
-   * - enable pin
+   * - enable pin, high
+     - 0.7 vdd
      -
+     - vdd
+     - V
+     - above VT+ at every corner
+   * - enable pin, low
+     - 0
      -
-     -
-     -
-     - at vdd when high
+     - 0.3 vdd
+     - V
+     - below VT- at every corner
 
 4 Electrical characteristics
 ============================

@@ -35,7 +35,7 @@ The turvel cell has the pins below, in netlist order.
 | vin | analog input | signal around vref, 0.9 V to 1.5 V at gain 2, 1.1 V to 1.3 V at gain 8 |
 | vref | analog input | 1.2 V reference from a low-impedance source, bottom of the string |
 | range | digital input | low for gain 2, high (vdd) for gain 8 |
-| enable | digital input | high (vdd) for on, low for power-down |
+| enable | digital input | high for on, low for power-down, through a Schmitt trigger with VT+ of 0.57 vdd to 0.65 vdd, VT- of 0.36 vdd to 0.42 vdd and at least 0.56 V of hysteresis over the corners |
 | res | analog output | 0.4 V to 2.0 V, to the ADC's sampling switch |
 
 With enable low, bias_ref pulls every bias line to the rail that turns its devices off and cuts its start-up leg, and stage 2 holds the op-amp's inner node at vss. The driver then draws about 1 nA, its output is high-impedance, and res rests at vref through the string. Enable drives only a Schmitt trigger, whose output is sleep, so every pull switch changes state at one threshold and a slow enable edge starts the core exactly once. The range pin must swing to the driver's own vdd, because its buffer is a plain inverter. The range may change while the driver runs, on a rising edge of sample.
@@ -106,7 +106,7 @@ The model rows come from the model bench, which fits the Verilog-A macromodel `m
 
 The model agrees with the transistors on the held samples, whose distortion the sampler sets. It does not reproduce the distortion of res, which is 13.9 dB to 15.0 dB lower in the model and mostly in quadrature in the transistors, so it comes from memory that the model leaves out (design notes, section 4.5). The model saves less CPU time than its size suggests, because bias_ref, feedback and the sampler stay transistors in both runs.
 
-The string current through the 10 ohm source of vref accounts for about 0.11 % of the gain-8 error, by calculation. The noise figure is a `.noise` estimate with the sampler held in track, because ngspice has no periodic noise analysis. A start-up time of 0 us means that the core current is within 2 % of its static value by the time the supply passes 2.7 V. The offset sigma of 300 mismatch samples of the extracted core was 0.93 mV before the power-down devices were added, and the 30 samples read 0.78 mV now. The mismatch rows run at tt alone. The nominal dc gain error is 0.016 % at gain 2 and 0.111 % at gain 8 at tt (`signoff sim` of the dcgain bench without mismatch), and the signed error's mean ± three sigma over the string's mismatch spans -0.089 % to +0.049 % at gain 2 and -0.322 % to +0.050 % at gain 8 (datasheet, section 4.7). The enable input's thresholds are read where sleep crosses half the supply, and the hysteresis on the 10 us ramp is larger (0.79 V to 0.81 V) than on the 200 us ramp, because the trigger's own delay adds to it. The power-down, wake, enable, range-change and overload figures are described in the datasheet, section 4.6. CI_TIME The supply, temperature and process crossings that the corners do not reach are recorded in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside CI).
+The string current through the 10 ohm source of vref accounts for about 0.11 % of the gain-8 error, by calculation. The noise figure is a `.noise` estimate with the sampler held in track, because ngspice has no periodic noise analysis. A start-up time of 0 us means that the core current is within 2 % of its static value by the time the supply passes 2.7 V. The offset sigma of 300 mismatch samples of the extracted core was 0.93 mV before the power-down devices were added, and the 30 samples read 0.78 mV now. The mismatch rows run at tt alone. The nominal dc gain error is 0.016 % at gain 2 and 0.111 % at gain 8 at tt (`signoff sim` of the dcgain bench without mismatch), and the signed error's mean ± three sigma over the string's mismatch spans -0.089 % to +0.049 % at gain 2 and -0.322 % to +0.050 % at gain 8 (datasheet, section 4.7). The enable input's thresholds are read where sleep crosses half the supply, and the hysteresis on the 10 us ramp is larger (0.79 V to 0.81 V) than on the 200 us ramp, because the trigger's own delay adds to it. The power-down, wake, enable, range-change and overload figures are described in the datasheet, section 4.6. One THD run at tt takes 3 min 44 s with the extraction of the five cells (`signoff sim`, 222 s of CPU time). `.ci/run` on a clean clone with an empty HOME took 19 min 11 s of wall time on 8 cores (110 CPU minutes), within the 30-minute aim, with 155 unit tests passed and SIGNOFF PASS from all six configurations. The supply, temperature and process crossings that the corners do not reach are recorded in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside CI).
 
 The spectrum of the held samples at gain 8 and the loop gain in both ranges are shown below, both from `signoff sim` at tt (`make plots`). The datasheet has the step at res and the noise density as well. The drawn core follows, made by `layout/plot.py`: the Miller capacitor at the top, stage 2 below it, then the PMOS mirror and cascodes, the NMOS cascodes and sinks, the common-centroid input pair and its tail at the bottom.
 
