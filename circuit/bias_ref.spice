@@ -56,7 +56,8 @@ xrpc8   plift7 plift  vss    rppd w=0.5u l=47.5u                                
 * pull switch below changes state at its one threshold. Two thresholds, one on
 * the pin and one on an inverter, let the start-up kick the core against the
 * pgate pull-up on every slow enable edge. The long devices set the thresholds
-* by their ratios and keep the crowbar current near 2 uA.
+* by their ratios and keep the crowbar current within 3.5 uA over process,
+* supply and temperature.
 xmstn1 stn    enable vss    vss sg13_hv_nmos w=0.5u l=20u as=0.2p ad=0.2p ps=1.8u pd=1.8u   ; VT+ near 0.6 vdd with xmstn3
 xmstn2 sleep  enable stn    vss sg13_hv_nmos w=1u   l=2u  as=0.4p ad=0.4p ps=2.8u pd=2.8u   ; output edge only
 xmstn3 vdd    sleep  stn    vss sg13_hv_nmos w=0.5u l=20u as=0.2p ad=0.2p ps=1.8u pd=1.8u   ; feedback, sets the crowbar current

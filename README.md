@@ -139,7 +139,7 @@ The test command runs the unit tests with pytest, draws every cell into `build/g
 
 `make model` compiles the op-amp's Verilog-A model with OpenVAF into `build/model/opamp.osdi`, and `make test` and `.ci/run` do so first. `make long` runs the long records (J = 127, M = 4096) on the model fitted at each corner, and `make histogram` runs the sine-wave histogram test of a 12-bit SAR behind the driver. Both run outside CI and their results are kept in [doc/long_records.rst](doc/long_records.rst).
 
-A single bench runs at one corner with `make sim BENCH=step CORNER=slow`. The plain ngspice block benches run with `make blocks`, the crossings with `make crossings`, and the device-group shares of noise and offset with `make shares`.
+A single bench runs at one corner with `make sim BENCH=step CORNER=slow`. The plain ngspice block benches run with `make blocks` on the cells' schematics, which carry no wire loads now that every cell is drawn, so they serve as a quick check only. The crossings run the same decks on the extracted cells with `make crossings`, and the device-group shares of noise and offset run with `make shares`.
 
 ## 4 Files
 
