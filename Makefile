@@ -66,11 +66,12 @@ crossings: layout
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 # Every drawn cell has its own script, so that a slip planted in one reaches
-# its GDS.
+# its GDS. The macro reads the leaves' GDS, so it is drawn last.
 CELLS = opamp bias_ref feedback reservoir sampler
+MACRO = turvel
 
 layout:
-	@for cell in $(CELLS); do $(PYTHON_EXE) layout/$$cell.py || exit 1; done
+	@for cell in $(CELLS) $(MACRO); do $(PYTHON_EXE) layout/$$cell.py || exit 1; done
 
 # ---- op-amp model ---------------------------------------------------------------
 MODEL = build/model/opamp.osdi

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# plot.py    PNGs of the drawn op-amp core and leaf cells
+# plot.py    PNGs of the drawn op-amp core, leaf cells and macro
 # ----------------------------------------------------------------------------
 
 import os
@@ -22,6 +22,7 @@ LEAVES = ["bias_ref", "feedback", "reservoir", "sampler"]
 LEAF_GAP_UM = 20.0
 CORE_HEIGHT = 1400
 LEAVES_WIDTH = 1200
+MACRO_HEIGHT = 1000
 
 
 def tagged(path, text):
@@ -95,6 +96,11 @@ def main():
     tagged(leaves, "Drawn by layout/plot.py from the GDS that layout/bias_ref.py, feedback.py, "
                    "reservoir.py and sampler.py write, placed side by side.")
     print(f"{leaves}: {width} x {height} px, {leaves.stat().st_size // 1024} kB")
+
+    macro = DOC / "turvel_layout.png"
+    width, height = render(gds("turvel"), macro, height=MACRO_HEIGHT)
+    tagged(macro, "Drawn by layout/plot.py from build/gds/turvel.gds, which layout/turvel.py writes.")
+    print(f"{macro}: {width} x {height} px, {macro.stat().st_size // 1024} kB")
 
 
 if __name__ == "__main__":
