@@ -36,6 +36,7 @@ The driver has the following features:
 - 10.7 uVrms input noise from 1 Hz to 10 kHz at 85 C
 - 287 uA supply current at 3.3 V
 - op-amp core of 20,647 um² in its drawn layout
+- hard macro of 248.64 um x 332.64 um (82,708 um²) with its LEF abstract
 
 The block diagram below shows the cells of the driver and the sampling load.
 
@@ -61,7 +62,8 @@ The block diagram below shows the cells of the driver and the sampling load.
 ======
 
 The turvel cell has the pins below, in netlist order. The output follows
-v(res) = vref + G (vin - vref), with G = 2 or 8.
+v(res) = vref + G (vin - vref), with G = 2 or 8. Section 5.3 gives each pin's
+metal and position on the macro's edge.
 
 .. list-table::
    :header-rows: 1
@@ -430,8 +432,13 @@ passes 2.7 V. The held sample droops by 0.5 mV to 0.6 mV, because the held and
 res wires of the drawn sampler couple by 1.5 fF (design notes, section 3.5).
 The offset sigma of 30 samples reads 0.78 mV. The estimate of a sigma from 30
 samples has a spread of about 13 %, and a run of 300 mismatch samples of the
-extracted core before the power-down devices were added (``signoff sim
-signoff/turvel.toml offset --samples 300``) gave 0.93 mV. In 3 of the 60
+extracted driver with every cell drawn (``signoff sim signoff/turvel.toml
+offset --samples 300 -j 2``, 14 min of wall time) gave 0.86 mV, with a mean of
+-0.18 mV and samples from -2.29 mV to +2.07 mV. In 10 of those samples
+ngspice's gmin stepping failed, and in 8 of them source stepping failed as
+well, so the operating point came from the transient fallback. The offset
+bench reads amp from 15 us to 20 us of its transient, so the operating point
+is only its starting state. In 3 of the 60
 mismatch samples of the dc gain bench ngspice reached the operating point only
 through its transient fallback. That bench reads res after 10 us of transient
 at each input level, so the operating point is only its starting state.
@@ -981,6 +988,11 @@ wiring of each cell, from the ``signoff run`` of each configuration.
      - 4,443 um²
      - 50 fF
      - hold droop as res falls
+   * - turvel (macro)
+     - 248.64 x 332.64 um
+     - 82,708 um²
+     - with wire resistance
+     - dc gain error in each range
 
 5.1 Op-amp core
 ---------------
@@ -1046,6 +1058,145 @@ switch PMOS has an n-well and tie of its own, apart from its dummy's.
 
    bias_ref, feedback, the reservoir and the sampler, left to right at one
    scale, made by ``layout/plot.py`` from the GDS that their scripts write.
+
+5.3 Macro
+---------
+
+The turvel macro is the hard block that a chip places. ``layout/turvel.py``
+reads the GDS of the four delivered leaves, places them as instances, draws
+the wires between them on straight metal and writes both
+``build/gds/turvel.gds`` and its LEF abstract, ``build/lef/turvel.lef``. The
+sampler is the ADC's and is not part of the macro. The macro measures
+248.64 um x 332.64 um (82,708 um², aspect 0.75), against 53,446 um² for the
+four leaves alone, and both sides are multiples of 3.36 um, so that a flipped
+macro keeps its pins on the routing tracks.
+
+The core stands as one column on the right. The feedback string, bias_ref
+and the reservoir stack in a second column on the left. The string and
+bias_ref are turned by 90 degrees so that their ports face the core, and the
+reservoir is mirrored so that Riso faces it. A channel of 26 um between the
+columns carries the inter-cell wires:
+
+- amp on a 4 um Metal5 spine from the string's top to Riso and onto the
+  bottom plate of the core's Miller capacitor, with two more links to the
+  core's amp trunk;
+- inn straight across on Metal4 from the string's switches to the core's inn
+  trunk, 29 um, with a vss line on either side;
+- the bias lines on Metal3 tracks, vss on a 2 um track between vbn and vbnc,
+  vbpc and sleep, with vbp, vbpc and sleep crossing the core on Metal4 to its
+  far side;
+- vref on one 6 um Metal2 riser from its pin to the string, with no via.
+
+A vdd ring on Metal5 and a vss ring on Metal4 share one 4 um outline at the
+edge. Every signal pin sits on Metal2 or Metal3 at an edge, passes under the
+rings, and has its centre on a multiple of 3.36 um, which is on the 0.42 um
+and 0.48 um routing pitches. The pins are given in the table below, with
+positions from the macro's lower left corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 30 30
+
+   * - Pin
+     - Metal
+     - Edge
+     - Centre
+     - Width
+   * - vdd
+     - Metal5
+     - all four
+     - ring
+     - 4 um
+   * - vss
+     - Metal4
+     - all four
+     - ring
+     - 4 um
+   * - vin
+     - Metal3
+     - right
+     - y = 67.20 um
+     - 0.7 um
+   * - vref
+     - Metal2
+     - bottom
+     - x = 151.20 um
+     - 6 um
+   * - range
+     - Metal3
+     - bottom
+     - x = 161.28 um
+     - 0.7 um
+   * - enable
+     - Metal3
+     - left
+     - y = 134.40 um
+     - 0.7 um
+   * - res
+     - Metal3
+     - left
+     - y = 262.08 um
+     - 3 um
+
+The LEF holds the size, the pins on their own metals and obstructions over
+everything else. On Metal2 and Metal3 the obstruction leaves a notch 0.3 um
+wider than each pin on either side, and on Metal4 and Metal5 it stops at the
+ring's inner edge, so that a router reaches every pin from outside. The layout
+script refuses to write a LEF whose signal pin is off the pitch, narrower
+than a minimum wire, away from the edge or under an obstruction on its own
+layer.
+
+The vref route is 10.9 squares of Metal2, about 1.12 ohm at the kit's highest
+sheet resistance of 0.103 ohm per square, within the 4 ohm budget. At about
+-0.011 % of gain-8 error per ohm it accounts for about -0.012 % of the gain-8
+error, by calculation, against the -0.11 % that the bench's own 10 ohm
+reference source gives.
+
+The macro is judged by ``signoff/macro.toml``, whose cells are turvel and the
+sampler, both from their layouts, because the gain deck loads res with the
+sampler. It runs DRC, LVS of the whole macro against ``circuit/turvel.spice``
+and its children (111 devices and 7 ports after parallel devices are merged),
+extraction with wire resistance (2,123 fF and 1,844 resistors of wiring), the
+LEF check, the kit rules that the project measures, and one row on the macro
+alone: the dc gain error in each range, from ``bench/dcgain.sp``. Its
+``signoff run`` gave SIGNOFF PASS with the figures below, signed, from the
+extracted layout. Two planted faults, an inn link that misses the core's
+trunk and a LEF without its TopMetal1 obstruction, fail LVS and the LEF
+check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - dc gain error, gain 2
+     - magnitude ≤ 0.5 %
+     - -0.0056 %
+     - -0.0053 %
+     - -0.0063 %
+   * - dc gain error, gain 8
+     - magnitude ≤ 0.5 %
+     - -0.109 %
+     - -0.100 %
+     - -0.121 %
+   * - LU.b, worst distance to a substrate tie
+     - ≤ 20 um
+     - 16.65 um
+     -
+     -
+
+.. figure:: turvel_layout.png
+   :height: 600px
+   :alt: Drawn turvel macro
+
+   The turvel macro, made by ``layout/plot.py`` from the GDS that
+   ``layout/turvel.py`` writes. The reservoir is at the top left, bias_ref
+   below it and the feedback string at the bottom left, the core on the
+   right.
 
 6 Typical performance
 =====================

@@ -5,7 +5,7 @@
 import math
 import sys
 
-from canvas import METAL2, METAL3, METAL4, METAL5, METALS, ROOT, TOPMETAL1, Canvas, GDS_DIR, db
+from canvas import METAL2, METAL3, METAL4, METAL5, METALS, ROOT, TEXT_DATATYPE, TOPMETAL1, Canvas, GDS_DIR, db
 
 LEF_PATH = ROOT / "build" / "lef" / "turvel.lef"
 
@@ -52,8 +52,8 @@ VIN_Y    = 60.0
 # Riso heads.
 RESERVOIR_TIES = [4.7, 14.7, 44.7, 84.7, 94.7, 104.7, 114.7]
 
-# Sheet resistance and cut resistance at the kit's worst extraction corner,
-# for the vref route's estimate.
+# Metal2 sheet resistance at the kit's worst extraction corner, for the
+# estimate of the vref route.
 METAL2_OHM_SQ = 0.103
 
 
@@ -88,18 +88,24 @@ class Leaf:
         self.box = self.cell.dbbox()
         self.trans = db.DTrans()
 
-    def port(self, net):
-        """Layer and merged metal box under the port label, in the leaf's own um."""
-        layout = self.canvas.layout
+    def label(self, net):
+        """Metal and text of the port label, in the leaf's own um."""
         for name, (layer, _) in METALS.items():
-            for shape in self.cell.shapes(layout.layer(layer, 25)).each():
+            for shape in self.cell.shapes(self.canvas.layout.layer(layer, TEXT_DATATYPE)).each():
                 if shape.is_text() and shape.text_string == net:
-                    point = db.DPoint(shape.dtext.x, shape.dtext.y).to_itype(layout.dbu)
-                    metal = db.Region(self.cell.begin_shapes_rec(layout.layer(layer, 0))).merged()
-                    for polygon in metal.each():
-                        if polygon.inside(point):
-                            return name, polygon.bbox().to_dtype(layout.dbu)
+                    return name, shape.dtext
         sys.exit(f"turvel.py: {self.name} has no port {net} on metal")
+
+    def port(self, net):
+        """Box of the merged metal under the port label, in the leaf's own um."""
+        layout = self.canvas.layout
+        metal, text = self.label(net)
+        point = db.DPoint(text.x, text.y).to_itype(layout.dbu)
+        region = db.Region(self.cell.begin_shapes_rec(layout.layer(*METALS[metal]))).merged()
+        for polygon in region.each():
+            if polygon.inside(point):
+                return polygon.bbox().to_dtype(layout.dbu)
+        sys.exit(f"turvel.py: the {net} label of {self.name} lies on no {metal}")
 
     def place(self, trans):
         self.trans = trans
@@ -155,19 +161,14 @@ def draw():
     inset = RING_W + RING_GAP
     column_left = inset + LEFT_MARGIN
     column_right = column_left + reservoir.box.width()
-    inn_local = feedback.port("inn")[1]
-    core_y = snap_up(inset + 1.5)
-    while True:
-        feedback_dy = core_y + INN_HEIGHT + inn_local.center().x
-        feedback_box = db.DTrans(3, False, column_right - feedback.box.top, feedback_dy) * feedback.box
-        if feedback_box.bottom >= inset and core_y + core.box.bottom >= inset:
-            break
-        core_y += GRID
+    inn_local = feedback.port("inn")
+    core_y = max(inset - core.box.bottom, inset + feedback.box.right - inn_local.center().x - INN_HEIGHT)
+    feedback_dy = core_y + INN_HEIGHT + inn_local.center().x
     feedback.place(db.DTrans(3, False, column_right - feedback.box.top, feedback_dy))
 
     # ---- bias_ref above it, turned the same way -------------------------------
     # The gap is chosen so that enable, which leaves on the left, is on a track.
-    enable_local = bias.port("enable")[1]
+    enable_local = bias.port("enable")
     bias_bottom = feedback.outline().top + BIAS_GAP
     bias_dy = bias_bottom + bias.box.right
     enable_y = bias_dy - enable_local.center().x
@@ -175,8 +176,7 @@ def draw():
     bias.place(db.DTrans(3, False, column_right - bias.box.top, bias_dy))
 
     # ---- reservoir, mirrored, its top level with the core's ------------------
-    res_label = [shape.dtext for shape in reservoir.cell.shapes(canvas.layout.layer(126, 25)).each()
-                 if shape.is_text() and shape.text_string == "res"][0]
+    res_label = reservoir.label("res")[1]
     top = core_y + core.box.top
     reservoir_dy = top - reservoir.box.top
     reservoir_dy -= (reservoir_dy + res_label.y) - math.floor((reservoir_dy + res_label.y) / GRID) * GRID
@@ -200,9 +200,6 @@ def draw():
     core_dx = core_left - core.box.left
     core.place(db.DTrans(core_dx, core_y))
 
-    def at_core(x, y):
-        return core_dx + x, core_y + y
-
     # ---- size ------------------------------------------------------------------
     width = snap_up(core_dx + core.box.right + CORE_RIGHT + RING_W)
     height = snap_up(max(core_y + core.box.top, reservoir.outline().top) + RING_GAP + RING_W)
@@ -224,16 +221,8 @@ def draw():
     canvas.label("vdd", width / 2, height - RING_W / 2, metal="Metal5")
 
     # ---- feedback ports --------------------------------------------------------
-    def exit_band(leaf, net):
-        metal, local = leaf.port(net)
-        return metal, leaf.placed(local)
-
-    _, amp_band = exit_band(feedback, "amp")
-    _, vref_band = exit_band(feedback, "vref")
-    _, inn_band = exit_band(feedback, "inn")
-    _, range_band = exit_band(feedback, "range")
-    _, vdd_band = exit_band(feedback, "vdd")
-    _, vss_band = exit_band(feedback, "vss")
+    amp_band, vref_band, inn_band, range_band, vdd_band, vss_band = (
+        feedback.placed(feedback.port(net)) for net in ["amp", "vref", "inn", "range", "vdd", "vss"])
 
     # vref: the riser widens into a Metal2 column down to the pin
     macro.box(METAL2, column_right - 0.1, vref_band.bottom, vref_x + 3.0, vref_band.top)
@@ -242,7 +231,6 @@ def draw():
     vref_squares = (vref_band.top - 0) / 6.0 + (vref_x + 3.0 - column_right) / vref_band.height()
 
     # range: track 3 down to its pin
-    range_y = range_band.center().y
     macro.box(METAL3, column_right - 0.1, range_band.bottom, t3 + TRACK_W / 2, range_band.top)
     macro.box(METAL3, t3 - TRACK_W / 2, 0, t3 + TRACK_W / 2, range_band.top)
     macro.pin("range", "Metal3", db.DBox(t3 - TRACK_W / 2, 0, t3 + TRACK_W / 2, PIN_DEPTH), "SIGNAL", "INPUT")
@@ -261,7 +249,7 @@ def draw():
 
     # inn: straight on Metal4 to the core's inn trunk, vss lines either side
     inn_y = inn_band.center().y
-    inn_trunk = core.placed(core.port("inn")[1])
+    inn_trunk = core.placed(core.port("inn"))
     if not inn_trunk.bottom + 0.5 < inn_y < inn_trunk.top - 0.5:
         sys.exit(f"turvel.py: inn at {inn_y:.2f} um misses the core's inn trunk")
     macro.box(METAL4, column_right - 0.1, inn_band.bottom, inn_trunk.right, inn_band.top)
@@ -280,11 +268,11 @@ def draw():
     # ---- bias_ref ports ---------------------------------------------------------
     # The trunks leave the cell's right edge on Metal3 and rise to Metal4. vbp
     # runs straight across the core to its trunk.
-    core_port = {net: core.placed(core.port(net)[1]) for net in ["vbn", "vbnc", "vbpc", "vbp", "sleep", "vss", "amp",
+    core_port = {net: core.placed(core.port(net)) for net in ["vbn", "vbnc", "vbpc", "vbp", "sleep", "vss", "amp",
                                                                   "vdd", "inp"]}
     via_x = column_right + 0.8
     for net, track in [("vbn", t1), ("vbnc", t3), ("vbpc", t4), ("sleep", t5), ("vbp", None)]:
-        band = bias.placed(bias.port(net)[1])
+        band = bias.placed(bias.port(net))
         y = band.center().y
         macro.box(METAL3, band.right - 0.1, band.bottom, via_x + 0.45, band.top)
         macro.via("Metal3", "Metal4", via_x, y, columns=2, rows=1)
@@ -305,17 +293,15 @@ def draw():
         macro.via("Metal3", "Metal4", target.center().x, target_y, columns=1, rows=2)
 
     # enable leaves to the left through bias_ref, between its supply lines
-    metal, enable_local = bias.port("enable")
     enable_band = bias.placed(db.DBox(enable_local.left, bias.box.bottom - 0.1, enable_local.right,
                                       enable_local.top))
     macro.dbox(METAL3, enable_band)
-    enable_y = enable_band.center().y
     macro.box(METAL3, 0, enable_band.bottom, enable_band.left + 0.1, enable_band.top)
     macro.pin("enable", "Metal3", db.DBox(0, enable_band.bottom, PIN_DEPTH, enable_band.top), "SIGNAL", "INPUT")
 
     # bias_ref supplies leave to the left ring on Metal4
     for net in ["vss", "vdd"]:
-        metal, local = bias.port(net)
+        local = bias.port(net)
         band = bias.placed(db.DBox(local.left, bias.box.bottom - 0.1, local.right, local.bottom + 0.1))
         if net == "vss":
             macro.box(METAL4, RING_W - 0.1, band.bottom, band.right, band.top)
@@ -332,7 +318,7 @@ def draw():
         macro.via("Metal3", "Metal4", x, height - RING_W / 2, columns=1, rows=4)
     vss_trunk = core_port["vss"]
     for y in VSS_HOPS:
-        _, y = at_core(0, y)
+        y += core_y
         if not vss_trunk.bottom + 0.5 < y < vss_trunk.top - 0.5:
             sys.exit(f"turvel.py: vss hop at {y:.2f} um misses the core's vss trunk")
         macro.horizontal(METAL4, y, t2, vss_trunk.center().x)
@@ -340,9 +326,8 @@ def draw():
         macro.via("Metal3", "Metal4", vss_trunk.center().x, y, columns=1, rows=2)
 
     # reservoir ties to the channel vss on Metal4, across Riso
-    ties = [shape.dtext for shape in reservoir.cell.shapes(canvas.layout.layer(67, 25)).each()
-            if shape.is_text() and shape.text_string == "vss"]
-    tie_x = reservoir.trans * db.DPoint(ties[0].x, ties[0].y)
+    tie_label = reservoir.label("vss")[1]
+    tie_x = reservoir.trans * db.DPoint(tie_label.x, tie_label.y)
     for local_y in RESERVOIR_TIES:
         y = reservoir_dy + local_y
         macro.box(METAL4, tie_x.x - 0.35, y - 0.35, t2, y + 0.35)
@@ -355,7 +340,7 @@ def draw():
     macro.box(METAL5, spine_left, cc_bottom, plate_left, cc_top)
 
     # reservoir's Riso head up to Metal5 and across to the spine
-    head = reservoir.placed(reservoir.port("amp")[1])
+    head = reservoir.placed(reservoir.port("amp"))
     head_y = head.center().y
     macro.via("Metal3", "Metal5", head.center().x, head_y, columns=6, rows=2)
     macro.box(METAL5, head.left + 0.4, head_y - 1.0, spine_left + 0.1, head_y + 1.0)
@@ -363,7 +348,7 @@ def draw():
     # spine down to the core's amp trunk
     amp_trunk = core_port["amp"]
     for y in AMP_HOPS:
-        _, y = at_core(0, y)
+        y += core_y
         macro.via("Metal4", "Metal5", spine_x, y, columns=2, rows=2)
         macro.horizontal(METAL4, y, spine_x, amp_trunk.center().x)
         macro.via("Metal3", "Metal4", amp_trunk.center().x, y, columns=1, rows=2)
@@ -381,7 +366,7 @@ def draw():
     vdd_trunk = core_port["vdd"]
     stack_x = vdd_trunk.right + 2.0
     for y in VDD_HOPS:
-        _, y = at_core(0, y)
+        y += core_y
         macro.box(METAL3, vdd_trunk.left, y - TRACK_W / 2, stack_x + 0.35, y + TRACK_W / 2)
         macro.via("Metal3", "Metal5", stack_x, y, columns=2, rows=2)
         macro.box(METAL5, stack_x - 0.35, y - 0.5, width - RING_W + 0.1, y + 0.5)

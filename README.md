@@ -89,7 +89,17 @@ Each drawn cell is judged on its own by its configuration in `signoff/`, which r
 | reservoir | 134.29 x 120.66 um | 16,203 um² | 87 fF | 5 devices, 3 ports | no N+ | res within 0.2 mV after a sample kick | ≤ 2.5 us | 0.53, 0.62, 0.45 us |
 | sampler | 54.83 x 81.03 um | 4,443 um² | 50 fF | 11 devices, 5 ports | 6.1 um | droop of a held 2.0 V as res falls to 0.4 V | ≤ 2 mV | 0.58, 0.53, 0.64 mV |
 
-The delivered cells (all but the sampler) add up to 53,446 um². Only feedback is extracted with wire resistance, because its ratio row is a dc ratio that series resistance would move. Every other configuration, and every transient bench, extracts capacitance alone.
+The delivered cells (all but the sampler) add up to 53,446 um². Only feedback and the macro are extracted with wire resistance, because their rows are dc ratios that series resistance would move. Every other configuration, and every transient bench, extracts capacitance alone.
+
+The turvel macro joins the four delivered cells into one hard block of 248.64 x 332.64 um (82,708 um²), with its pins at the edge and its LEF abstract. It is judged by `signoff/macro.toml`, whose cells are turvel and the sampler (the gain deck loads res with it), by DRC, LVS of the whole macro against `circuit/turvel.spice` and its children (111 devices, 7 ports), extraction with wire resistance (2,123 fF and 1,844 resistors of wiring), the LEF check, the kit rules and one row on the macro alone. Its `signoff run` gave SIGNOFF PASS with the figures below, from the extracted layout.
+
+| row on the macro | limit | tt | slow | fast |
+|---|---|---|---|---|
+| dc gain error, gain 2 (dcgain) | ≤ 0.5 % | 0.0056 % | 0.0053 % | 0.0063 % |
+| dc gain error, gain 8 (dcgain) | ≤ 0.5 % | 0.109 % | 0.100 % | 0.121 % |
+| LU.b, worst distance to a substrate tie (rules) | ≤ 20 um | 16.65 um | | |
+
+The vref route inside the macro is one 6 um Metal2 riser of 10.9 squares with no via, about 1.12 ohm at the kit's highest sheet resistance, which accounts for about -0.012 % of the gain-8 error by calculation.
 
 The model rows come from the model bench, which fits the Verilog-A macromodel `model/opamp.va` to the extracted core with its real bias at each corner and then runs the THD record twice, once with the model in place of the op-amp and once with the transistors. Its main figures are given below, from the model bench in the same `signoff run`.
 
@@ -106,7 +116,7 @@ The model rows come from the model bench, which fits the Verilog-A macromodel `m
 
 The model agrees with the transistors on the held samples, whose distortion the sampler sets. It does not reproduce the distortion of res, which is 13.9 dB to 15.0 dB lower in the model and mostly in quadrature in the transistors, so it comes from memory that the model leaves out (design notes, section 4.5). The model saves less CPU time than its size suggests, because bias_ref, feedback and the sampler stay transistors in both runs.
 
-The string current through the 10 ohm source of vref accounts for about 0.11 % of the gain-8 error, by calculation. The noise figure is a `.noise` estimate with the sampler held in track, because ngspice has no periodic noise analysis. A start-up time of 0 us means that the core current is within 2 % of its static value by the time the supply passes 2.7 V. The offset sigma of 300 mismatch samples of the extracted core was 0.93 mV before the power-down devices were added, and the 30 samples read 0.78 mV now. The mismatch rows run at tt alone. The nominal dc gain error is 0.016 % at gain 2 and 0.111 % at gain 8 at tt (`signoff sim` of the dcgain bench without mismatch), and the signed error's mean ± three sigma over the string's mismatch spans -0.089 % to +0.049 % at gain 2 and -0.322 % to +0.050 % at gain 8 (datasheet, section 4.7). The enable input's thresholds are read where sleep crosses half the supply, and the hysteresis on the 10 us ramp is larger (0.79 V to 0.81 V) than on the 200 us ramp, because the trigger's own delay adds to it. The power-down, wake, enable, range-change and overload figures are described in the datasheet, section 4.6. One THD run at tt takes 3 min 44 s with the extraction of the five cells (`signoff sim`, 222 s of CPU time). `.ci/run` on a clean clone with an empty HOME took 19 min 11 s of wall time on 8 cores (110 CPU minutes), within the 30-minute aim, with 155 unit tests passed and SIGNOFF PASS from all six configurations. The supply, temperature and process crossings that the corners do not reach are recorded in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside CI).
+The string current through the 10 ohm source of vref accounts for about 0.11 % of the gain-8 error, by calculation. The noise figure is a `.noise` estimate with the sampler held in track, because ngspice has no periodic noise analysis. A start-up time of 0 us means that the core current is within 2 % of its static value by the time the supply passes 2.7 V. The offset sigma of 300 mismatch samples of the extracted driver with every cell drawn is 0.86 mV (`signoff sim signoff/turvel.toml offset --samples 300`), and the 30 samples of the row read 0.78 mV. The mismatch rows run at tt alone. The nominal dc gain error is 0.016 % at gain 2 and 0.111 % at gain 8 at tt (`signoff sim` of the dcgain bench without mismatch), and the signed error's mean ± three sigma over the string's mismatch spans -0.089 % to +0.049 % at gain 2 and -0.322 % to +0.050 % at gain 8 (datasheet, section 4.7). The enable input's thresholds are read where sleep crosses half the supply, and the hysteresis on the 10 us ramp is larger (0.79 V to 0.81 V) than on the 200 us ramp, because the trigger's own delay adds to it. The power-down, wake, enable, range-change and overload figures are described in the datasheet, section 4.6. One THD run at tt takes 3 min 44 s with the extraction of the five cells (`signoff sim`, 222 s of CPU time). `.ci/run` on a clean clone with an empty HOME took 19 min 11 s of wall time on 8 cores (110 CPU minutes), within the 30-minute aim, with 155 unit tests passed and SIGNOFF PASS from all six configurations. The supply, temperature and process crossings that the corners do not reach are recorded in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside CI).
 
 The spectrum of the held samples at gain 8 and the loop gain in both ranges are shown below, both from `signoff sim` at tt (`make plots`). The datasheet has the step at res and the noise density as well. The drawn core follows, made by `layout/plot.py`: the Miller capacitor at the top, stage 2 below it, then the PMOS mirror and cascodes, the NMOS cascodes and sinks, the common-centroid input pair and its tail at the bottom.
 
@@ -120,7 +130,24 @@ The four leaf cells follow at one scale, bias_ref, feedback, the reservoir and t
 
 ![Drawn leaf cells](doc/leaves_layout.png)
 
+The macro follows, with the reservoir at the top left, bias_ref below it and the feedback string at the bottom left, the core on the right, and the channel of inter-cell wires between the columns. The vdd and vss rings share the outer 4 um, vdd on Metal5 and vss on Metal4.
+
+<img src="doc/turvel_layout.png" alt="Drawn turvel macro" height="600">
+
 ## 3 Use
+
+A user of Turvel gets these views, all built from source by `make layout` and `make model` except the schematic, which is committed:
+
+| view | file |
+|---|---|
+| SPICE schematic | `circuit/turvel.spice` and the cells that it instantiates |
+| drawn layout, the hard macro | `build/gds/turvel.gds` |
+| LEF abstract of the macro | `build/lef/turvel.lef` |
+| extracted netlist, with wire resistance | `build/signoff/macro/netlists/turvel.spice`, written by `signoff run signoff/macro.toml` |
+| Verilog-A model of the op-amp core | `model/opamp.va`, compiled to `build/model/opamp.osdi` |
+
+The macro's pins sit on Metal2 and Metal3 at its edge, on the routing pitch, and its supply pins are the rings (datasheet, section 5.3).
+
 
 The project needs these tools on the machine:
 - `signoff`, the sign-off command, which judges the benches against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off.
@@ -133,7 +160,7 @@ The main job runs the THD bench at the typical corner and prints THD, SINAD, SFD
 
     make thd
 
-The test command runs the unit tests with pytest, draws every cell into `build/gds/` and then runs `signoff run` on every configuration in `signoff/`:
+The test command runs the unit tests with pytest, draws every cell and then the macro into `build/gds/` (with the macro's LEF in `build/lef/`) and then runs `signoff run` on every configuration in `signoff/`:
 
     make test
 
@@ -148,7 +175,7 @@ The repository is laid out as follows.
 | path | contents |
 |---|---|
 | `circuit/` | one hand-written SPICE subcircuit a cell: bias_ref, stage1, stage2, opamp, feedback, reservoir, sampler, turvel |
-| `layout/` | one klayout.db script a drawn cell (`opamp.py`, `bias_ref.py`, `feedback.py`, `reservoir.py`, `sampler.py`), which places the kit's PCells and draws the wires, `canvas.py` with the layer table and drawing primitives that they share, `plot.py` for the pictures, and `rules.py`, which measures LU.b and the wide-line spacing on the GDS |
+| `layout/` | one klayout.db script a drawn cell (`opamp.py`, `bias_ref.py`, `feedback.py`, `reservoir.py`, `sampler.py`), which places the kit's PCells and draws the wires, `turvel.py`, which places the delivered cells, wires them and writes the macro's GDS and LEF, `canvas.py` with the layer table and drawing primitives that they share, `plot.py` for the pictures, and `rules.py`, which measures LU.b and the wide-line spacing on the GDS |
 | `model/` | `opamp.va`, the Verilog-A macromodel of the op-amp core |
 | `bench/` | the ngspice decks of the sign-off rows, with the shared pins and sources, the sine record, and `shares.py` |
 | `bench/model/` | the model bench (`model.py` and its decks), which fits the model and compares it with the transistors, and the long-record runner |
@@ -156,9 +183,9 @@ The repository is laid out as follows.
 | `bench/crossings/` | the crossings configuration for `signoff run`, with each bench's working criteria as rows, and `table.py`, which writes doc/crossings.rst from the run |
 | `turvel/` | the measurement code: three- and four-parameter sine fits, SINAD, THD, SFDR, ENOB, start-up time, the model's parameter fits, the behavioural SAR and the sine-wave histogram test |
 | `tests/` | pytest tests, with the inputs that the project writes in `tests/cases/` and planted faults in `tests/faults/` |
-| `signoff/` | `turvel.toml` (the driver, every bench on the extracted cells), one configuration a drawn cell (`opamp.toml`, `bias_ref.toml`, `feedback.toml`, `reservoir.toml`, `sampler.toml`: DRC, LVS, kit rules and one row on the cell alone), the copy of the locked limits and the pending list |
+| `signoff/` | `turvel.toml` (the driver, every bench on the extracted cells), one configuration a drawn cell (`opamp.toml`, `bias_ref.toml`, `feedback.toml`, `reservoir.toml`, `sampler.toml`: DRC, LVS, kit rules and one row on the cell alone), `macro.toml` (the macro: DRC, LVS, LEF, kit rules and its dc gain), the copy of the locked limits and the pending list |
 | `doc/` | the datasheet, design review, design notes, crossings, long records, and the plots with the script that makes them |
 
 ## 5 Status
 
-Every part of the specification is built. Every cell is drawn, every bench simulates the extracted cells, and each cell is judged alone by its own configuration. The Verilog-A model is fitted and compared at every corner. Beyond the specification the driver has a power-down mode with its wake-up, an enable input with one threshold and hysteresis, range change while running and overload recovery, each held by a project row at every corner, and its gain error is held over the string's mismatch. The macro that joins the delivered cells, with its pins and LEF abstract, is not drawn yet. The datasheet is [doc/datasheet.rst](doc/datasheet.rst). Anything that is not met is listed in `signoff/pending`, which CI prints.
+Every part of the specification is built. Every cell is drawn, every bench simulates the extracted cells, and each cell is judged alone by its own configuration. The Verilog-A model is fitted and compared at every corner. Beyond the specification the driver has a power-down mode with its wake-up, an enable input with one threshold and hysteresis, range change while running and overload recovery, each held by a project row at every corner, and its gain error is held over the string's mismatch. The delivered cells are joined into the turvel macro, with its pins at the edge and its LEF abstract, and the macro is judged by its own configuration. The datasheet is [doc/datasheet.rst](doc/datasheet.rst). Anything that is not met is listed in `signoff/pending`, which CI prints.
