@@ -8,7 +8,7 @@ BENCH   ?= thd
 PYTHON  ?= python3
 RUNS    ?= build/runs
 
-.PHONY: all setup thd sim test unit signoff blocks shares crossings layout model fits long histogram plots clean
+.PHONY: all setup thd sim test unit signoff blocks shares crossings layout access model fits long histogram plots clean
 
 all: test
 
@@ -72,6 +72,13 @@ MACRO = turvel
 
 layout:
 	@for cell in $(CELLS) $(MACRO); do $(PYTHON_EXE) layout/$$cell.py || exit 1; done
+
+# The detailed router of OpenROAD reaches the macro's signal pins from a die
+# around it. Run outside CI.
+access: layout
+	@mkdir -p build/access
+	cd build/access && ROOT=$(CURDIR) openroad -no_init -exit $(CURDIR)/layout/access.tcl > access.log 2>&1
+	@grep -E "macroValidPlanarAp|macroValidViaAp|macroNoAp|violations after" build/access/access.log
 
 # ---- op-amp model ---------------------------------------------------------------
 MODEL = build/model/opamp.osdi

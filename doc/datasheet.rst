@@ -1144,7 +1144,11 @@ wider than each pin on either side, and on Metal4 and Metal5 it stops at the
 ring's inner edge, so that a router reaches every pin from outside. The layout
 script refuses to write a LEF whose signal pin is off the pitch, narrower
 than a minimum wire, away from the edge or under an obstruction on its own
-layer.
+layer. OpenROAD's detailed router was given the LEF with the macro on the
+routing grid in an empty die and each signal pin tied to a die pin
+(``make access``, outside CI). It found 86 planar access points on the
+macro's pins and none of the five signal pins without one, and it routed the
+five nets with no violation. The supplies were not routed in that run.
 
 The vref route is 10.9 squares of Metal2, about 1.12 ohm at the kit's highest
 sheet resistance of 0.103 ohm per square, within the 4 ohm budget. At about

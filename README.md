@@ -146,7 +146,7 @@ A user of Turvel gets these views, all built from source by `make layout` and `m
 | extracted netlist, with wire resistance | `build/signoff/macro/netlists/turvel.spice`, written by `signoff run signoff/macro.toml` |
 | Verilog-A model of the op-amp core | `model/opamp.va`, compiled to `build/model/opamp.osdi` |
 
-The macro's pins sit on Metal2 and Metal3 at its edge, on the routing pitch, and its supply pins are the rings (datasheet, section 5.3).
+The macro's pins sit on Metal2 and Metal3 at its edge, on the routing pitch, and its supply pins are the rings (datasheet, section 5.3). `make access` places the macro in an empty die and lets OpenROAD's detailed router reach each signal pin from a die pin, outside CI. It found an access point on every pin and routed the five nets with no violation.
 
 
 The project needs these tools on the machine:
@@ -155,6 +155,7 @@ The project needs these tools on the machine:
 - OpenVAF, which compiles `model/opamp.va` for ngspice.
 - Python 3.11. `make thd` and `make test` install numpy and pytest with pip first (nothing is fetched when they are there). `make plots` needs matplotlib as well.
 - KLayout's Python module, for the layout scripts and the kit's PCells. `make layout` runs every script with `$PYTHON_EXE` (by default `/opt/eda/bin/python3`).
+- OpenROAD and the ihp-sg13g2 platform of OpenROAD-flow-scripts under `$FLOW_HOME`, for `make access` only.
 
 The main job runs the THD bench at the typical corner and prints THD, SINAD, SFDR and ENOB:
 
@@ -175,7 +176,7 @@ The repository is laid out as follows.
 | path | contents |
 |---|---|
 | `circuit/` | one hand-written SPICE subcircuit a cell: bias_ref, stage1, stage2, opamp, feedback, reservoir, sampler, turvel |
-| `layout/` | one klayout.db script a drawn cell (`opamp.py`, `bias_ref.py`, `feedback.py`, `reservoir.py`, `sampler.py`), which places the kit's PCells and draws the wires, `turvel.py`, which places the delivered cells, wires them and writes the macro's GDS and LEF, `canvas.py` with the layer table and drawing primitives that they share, `plot.py` for the pictures, and `rules.py`, which measures LU.b and the wide-line spacing on the GDS |
+| `layout/` | one klayout.db script a drawn cell (`opamp.py`, `bias_ref.py`, `feedback.py`, `reservoir.py`, `sampler.py`), which places the kit's PCells and draws the wires, `turvel.py`, which places the delivered cells, wires them and writes the macro's GDS and LEF, `access.tcl`, which routes a die's nets to the macro's pins in OpenROAD, `canvas.py` with the layer table and drawing primitives that they share, `plot.py` for the pictures, and `rules.py`, which measures LU.b and the wide-line spacing on the GDS |
 | `model/` | `opamp.va`, the Verilog-A macromodel of the op-amp core |
 | `bench/` | the ngspice decks of the sign-off rows, with the shared pins and sources, the sine record, and `shares.py` |
 | `bench/model/` | the model bench (`model.py` and its decks), which fits the model and compares it with the transistors, and the long-record runner |
