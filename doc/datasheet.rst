@@ -36,7 +36,7 @@ The driver has the following features:
 - 10.7 uVrms input noise from 1 Hz to 10 kHz at 85 C
 - 287 uA supply current at 3.3 V
 - op-amp core of 20,647 um² in its drawn layout
-- hard macro of 248.64 um x 332.64 um (82,708 um²) with its LEF abstract
+- hard macro of 252.00 um x 336.00 um (84,672 um²) with its LEF abstract
 
 The block diagram below shows the cells of the driver and the sampling load.
 
@@ -989,8 +989,8 @@ wiring of each cell, from the ``signoff run`` of each configuration.
      - 50 fF
      - hold droop as res falls
    * - turvel (macro)
-     - 248.64 x 332.64 um
-     - 82,708 um²
+     - 252.00 x 336.00 um
+     - 84,672 um²
      - with wire resistance
      - dc gain error in each range
 
@@ -1067,28 +1067,29 @@ reads the GDS of the four delivered leaves, places them as instances, draws
 the wires between them on straight metal and writes both
 ``build/gds/turvel.gds`` and its LEF abstract, ``build/lef/turvel.lef``. The
 sampler is the ADC's and is not part of the macro. The macro measures
-248.64 um x 332.64 um (82,708 um², aspect 0.75), against 53,446 um² for the
+252.00 um x 336.00 um (84,672 um², aspect 0.75), against 53,446 um² for the
 four leaves alone, and both sides are multiples of 3.36 um, so that a flipped
 macro keeps its pins on the routing tracks.
 
 The core stands as one column on the right. The feedback string, bias_ref
 and the reservoir stack in a second column on the left. The string and
 bias_ref are turned by 90 degrees so that their ports face the core, and the
-reservoir is mirrored so that Riso faces it. A channel of 26 um between the
+reservoir is mirrored so that Riso faces it. A channel of 27 um between the
 columns carries the inter-cell wires:
 
 - amp on a 4 um Metal5 spine from the string's top to Riso and onto the
   bottom plate of the core's Miller capacitor, with two more links to the
   core's amp trunk;
 - inn straight across on Metal4 from the string's switches to the core's inn
-  trunk, 29 um, with a vss line on either side;
+  trunk, 30 um, with a vss line on either side;
 - the bias lines on Metal3 tracks, vss on a 2 um track between vbn and vbnc,
   vbpc and sleep, with vbp, vbpc and sleep crossing the core on Metal4 to its
   far side;
 - vref on one 6 um Metal2 riser from its pin to the string, with no via.
 
-A vdd ring on Metal5 and a vss ring on Metal4 share one 4 um outline at the
-edge. Every signal pin sits on Metal2 or Metal3 at an edge, passes under the
+A vss ring along the edge and a vdd ring 1 um inside it, each 3 um wide on
+Metal4 and Metal5 joined by Via4 arrays, carry the supplies. vdd reaches the
+top and bottom edges on two 6 um TopMetal1 tabs across the vss ring. Every signal pin sits on Metal2 or Metal3 at an edge, passes under the
 rings, and has its centre on a multiple of 3.36 um, which is on the 0.42 um
 and 0.48 um routing pitches. The pins are given in the table below, with
 positions from the macro's lower left corner.
@@ -1103,34 +1104,34 @@ positions from the macro's lower left corner.
      - Centre
      - Width
    * - vdd
-     - Metal5
-     - all four
-     - ring
-     - 4 um
+     - TopMetal1, and Metal4 and Metal5 of the inner ring
+     - top and bottom
+     - x = 208.32 um
+     - 6 um, ring 3 um
    * - vss
-     - Metal4
+     - Metal4 and Metal5 of the outer ring
      - all four
      - ring
-     - 4 um
+     - 3 um
    * - vin
      - Metal3
      - right
-     - y = 67.20 um
+     - y = 70.56 um
      - 0.7 um
    * - vref
      - Metal2
      - bottom
-     - x = 151.20 um
+     - x = 154.56 um
      - 6 um
    * - range
      - Metal3
      - bottom
-     - x = 161.28 um
+     - x = 164.64 um
      - 0.7 um
    * - enable
      - Metal3
      - left
-     - y = 134.40 um
+     - y = 137.76 um
      - 0.7 um
    * - res
      - Metal3
@@ -1140,8 +1141,9 @@ positions from the macro's lower left corner.
 
 The LEF holds the size, the pins on their own metals and obstructions over
 everything else. On Metal2 and Metal3 the obstruction leaves a notch 0.3 um
-wider than each pin on either side, and on Metal4 and Metal5 it stops at the
-ring's inner edge, so that a router reaches every pin from outside. The layout
+wider than each pin on either side, so that a router reaches every pin from
+outside. On Metal4, Metal5 and TopMetal1 it stops at the inner ring, so that a
+chip's supply grid can drop vias onto both rings from above. The layout
 script refuses to write a LEF whose signal pin is off the pitch, narrower
 than a minimum wire, away from the edge or under an obstruction on its own
 layer. OpenROAD's detailed router was given the LEF with the macro on the
@@ -1150,9 +1152,9 @@ routing grid in an empty die and each signal pin tied to a die pin
 macro's pins and none of the five signal pins without one, and it routed the
 five nets with no violation. The supplies were not routed in that run.
 
-The vref route is 10.9 squares of Metal2, about 1.12 ohm at the kit's highest
+The vref route is 11.4 squares of Metal2, about 1.18 ohm at the kit's highest
 sheet resistance of 0.103 ohm per square, within the 4 ohm budget. At about
--0.011 % of gain-8 error per ohm it accounts for about -0.012 % of the gain-8
+-0.011 % of gain-8 error per ohm it accounts for about -0.013 % of the gain-8
 error, by calculation, against the -0.11 % that the bench's own 10 ohm
 reference source gives.
 
@@ -1160,7 +1162,7 @@ The macro is judged by ``signoff/macro.toml``, whose cells are turvel and the
 sampler, both from their layouts, because the gain deck loads res with the
 sampler. It runs DRC, LVS of the whole macro against ``circuit/turvel.spice``
 and its children (111 devices and 7 ports after parallel devices are merged),
-extraction with wire resistance (2,123 fF and 1,844 resistors of wiring), the
+extraction with wire resistance (1,975 fF and 2,067 resistors of wiring), the
 LEF check, the kit rules that the project measures, and one row on the macro
 alone: the dc gain error in each range, from ``bench/dcgain.sp``. Its
 ``signoff run`` gave SIGNOFF PASS with the figures below, signed, from the
@@ -1179,14 +1181,14 @@ check.
      - fast
    * - dc gain error, gain 2
      - magnitude ≤ 0.5 %
-     - -0.0056 %
-     - -0.0053 %
-     - -0.0063 %
+     - -0.0057 %
+     - -0.0054 %
+     - -0.0064 %
    * - dc gain error, gain 8
      - magnitude ≤ 0.5 %
-     - -0.109 %
-     - -0.100 %
-     - -0.121 %
+     - -0.110 %
+     - -0.101 %
+     - -0.122 %
    * - LU.b, worst distance to a substrate tie
      - ≤ 20 um
      - 16.65 um
@@ -1848,9 +1850,11 @@ and the figures that the model does not reproduce, are listed below.
   instants (section 4.4). No row holds it.
 - Noise is a ``.noise`` estimate of the continuous-time driver and leaves out
   the noise that sampling folds into the held value.
-- The cells are drawn and judged alone, but the macro that joins the
-  delivered cells, with its pins, its vref route and its LEF abstract, is not
-  drawn yet, so the wiring between the cells is not extracted.
+- The wires between the cells inside the macro (the amp spine, the inn link,
+  the bias tracks and the vref riser) are extracted only in the macro's
+  configuration, whose one row is the dc gain. The transient rows of
+  ``signoff/turvel.toml`` simulate the extracted cells joined by ideal wires.
+- Antenna rules are not run on the cells or the macro.
 - The mismatch samples draw the kit's device mismatch alone. The gradients
   that the common-centroid string and the interdigitated mirror cancel are
   not simulated.

@@ -444,9 +444,9 @@ The plan's floorplan put the macro at about 190 um x 320 um from the cells'
 estimated areas. The drawn core (65.40 um wide) and the drawn reservoir
 (134.29 um, the 2 x 2 MIM array with Riso and its tie band beside it) alone
 come to 199.7 um across, and the budget held no channel between the columns
-and no supply ring. The drawn macro is 248.64 um x 332.64 um (82,708 um²):
-a 26 um channel carries amp, inn, vref and the bias tracks between the
-columns, and each side adds a 4 um ring and a 3 um gap. Column B is shorter
+and no supply ring. The drawn macro is 252.00 um x 336.00 um (84,672 um²):
+a 27 um channel carries amp, inn, vref and the bias tracks between the
+columns, and each side adds two 3 um rings 1 um apart and a 2 um gap. Column B is shorter
 than the core, which leaves about 9,000 um² empty beside and above bias_ref.
 The area has no limit, and the figure is reported as it is.
 

@@ -394,13 +394,13 @@ extracted cells unless a row says otherwise.
      - The links are 2 um wide on Metal2 and Metal3 with via arrays, and
        every unit has the same mid link. The feedback cell is judged with
        resistance extraction. In the macro, vref runs from its pin to the
-       string on one 6 um Metal2 riser with no via, 10.9 squares or about
-       1.12 ohm. The macro is judged with resistance extraction and loads
+       string on one 6 um Metal2 riser with no via, 11.4 squares or about
+       1.18 ohm. The macro is judged with resistance extraction and loads
        res with the drawn sampler.
      - Row ``gain8_ratio`` of ``signoff/feedback.toml``, extracted with
        ``rc``: at most 0.00015 % over the corners, against 0.05 %. Row
        ``macro_gain_error`` of ``signoff/macro.toml``, the extracted macro
-       with ``rc``: at most 0.0063 % at gain 2 and 0.121 % at gain 8 over
+       with ``rc``: at most 0.0064 % at gain 2 and 0.122 % at gain 8 over
        the corners, against 0.5 %.
    * - R30
      - The op-amp's gain bench and the crossings configuration loaded the

@@ -17,10 +17,14 @@ LEF_PATH = ROOT / "build" / "lef" / "turvel.lef"
 # the 0.42 um and the 0.48 um routing pitches of Metal2 and Metal3, so a pin
 # stays on a track in either orientation.
 
-GRID      = 3.36
-RING_W    = 4.0     # vss on Metal4 and vdd on Metal5, one outline
-RING_GAP  = 3.0     # ring to the nearest cell
-PIN_DEPTH = 2.0     # pin shape from the edge inwards
+GRID       = 3.36
+RING_W     = 3.0     # each ring, on Metal4 and Metal5 alike
+RING_SPACE = 1.0     # vss ring outside, vdd ring inside
+RING_GAP   = 2.0     # inner ring to the nearest cell
+RINGS      = 2 * RING_W + RING_SPACE
+PIN_DEPTH  = 2.0     # pin shape from the edge inwards
+STITCH     = 10.0    # Via4 arrays along each ring
+TAB_W      = 6.0     # vdd on TopMetal1 across the vss ring to the edge
 
 
 # ----------------------------------------------------------------------------
@@ -39,7 +43,7 @@ TRACK_W      = 0.7
 VSS_W        = 2.0     # channel vss, which carries the core's return
 SPINE_W      = 4.0     # amp on Metal5
 SPINE_GAP    = 2.0     # last track to the spine, spine to the core
-CORE_RIGHT   = 5.0     # core edge to the right ring, room for vdd stacks
+CORE_RIGHT   = 2.0     # core edge to the inner ring
 CC_BAR       = (270.0, 310.0)   # amp bar onto the Cc bottom plate, core y
 
 # Core heights (its own y) of the links that do not follow a cell's port.
@@ -158,7 +162,7 @@ def draw():
     # ---- feedback, turned so that its ports face right ----------------------
     # R270 takes a leaf's (x, y) to (y, -x): its top edge becomes its right
     # edge, and a port at x lies at -x.
-    inset = RING_W + RING_GAP
+    inset = RINGS + RING_GAP
     column_left = inset + LEFT_MARGIN
     column_right = column_left + reservoir.box.width()
     inn_local = feedback.port("inn")
@@ -201,24 +205,47 @@ def draw():
     core.place(db.DTrans(core_dx, core_y))
 
     # ---- size ------------------------------------------------------------------
-    width = snap_up(core_dx + core.box.right + CORE_RIGHT + RING_W)
-    height = snap_up(max(core_y + core.box.top, reservoir.outline().top) + RING_GAP + RING_W)
-    ring_inner = db.DBox(RING_W, RING_W, width - RING_W, height - RING_W)
+    width = snap_up(core_dx + core.box.right + CORE_RIGHT + RINGS)
+    height = snap_up(max(core_y + core.box.top, reservoir.outline().top) + RING_GAP + RINGS)
 
     # ---- supply rings ------------------------------------------------------------
-    outer = db.Region(db.DBox(0, 0, width, height).to_itype(0.001))
-    inner = db.Region(ring_inner.to_itype(0.001))
-    ring = outer - inner
-    for metal in (METAL4, METAL5):
-        for polygon in ring.each():
-            canvas.top.shapes(canvas.layout.layer(*metal)).insert(polygon)
-    sides = [db.DBox(0, 0, width, RING_W), db.DBox(0, height - RING_W, width, height),
-             db.DBox(0, RING_W, RING_W, height - RING_W), db.DBox(width - RING_W, RING_W, width, height - RING_W)]
-    for side in sides:
-        macro.pins.append(("vss", "Metal4", side, "GROUND", "INOUT"))
-        macro.pins.append(("vdd", "Metal5", side, "POWER", "INOUT"))
-    canvas.label("vss", width / 2, RING_W / 2, metal="Metal4")
-    canvas.label("vdd", width / 2, height - RING_W / 2, metal="Metal5")
+    # vss runs outside and vdd inside, each on Metal4 and Metal5 joined by Via4
+    # arrays, so that both can be reached from above. vdd reaches the edge on
+    # TopMetal1 tabs across the vss ring.
+    def ring(offset, net, use):
+        outer = db.DBox(offset, offset, width - offset, height - offset)
+        inner = outer.enlarged(-RING_W, -RING_W)
+        band = db.Region(outer.to_itype(0.001)) - db.Region(inner.to_itype(0.001))
+        for metal in (METAL4, METAL5):
+            for polygon in band.each():
+                canvas.top.shapes(canvas.layout.layer(*metal)).insert(polygon)
+        middle = offset + RING_W / 2
+        sides = [db.DBox(outer.left, outer.bottom, outer.right, outer.bottom + RING_W),
+                 db.DBox(outer.left, outer.top - RING_W, outer.right, outer.top),
+                 db.DBox(outer.left, outer.bottom + RING_W, outer.left + RING_W, outer.top - RING_W),
+                 db.DBox(outer.right - RING_W, outer.bottom + RING_W, outer.right, outer.top - RING_W)]
+        for metal in ("Metal4", "Metal5"):
+            for side in sides:
+                macro.pins.append((net, metal, side, use, "INOUT"))
+        for y in (middle, height - middle):
+            for index in range(int((width - 2 * middle) // STITCH)):
+                macro.via("Metal4", "Metal5", middle + STITCH * (index + 0.5), y, columns=6, rows=5)
+        for x in (middle, width - middle):
+            for index in range(int((height - 2 * middle) // STITCH)):
+                macro.via("Metal4", "Metal5", x, middle + STITCH * (index + 0.5), columns=5, rows=6)
+        return middle
+
+    vss_ring = ring(0.0, "vss", "GROUND")
+    vdd_ring = ring(RING_W + RING_SPACE, "vdd", "POWER")
+    canvas.label("vss", width / 2, vss_ring, metal="Metal4")
+    tab_x = snap(core_dx)
+    for y in (0.0, height - RINGS):
+        tab = db.DBox(tab_x - TAB_W / 2, y, tab_x + TAB_W / 2, y + RINGS)
+        macro.dbox(TOPMETAL1, tab)
+        macro.via("Metal5", "TopMetal1", tab_x, vdd_ring if y == 0 else height - vdd_ring, columns=1, rows=1,
+                  vt1_columns=4, vt1_rows=2)
+        macro.pins.append(("vdd", "TopMetal1", tab, "POWER", "INOUT"))
+    canvas.label("vdd", tab_x, RING_W / 2, metal="TopMetal1")
 
     # ---- feedback ports --------------------------------------------------------
     amp_band, vref_band, inn_band, range_band, vdd_band, vss_band = (
@@ -235,17 +262,15 @@ def draw():
     macro.box(METAL3, t3 - TRACK_W / 2, 0, t3 + TRACK_W / 2, range_band.top)
     macro.pin("range", "Metal3", db.DBox(t3 - TRACK_W / 2, 0, t3 + TRACK_W / 2, PIN_DEPTH), "SIGNAL", "INPUT")
 
-    # string vss: track 1 down into the Metal4 ring
+    # string vss: track 1 down under the vdd ring into the vss ring
     macro.box(METAL3, column_right - 0.1, vss_band.bottom, t1 + TRACK_W / 2, vss_band.top)
-    macro.box(METAL3, t1 - TRACK_W / 2, 1.0, t1 + TRACK_W / 2, vss_band.top)
-    macro.via("Metal3", "Metal4", t1, 2.0, columns=1, rows=3)
+    macro.box(METAL3, t1 - TRACK_W / 2, vss_ring - 1.0, t1 + TRACK_W / 2, vss_band.top)
+    macro.via("Metal3", "Metal4", t1, vss_ring, columns=1, rows=3)
 
-    # string vdd: track 2 down to a stack onto the Metal5 ring
-    stack_y = RING_W + 1.2
+    # string vdd: track 2 down into the vdd ring
     macro.box(METAL3, column_right - 0.1, vdd_band.bottom, t2 + TRACK_W / 2, vdd_band.top)
-    macro.box(METAL3, t2 - TRACK_W / 2, stack_y - 0.4, t2 + TRACK_W / 2, vdd_band.top)
-    macro.via("Metal3", "Metal5", t2, stack_y, columns=2, rows=2)
-    macro.box(METAL5, t2 - 0.4, RING_W - 0.1, t2 + 0.4, stack_y + 0.35)
+    macro.box(METAL3, t2 - TRACK_W / 2, vdd_ring - 1.0, t2 + TRACK_W / 2, vdd_band.top)
+    macro.via("Metal3", "Metal4", t2, vdd_ring, columns=1, rows=3)
 
     # inn: straight on Metal4 to the core's inn trunk, vss lines either side
     inn_y = inn_band.center().y
@@ -299,23 +324,26 @@ def draw():
     macro.box(METAL3, 0, enable_band.bottom, enable_band.left + 0.1, enable_band.top)
     macro.pin("enable", "Metal3", db.DBox(0, enable_band.bottom, PIN_DEPTH, enable_band.top), "SIGNAL", "INPUT")
 
-    # bias_ref supplies leave to the left ring on Metal4
+    # bias_ref supplies leave to the left, vdd on Metal4 into its ring and vss
+    # dropping to Metal3 under the vdd ring
     for net in ["vss", "vdd"]:
         local = bias.port(net)
         band = bias.placed(db.DBox(local.left, bias.box.bottom - 0.1, local.right, local.bottom + 0.1))
-        if net == "vss":
-            macro.box(METAL4, RING_W - 0.1, band.bottom, band.right, band.top)
-        else:
-            stack_x = RING_W + 1.6
-            macro.box(METAL4, stack_x - 0.4, band.bottom, band.right, band.top)
-            macro.via("Metal4", "Metal5", stack_x, band.center().y, columns=2, rows=2)
-            macro.box(METAL5, RING_W - 0.1, band.center().y - 0.5, stack_x + 0.4, band.center().y + 0.5)
+        y = band.center().y
+        if net == "vdd":
+            macro.box(METAL4, vdd_ring, band.bottom, band.right, band.top)
+            continue
+        stack_x = RINGS + 1.0
+        macro.box(METAL4, stack_x - 0.35, band.bottom, band.right, band.top)
+        macro.via("Metal3", "Metal4", stack_x, y, columns=1, rows=2)
+        macro.horizontal(METAL3, y, vss_ring, stack_x)
+        macro.via("Metal3", "Metal4", vss_ring, y, columns=2, rows=1)
 
     # ---- channel vss --------------------------------------------------------------
     vss_bottom = shield_bottom - TRACK_W
-    macro.box(METAL3, t2 - VSS_W / 2, vss_bottom, t2 + VSS_W / 2, height - 1.0)
+    macro.box(METAL3, t2 - VSS_W / 2, vss_bottom, t2 + VSS_W / 2, height - vss_ring + 1.0)
     for x in (t2 - 0.5, t2 + 0.5):
-        macro.via("Metal3", "Metal4", x, height - RING_W / 2, columns=1, rows=4)
+        macro.via("Metal3", "Metal4", x, height - vss_ring, columns=1, rows=3)
     vss_trunk = core_port["vss"]
     for y in VSS_HOPS:
         y += core_y
@@ -364,12 +392,10 @@ def draw():
 
     # ---- core supply on the right ring ----------------------------------------------
     vdd_trunk = core_port["vdd"]
-    stack_x = vdd_trunk.right + 2.0
     for y in VDD_HOPS:
         y += core_y
-        macro.box(METAL3, vdd_trunk.left, y - TRACK_W / 2, stack_x + 0.35, y + TRACK_W / 2)
-        macro.via("Metal3", "Metal5", stack_x, y, columns=2, rows=2)
-        macro.box(METAL5, stack_x - 0.35, y - 0.5, width - RING_W + 0.1, y + 0.5)
+        macro.horizontal(METAL3, y, vdd_trunk.center().x, width - vdd_ring)
+        macro.via("Metal3", "Metal4", width - vdd_ring, y, columns=2, rows=1)
 
     # ---- vin on the right -------------------------------------------------------------
     inp = core_port["inp"]
@@ -392,7 +418,8 @@ def draw():
 # ----------------------------------------------------------------------------
 # Every metal but a pin lies under an obstruction. On the signal pins' own
 # layers the obstruction leaves a notch one spacing wider than the pin on
-# either side, and on the ring layers it stops at the ring's inner edge.
+# either side. On the ring layers and TopMetal1 it stops at the inner ring,
+# so that a chip's grid can drop vias onto both rings.
 
 OBS_LAYERS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 NOTCH      = 0.3
@@ -451,11 +478,11 @@ def write_lef(macro):
 
     dbu = 0.001
     whole = db.Region(db.DBox(0, 0, width, height).to_itype(dbu))
-    inner = db.Region(db.DBox(RING_W, RING_W, width - RING_W, height - RING_W).to_itype(dbu))
+    inner = db.Region(db.DBox(RINGS, RINGS, width - RINGS, height - RINGS).to_itype(dbu))
     lines.append("  OBS")
     for metal in OBS_LAYERS:
         region = whole.dup()
-        if metal in ("Metal4", "Metal5"):
+        if metal in ("Metal4", "Metal5", "TopMetal1"):
             region = inner.dup()
         for net, pin_metal, box, use, _ in macro.pins:
             if pin_metal == metal and use not in ("POWER", "GROUND"):

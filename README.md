@@ -91,15 +91,15 @@ Each drawn cell is judged on its own by its configuration in `signoff/`, which r
 
 The delivered cells (all but the sampler) add up to 53,446 um². Only feedback and the macro are extracted with wire resistance, because their rows are dc ratios that series resistance would move. Every other configuration, and every transient bench, extracts capacitance alone.
 
-The turvel macro joins the four delivered cells into one hard block of 248.64 x 332.64 um (82,708 um²), with its pins at the edge and its LEF abstract. It is judged by `signoff/macro.toml`, whose cells are turvel and the sampler (the gain deck loads res with it), by DRC, LVS of the whole macro against `circuit/turvel.spice` and its children (111 devices, 7 ports), extraction with wire resistance (2,123 fF and 1,844 resistors of wiring), the LEF check, the kit rules and one row on the macro alone. Its `signoff run` gave SIGNOFF PASS with the figures below, from the extracted layout.
+The turvel macro joins the four delivered cells into one hard block of 252.00 x 336.00 um (84,672 um²), with its pins at the edge and its LEF abstract. It is judged by `signoff/macro.toml`, whose cells are turvel and the sampler (the gain deck loads res with it), by DRC, LVS of the whole macro against `circuit/turvel.spice` and its children (111 devices, 7 ports), extraction with wire resistance (1,975 fF and 2,067 resistors of wiring), the LEF check, the kit rules and one row on the macro alone. Its `signoff run` gave SIGNOFF PASS with the figures below, from the extracted layout.
 
 | row on the macro | limit | tt | slow | fast |
 |---|---|---|---|---|
-| dc gain error, gain 2 (dcgain) | ≤ 0.5 % | 0.0056 % | 0.0053 % | 0.0063 % |
-| dc gain error, gain 8 (dcgain) | ≤ 0.5 % | 0.109 % | 0.100 % | 0.121 % |
+| dc gain error, gain 2 (dcgain) | ≤ 0.5 % | 0.0057 % | 0.0054 % | 0.0064 % |
+| dc gain error, gain 8 (dcgain) | ≤ 0.5 % | 0.110 % | 0.101 % | 0.122 % |
 | LU.b, worst distance to a substrate tie (rules) | ≤ 20 um | 16.65 um | | |
 
-The vref route inside the macro is one 6 um Metal2 riser of 10.9 squares with no via, about 1.12 ohm at the kit's highest sheet resistance, which accounts for about -0.012 % of the gain-8 error by calculation.
+The vref route inside the macro is one 6 um Metal2 riser of 11.4 squares with no via, about 1.18 ohm at the kit's highest sheet resistance, which accounts for about -0.013 % of the gain-8 error by calculation.
 
 The model rows come from the model bench, which fits the Verilog-A macromodel `model/opamp.va` to the extracted core with its real bias at each corner and then runs the THD record twice, once with the model in place of the op-amp and once with the transistors. Its main figures are given below, from the model bench in the same `signoff run`.
 
@@ -130,7 +130,7 @@ The four leaf cells follow at one scale, bias_ref, feedback, the reservoir and t
 
 ![Drawn leaf cells](doc/leaves_layout.png)
 
-The macro follows, with the reservoir at the top left, bias_ref below it and the feedback string at the bottom left, the core on the right, and the channel of inter-cell wires between the columns. The vdd and vss rings share the outer 4 um, vdd on Metal5 and vss on Metal4.
+The macro follows, with the reservoir at the top left, bias_ref below it and the feedback string at the bottom left, the core on the right, and the channel of inter-cell wires between the columns. The vss ring runs along the edge and the vdd ring inside it, each on Metal4 and Metal5, with vdd brought to the top and bottom edges on TopMetal1.
 
 <img src="doc/turvel_layout.png" alt="Drawn turvel macro" height="600">
 
