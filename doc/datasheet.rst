@@ -621,9 +621,10 @@ sampler, M = 4096 held samples of J = 127 cycles (3.101 kHz), outside CI
 (``make long``). The sine-wave histogram test runs a seeded 12-bit SAR over
 0.45 V to 1.95 V behind a static map of the driver taken from the model bench's
 records (``make histogram``, section 7.4). The table below gives the main
-figures from the runs of the revision that added the model. The long records
-and the histogram maps of the model come from the model, the histogram maps of
-the transistors from the extracted core. The full tables and the first,
+figures from the runs of the revision that drew the macro. The long records
+and the histogram maps of the model come from the model with the extracted
+cells, the histogram maps of the transistors from the extracted cells. The
+full tables, the runs of the revision that added the model and its first,
 failed run of the long records are kept in ``doc/long_records.rst``.
 
 .. list-table::
@@ -636,44 +637,44 @@ failed run of the long records are kept in ``doc/long_records.rst``.
      - fast
      - Unit
    * - THD, gain 8, 1.6 Vpp, long record
-     - -87.2
-     - -88.6
-     - -83.2
+     - -89.2
+     - -90.5
+     - -84.0
      - dBc
    * - SINAD, gain 8, 1.6 Vpp, long record
-     - 87.2
-     - 88.6
-     - 83.2
+     - 89.1
+     - 90.5
+     - 84.0
      - dB
    * - SFDR, gain 8, 1.6 Vpp, long record
-     - 91.3
-     - 90.3
-     - 86.3
+     - 93.2
+     - 92.0
+     - 86.1
      - dB
    * - ENOB, gain 8, long record
-     - 14.19
-     - 14.43
-     - 13.53
+     - 14.51
+     - 14.74
+     - 13.66
      -
    * - THD, gain 2, 1.2 Vpp, long record
-     - -85.3
-     - -92.3
-     - -81.4
+     - -87.5
+     - -92.7
+     - -82.7
      - dBc
    * - SFDR, gain 2, 1.2 Vpp, long record
-     - 87.3
-     - 93.8
-     - 83.0
+     - 89.4
+     - 93.7
+     - 84.0
      - dB
    * - INL added by the driver, model map and transistor map
-     - 0.182, 0.180
-     - 0.133, 0.131
-     - 0.305, 0.303
+     - 0.143, 0.142
+     - 0.084, 0.083
+     - 0.280, 0.281
      - LSB
    * - INL of driver and SAR, transistor map
-     - 0.341
-     - 0.282
-     - 0.464
+     - 0.308
+     - 0.234
+     - 0.446
      - LSB
 
 The INL figures hold within 0.005 LSB for the 2^22-sample histogram. One LSB

@@ -203,8 +203,9 @@ now covers it.
        sample, taken from the model and transistor records, with its record
        length stated for the INL accuracy claimed.
      - ``make histogram``: 2^22 samples a map, every INL and DNL figure
-       within 0.005 LSB. The driver adds 0.18 LSB of INL at tt with either
-       map (tests/test_histogram.py holds the known-answer cases). The long
+       within 0.005 LSB. The driver adds 0.14 LSB of INL at tt with either
+       map of the drawn driver (tests/test_histogram.py holds the
+       known-answer cases). The long
        records run as transients on the model (``make long``).
    * - R16
      - Noise (14.9 uVrms at 85 C) and offset (1.17 mV) were short of the

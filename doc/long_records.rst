@@ -26,10 +26,91 @@ once, one ngspice thread each.
 1.1 Results
 -----------
 
-The table gives the figures of the held samples from the run of the revision
-that added the model. The source is the model with the transistor sampler.
+The table gives the figures of the held samples from the run of ``make long``
+on the revision that drew the macro, in which every cell is drawn and bias_ref,
+feedback, the reservoir and the sampler are simulated from their extraction
+with capacitance. The source is the model with the extracted transistor cells.
 The THD of res at the sampling instants and the CPU time of each record are
-given as well.
+given as well. All six records completed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 14 14 14 10 16 14
+
+   * - Corner
+     - Gain
+     - THD (dBc)
+     - SINAD (dB)
+     - SFDR (dB)
+     - ENOB
+     - res THD (dBc)
+     - CPU (s)
+   * - tt
+     - 8
+     - -89.2
+     - 89.1
+     - 93.2
+     - 14.51
+     - -119.3
+     - 3361
+   * - tt
+     - 2
+     - -87.5
+     - 87.5
+     - 89.4
+     - 14.24
+     - -118.3
+     - 3392
+   * - slow
+     - 8
+     - -90.5
+     - 90.5
+     - 92.0
+     - 14.74
+     - -120.3
+     - 4082
+   * - slow
+     - 2
+     - -92.7
+     - 92.7
+     - 93.7
+     - 15.10
+     - -116.6
+     - 4082
+   * - fast
+     - 8
+     - -84.0
+     - 84.0
+     - 86.1
+     - 13.66
+     - -116.9
+     - 3407
+   * - fast
+     - 2
+     - -82.7
+     - 82.7
+     - 84.0
+     - 13.45
+     - -118.8
+     - 3377
+
+At gain 8 the held-sample THD is within 0.4 dB of the model bench's
+128-sample records of the same run at tt and fast (-88.8 dBc and -83.9 dBc)
+and 3.7 dB lower at slow (-86.8 dBc), where the tone of the long record is at
+3.101 kHz rather than 5.469 kHz. SINAD equals the magnitude of THD to 0.1 dB,
+because the transient has no noise and the distortion is the whole residual.
+The res THD agrees with the model's 128-sample records (-116.9 dBc to
+-119.4 dBc at gain 8). Each record took 3361 s to 4082 s of CPU, about twice
+the time of the revision that added the model, because the leaves are now
+extracted and the six records shared the 8 cores with other runs. The six
+records took 68 minutes of wall time.
+
+1.2 Revision that added the model
+---------------------------------
+
+The first complete run, on the revision that added the model, simulated
+bias_ref, feedback and the sampler from their schematics and the core from its
+extraction. It gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -92,16 +173,11 @@ given as well.
      - -116.4
      - 1635
 
-At gain 8 the held-sample THD is within 0.2 dB of the model bench's
-128-sample records at tt and fast (-87.0 dBc and -83.2 dBc) and 2.6 dB lower
-at slow (-86.0 dBc), where the tone of the long record is at 3.101 kHz rather
-than 5.469 kHz. SINAD equals the magnitude of THD to 0.1 dB, because the
-transient has no noise and the distortion is the whole residual. The res THD
-agrees with the model's 128-sample records (-117 dBc to -119 dBc at gain 8).
-Each record took about 380 s more CPU than in the first run (1234 s to
-1266 s), which read its samples in another way (section 1.2).
+Its held-sample THD at gain 8 was within 0.2 dB of the model bench's
+128-sample records of its revision at tt and fast. The held-sample THD of
+this revision is 0.8 dB to 2.0 dB lower at gain 8.
 
-1.2 First run
+1.3 First run
 -------------
 
 The first run of ``make long`` read each sample at a time passed to ngspice as
@@ -110,7 +186,7 @@ text, which keeps six digits and puts the samples up to 50 ns off beyond
 for 7.5 us, and they equal the table above within 0.1 dB. Its res figures
 were wrong, at -79.1 dBc to -82.6 dBc, because res moves by up to 0.55 mV in
 50 ns at the peak slope. The record now reads each sample by index from a
-10 ns grid (design notes, section 2.6), and the table above is from the run
+10 ns grid (design notes, section 2.6), and the tables above are from runs
 after that change.
 
 2 SAR linearity
@@ -138,8 +214,69 @@ command below.
 The table gives the worst INL and DNL of the driver and SAR together, the
 worst INL of the SAR alone behind an ideal driver, and the worst INL that the
 driver adds, on the records of the model bench runs that ``make long`` made
-at the revision that added the model. One LSB is
-366 uV.
+on the revision that drew the macro, where the transistor maps come from the
+extracted cells. One LSB is 366 uV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 17 17 17 17
+
+   * - Corner
+     - Map from
+     - INL (LSB)
+     - DNL (LSB)
+     - SAR alone INL (LSB)
+     - Driver INL (LSB)
+   * - tt
+     - model
+     - 0.309
+     - 0.186
+     - 0.194
+     - 0.143
+   * - tt
+     - transistors
+     - 0.308
+     - 0.186
+     - 0.194
+     - 0.142
+   * - slow
+     - model
+     - 0.235
+     - 0.186
+     - 0.193
+     - 0.084
+   * - slow
+     - transistors
+     - 0.234
+     - 0.186
+     - 0.194
+     - 0.083
+   * - fast
+     - model
+     - 0.445
+     - 0.186
+     - 0.193
+     - 0.280
+   * - fast
+     - transistors
+     - 0.446
+     - 0.184
+     - 0.194
+     - 0.281
+
+The model and transistor maps give the same driver INL within 0.002 LSB at
+every corner, which is within the test's accuracy. The driver adds at most
+0.28 LSB at the fast corner, where its THD is highest. The DNL is the SAR's
+own, since a smooth map moves neighbouring levels together. The maps keep
+only the in-phase part of each harmonic, so memory in the driver is not in
+these figures.
+
+2.2 Revision that added the model
+---------------------------------
+
+The same test on the model bench records of the revision that added the
+model, with the core extracted and the other cells from their schematics,
+gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -188,10 +325,6 @@ at the revision that added the model. One LSB is
      - 0.194
      - 0.303
 
-The model and transistor maps give the same driver INL within 0.003 LSB at
-every corner, which is within the test's accuracy. The driver adds at most
-0.31 LSB at the fast corner, where its THD is highest. The DNL is the SAR's
-own, since a smooth map moves neighbouring levels together. The maps keep
-only the in-phase part of each harmonic, so memory in the driver (the
-quadrature parts, up to 31 uV at the slow corner and 9 uV at tt) is not in
-these figures.
+The two maps agreed within 0.003 LSB, and the driver added at most 0.31 LSB
+at the fast corner. The quadrature parts of the harmonics, which the maps
+leave out, were up to 31 uV at the slow corner and 9 uV at tt in that run.
