@@ -116,7 +116,7 @@ The model rows come from the model bench, which fits the Verilog-A macromodel `m
 
 The model agrees with the transistors on the held samples, whose distortion the sampler sets. It does not reproduce the distortion of res, which is 13.9 dB to 15.0 dB lower in the model and mostly in quadrature in the transistors, so it comes from memory that the model leaves out (design notes, section 4.5). The model saves less CPU time than its size suggests, because bias_ref, feedback and the sampler stay transistors in both runs.
 
-The string current through the 10 ohm source of vref accounts for about 0.11 % of the gain-8 error, by calculation. The noise figure is a `.noise` estimate with the sampler held in track, because ngspice has no periodic noise analysis. A start-up time of 0 us means that the core current is within 2 % of its static value by the time the supply passes 2.7 V. The offset sigma of 300 mismatch samples of the extracted driver with every cell drawn is 0.86 mV (`signoff sim signoff/turvel.toml offset --samples 300`), and the 30 samples of the row read 0.78 mV. The mismatch rows run at tt alone. The nominal dc gain error is 0.016 % at gain 2 and 0.111 % at gain 8 at tt (`signoff sim` of the dcgain bench without mismatch), and the signed error's mean ± three sigma over the string's mismatch spans -0.089 % to +0.049 % at gain 2 and -0.322 % to +0.050 % at gain 8 (datasheet, section 4.7). The enable input's thresholds are read where sleep crosses half the supply, and the hysteresis on the 10 us ramp is larger (0.79 V to 0.81 V) than on the 200 us ramp, because the trigger's own delay adds to it. The power-down, wake, enable, range-change and overload figures are described in the datasheet, section 4.6. One THD run at tt takes 3 min 44 s with the extraction of the five cells (`signoff sim`, 222 s of CPU time). `.ci/run` on a clean clone with an empty HOME took 19 min 11 s of wall time on 8 cores (110 CPU minutes), within the 30-minute aim, with 155 unit tests passed and SIGNOFF PASS from all six configurations. The supply, temperature and process crossings that the corners do not reach are recorded in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside CI).
+The string current through the 10 ohm source of vref accounts for about 0.11 % of the gain-8 error, by calculation. The noise figure is a `.noise` estimate with the sampler held in track, because ngspice has no periodic noise analysis. A start-up time of 0 us means that the core current is within 2 % of its static value by the time the supply passes 2.7 V. The offset sigma of 300 mismatch samples of the extracted driver with every cell drawn is 0.86 mV (`signoff sim signoff/turvel.toml offset --samples 300`), and the 30 samples of the row read 0.78 mV. The mismatch rows run at tt alone. The nominal dc gain error is 0.016 % at gain 2 and 0.111 % at gain 8 at tt (`signoff sim` of the dcgain bench without mismatch), and the signed error's mean ± three sigma over the string's mismatch spans -0.089 % to +0.049 % at gain 2 and -0.322 % to +0.050 % at gain 8 (datasheet, section 4.7). The enable input's thresholds are read where sleep crosses half the supply, and the hysteresis on the 10 us ramp is larger (0.79 V to 0.81 V) than on the 200 us ramp, because the trigger's own delay adds to it. The power-down, wake, enable, range-change and overload figures are described in the datasheet, section 4.6. One THD run at tt takes 3 min 44 s with the extraction of the five cells (`signoff sim`, 222 s of CPU time). `.ci/run` on a clean clone with an empty HOME took 17 min 56 s of wall time on 8 cores, within the 30-minute aim, with 161 unit tests passed and SIGNOFF PASS from all seven configurations, the macro's among them. The supply, temperature and process crossings that the corners do not reach are recorded in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside CI).
 
 The spectrum of the held samples at gain 8 and the loop gain in both ranges are shown below, both from `signoff sim` at tt (`make plots`). The datasheet has the step at res and the noise density as well. The drawn core follows, made by `layout/plot.py`: the Miller capacitor at the top, stage 2 below it, then the PMOS mirror and cascodes, the NMOS cascodes and sinks, the common-centroid input pair and its tail at the bottom.
 
@@ -136,7 +136,7 @@ The macro follows, with the reservoir at the top left, bias_ref below it and the
 
 ## 3 Use
 
-A user of Turvel gets these views, all built from source by `make layout` and `make model` except the schematic, which is committed:
+A user of Turvel gets the views below. The schematic and the model's source are committed, and the rest is built from source by `make layout`, `make model` and `signoff run`.
 
 | view | file |
 |---|---|
@@ -147,7 +147,6 @@ A user of Turvel gets these views, all built from source by `make layout` and `m
 | Verilog-A model of the op-amp core | `model/opamp.va`, compiled to `build/model/opamp.osdi` |
 
 The macro's pins sit on Metal2 and Metal3 at its edge, on the routing pitch, and its supply pins are the rings (datasheet, section 5.3). `make access` places the macro in an empty die and lets OpenROAD's detailed router reach each signal pin from a die pin, outside CI. It found an access point on every pin and routed the five nets with no violation.
-
 
 The project needs these tools on the machine:
 - `signoff`, the sign-off command, which judges the benches against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off.
