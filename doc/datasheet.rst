@@ -1167,7 +1167,12 @@ extraction with wire resistance (1,975 fF and 2,067 resistors of wiring), the
 LEF check, the kit rules that the project measures, and one row on the macro
 alone: the dc gain error in each range, from ``bench/dcgain.sp``. Its
 ``signoff run`` gave SIGNOFF PASS with the figures below, signed, from the
-extracted layout. Two planted faults, an inn link that misses the core's
+extracted layout. Magic's resistance extraction splits the nets a little
+differently on each run, so the figures move by up to 0.0002 % between runs.
+Every simulation of the macro has a 1 Tohm shunt at every node (ngspice's
+rshunt), because the extracted substrate paths under the string, of
+hundreds of kilohms to gigohms, left the operating point badly conditioned (design notes,
+section 3.10). Two planted faults, an inn link that misses the core's
 trunk and a LEF without its TopMetal1 obstruction, fail LVS and the LEF
 check.
 
@@ -1182,7 +1187,7 @@ check.
      - fast
    * - dc gain error, gain 2
      - magnitude ≤ 0.5 %
-     - -0.0057 %
+     - -0.0056 %
      - -0.0054 %
      - -0.0064 %
    * - dc gain error, gain 8

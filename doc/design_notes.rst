@@ -450,6 +450,24 @@ columns, and each side adds two 3 um rings 1 um apart and a 2 um gap. Column B i
 than the core, which leaves about 9,000 um² empty beside and above bias_ref.
 The area has no limit, and the figure is reported as it is.
 
+3.10 False operating point of the macro
+---------------------------------------
+
+A clean-clone CI run failed the macro's gain row at fast and gain 8 with
+"timestep too small" at the first time point. ngspice's dynamic gmin stepping
+had failed and its true gmin stepping had then ended on an operating point
+with vdd above the supply, vss pieces at -0.37 V and 11.6 V and vbp at 9.4 V.
+Resistance extraction ties the substrate under the rppd bars to vss only
+through paths of 268 kohm to 1.3 Gohm, so the bars' bulk nodes are nearly
+floating. Magic also names and splits the nets differently on each run, so
+the same layout passed in other runs. Of 54 runs
+of the six gain decks on nine extractions, that one failed, and every slow run
+reached its operating point only through the transient fallback. A shunt
+of 1 Tohm at every node (rshunt in the macro's configuration) fixed it: 72
+runs on twelve extractions, including the failing one, all passed, 90 % of
+them by dynamic gmin stepping, and the gain moved by under 0.0002 %. Running
+the transient operating point first instead failed twice in 24 runs.
+
 4 Model
 =======
 

@@ -95,11 +95,11 @@ The turvel macro joins the four delivered cells into one hard block of 252.00 x 
 
 | row on the macro | limit | tt | slow | fast |
 |---|---|---|---|---|
-| dc gain error, gain 2 (dcgain) | ≤ 0.5 % | 0.0057 % | 0.0054 % | 0.0064 % |
+| dc gain error, gain 2 (dcgain) | ≤ 0.5 % | 0.0056 % | 0.0054 % | 0.0064 % |
 | dc gain error, gain 8 (dcgain) | ≤ 0.5 % | 0.110 % | 0.101 % | 0.122 % |
 | LU.b, worst distance to a substrate tie (rules) | ≤ 20 um | 16.65 um | | |
 
-The vref route inside the macro is one 6 um Metal2 riser of 11.4 squares with no via, about 1.18 ohm at the kit's highest sheet resistance, which accounts for about -0.013 % of the gain-8 error by calculation.
+Magic's resistance extraction names and splits the nets differently from run to run, so these figures move by up to 0.0002 % between runs. The macro's configuration adds a 1 Tohm shunt at every node, because the extracted substrate paths under the string left the operating point badly conditioned (design notes, section 3.10). The vref route inside the macro is one 6 um Metal2 riser of 11.4 squares with no via, about 1.18 ohm at the kit's highest sheet resistance, which accounts for about -0.013 % of the gain-8 error by calculation.
 
 The model rows come from the model bench, which fits the Verilog-A macromodel `model/opamp.va` to the extracted core with its real bias at each corner and then runs the THD record twice, once with the model in place of the op-amp and once with the transistors. Its main figures are given below, from the model bench in the same `signoff run`.
 
