@@ -79,6 +79,7 @@ access: layout
 	@mkdir -p build/access
 	cd build/access && ROOT=$(CURDIR) openroad -no_init -exit $(CURDIR)/layout/access.tcl > access.log 2>&1
 	@grep -E "macroValidPlanarAp|macroValidViaAp|macroNoAp|violations after" build/access/access.log
+	@grep -qE "^#macroNoAp += 0$$" build/access/access.log || { echo "access: a macro pin has no access point"; exit 1; }
 
 # ---- op-amp model ---------------------------------------------------------------
 MODEL = build/model/opamp.osdi

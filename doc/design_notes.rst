@@ -468,6 +468,19 @@ runs on twelve extractions, including the failing one, all passed, 90 % of
 them by dynamic gmin stepping, and the gain moved by under 0.0002 %. Running
 the transient operating point first instead failed twice in 24 runs.
 
+3.11 vss ring buried under the vdd ring
+---------------------------------------
+
+The first macro drew the vss ring on Metal4 and the vdd ring on Metal5 on one
+outline, one above the other. LVS, DRC and the LEF check passed, but a chip's
+supply grid coming from above could reach only vdd, because a via stack down
+to the vss ring would pass through the vdd ring, so vss could be joined only
+at the edge on Metal4. The rings now stand side by side, vss outside and vdd
+1 um inside it, each on Metal4 and Metal5 joined by Via4 arrays, and vdd
+reaches the edge on TopMetal1 tabs across the vss ring. The LEF leaves
+Metal4, Metal5 and TopMetal1 unobstructed over both rings. The macro grew from
+248.64 x 332.64 um to 252.00 x 336.00 um.
+
 4 Model
 =======
 

@@ -32,5 +32,9 @@ place_pins -hor_layers Metal3 -ver_layers Metal2
 # ---- routing -----------------------------------------------------------------
 global_route
 detailed_route -output_drc violations.rpt
-puts "access: [detailed_route_num_drvs] violations after detailed routing"
+set violations [detailed_route_num_drvs]
+puts "access: $violations violations after detailed routing"
+if {$violations > 0} {
+  exit 1
+}
 exit
