@@ -1090,9 +1090,10 @@ columns carries the inter-cell wires:
 
 A vss ring along the edge and a vdd ring 1 um inside it, each 3 um wide on
 Metal4 and Metal5 joined by Via4 arrays, carry the supplies. vdd reaches the
-top and bottom edges on two 6 um TopMetal1 tabs across the vss ring. Every signal pin sits on Metal2 or Metal3 at an edge, passes under the
-rings, and has its centre on a multiple of 3.36 um, which is on the 0.42 um
-and 0.48 um routing pitches. The pins are given in the table below, with
+top and bottom edges on two 6 um TopMetal1 tabs across the vss ring. Every
+signal pin sits on Metal2 or Metal3 at an edge, passes under the rings, and
+has its centre on a multiple of 3.36 um, which is on the 0.42 um and 0.48 um
+routing pitches. The pins are given in the table below, with
 positions from the macro's lower left corner.
 
 .. list-table::
@@ -1152,6 +1153,9 @@ routing grid in an empty die and each signal pin tied to a die pin
 (``make access``, outside CI). It found 86 planar access points on the
 macro's pins and none of the five signal pins without one, and it routed the
 five nets with no violation. The supplies were not routed in that run.
+TopMetal2 carries no metal of the macro and is left open in the LEF for the
+chip's supply straps. No chip signal should cross the core or the string on
+it, because the LEF does not forbid that.
 
 The vref route is 11.4 squares of Metal2, about 1.18 ohm at the kit's highest
 sheet resistance of 0.103 ohm per square, within the 4 ohm budget. At about
