@@ -74,7 +74,7 @@ def device_totals(names, row, prefix):
     for name in names:
         if not name.startswith(prefix + "_"):
             continue
-        if any(name + suffix in present for suffix in ("_thermal", "_flicker", "_1overf", "_idid")):
+        if any(name + suffix in present for suffix in ("_thermal", "_flicker", "_1overf", "_idid", "_body")):
             totals[name[len(prefix) + 1:]] = row[name]
     if not totals:
         sys.exit(f"no per-device noise under {prefix}")
@@ -88,27 +88,41 @@ def grouped(totals, scale=1.0):
     return {group: math.sqrt(power) for group, power in shares.items()}
 
 
-def noise_shares():
-    out = WORK / "noise"
-    command = ["signoff", "sim", "signoff/turvel.toml", "noise", "--corner", "tt", "--schematic", "--out", str(out)]
+def simulate(bench, corner="tt"):
+    out = WORK / bench
+    command = ["signoff", "sim", "signoff/turvel.toml", bench, "--corner", corner, "--schematic",
+               "--at", "gain=2,8", "--out", str(out)] if bench == "held_noise" else \
+              ["signoff", "sim", "signoff/turvel.toml", bench, "--corner", corner, "--schematic", "--out", str(out)]
     if subprocess.run(command, cwd=ROOT, capture_output=True).returncode != 0:
-        sys.exit("signoff sim noise failed")
-    runs = sorted((out / "spec" / "noise").glob("tt*"))
+        sys.exit(f"signoff sim {bench} failed")
+    runs = sorted((out / "spec" / bench).glob(f"{corner}*"))
     if not runs:
-        sys.exit("signoff sim noise left no run folder")
-    for run in runs:
-        folder = WORK / run.name
-        folder.mkdir(parents=True, exist_ok=True)
-        shutil.copy(run / "cells.spice", folder)
-        deck = (run / "run.sp").read_text()
-        deck, found = re.subn(r"(\nnoise [^\n]*\n)(?:.*\n)*?(\.endc)",
-                              r"\1set filetype=ascii\nsetplot noise1\nwrite density.raw all\n"
-                              r"setplot noise2\nwrite integral.raw all\n\2", deck)
-        if found != 1:
-            sys.exit(f"no noise analysis in {run}/run.sp")
-        (folder / "run.sp").write_text(deck)
-        run_ngspice(folder, "run.sp")
+        sys.exit(f"signoff sim {bench} left no run folder")
+    return runs
 
+
+def rerun(run, writes):
+    folder = WORK / run.parent.name / run.name
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(run / "cells.spice", folder)
+    deck, found = re.subn(r"\n(\.endc)", "\nset filetype=ascii\n" + writes + r"\1", (run / "run.sp").read_text(), count=1)
+    if found != 1:
+        sys.exit(f"no control section in {run}/run.sp")
+    (folder / "run.sp").write_text(deck)
+    run_ngspice(folder, "run.sp")
+    return folder
+
+
+def print_table(title, columns, rows):
+    print(f"\n{title}")
+    print(f"{'group':20s}" + "".join(f" {name:>9s}" for name in columns))
+    for group, values in rows:
+        print(f"{group:20s}" + "".join(f" {value:9.2f}" for value in values))
+
+
+def noise_shares():
+    for run in simulate("noise"):
+        folder = rerun(run, "setplot noise1\nwrite density.raw all\nsetplot noise2\nwrite integral.raw all\n")
         names, rows = read_raw(folder / "integral.raw")
         total = rows[0]["inoise_total"]
         integral = grouped(device_totals(names, rows[0], "inoise_total"))
@@ -118,12 +132,58 @@ def noise_shares():
         density = grouped(device_totals(names, row, "onoise"), gain)
 
         temp = run.name.split("temp_")[-1] if "temp_" in run.name else "27"
-        print(f"\nInput noise at tt, {temp} C: {total * 1e6:.2f} uVrms over 1 Hz to 10 kHz, "
-              f"{row['inoise_spectrum'] * 1e9:.1f} nV/rtHz at {row['frequency']:.0f} Hz")
-        print(f"{'group':20s} {'uVrms':>8s} {'share':>7s} {'nV/rtHz':>9s} {'share':>7s}")
-        for group in sorted(integral, key=lambda g: -integral[g]):
-            print(f"{group:20s} {integral[group] * 1e6:8.2f} {100 * (integral[group] / total) ** 2:6.1f}% "
-                  f"{density.get(group, 0) * 1e9:9.2f} {100 * (density.get(group, 0) / row['inoise_spectrum']) ** 2:6.1f}%")
+        title = (f"Input noise at tt, {temp} C: {total * 1e6:.2f} uVrms over 1 Hz to 10 kHz, "
+                 f"{row['inoise_spectrum'] * 1e9:.1f} nV/rtHz at {row['frequency']:.0f} Hz")
+        print_table(title, ["uVrms", "share %", "nV/rtHz", "share %"],
+                    [(group, (integral[group] * 1e6, 100 * (integral[group] / total) ** 2,
+                              density.get(group, 0) * 1e9, 100 * (density.get(group, 0) / row["inoise_spectrum"]) ** 2))
+                     for group in sorted(integral, key=lambda g: -integral[g])])
+
+
+# ---- held noise ---------------------------------------------------------------
+# The held node's noise over the whole band and above fs/2, where sampling
+# folds it, by device group. ngspice's own per-device integrals are wrong over
+# wide bands (hundreds of millivolts for a sampler switch), so each device's
+# density is integrated here, as a power law between points.
+HELD_HZ = 1e6
+FOLD_HZ = 50e3
+
+
+def band_power(frequencies, density, low=0.0):
+    power = 0.0
+    for (f1, d1), (f2, d2) in zip(zip(frequencies, density), zip(frequencies[1:], density[1:])):
+        if f1 < low:
+            continue
+        p1, p2 = d1 * d1, d2 * d2
+        if p1 <= 0 or p2 <= 0:
+            power += (p1 + p2) / 2 * (f2 - f1)
+            continue
+        slope = math.log(p2 / p1) / math.log(f2 / f1) + 1
+        power += p1 * f1 * (math.log(f2 / f1) if abs(slope) < 1e-9 else ((f2 / f1) ** slope - 1) / slope)
+    return power
+
+
+def held_shares(corner="tt"):
+    for run in simulate("held_noise", corner):
+        folder = rerun(run, "setplot noise5\nwrite density.raw all\n")
+        names, rows = read_raw(folder / "density.raw")
+        frequencies = [row["frequency"] for row in rows]
+        devices = device_totals(names, rows[0], "onoise")
+        whole, above = defaultdict(float), defaultdict(float)
+        for device in devices:
+            density = [row["onoise_" + device] for row in rows]
+            whole[group_of(device)] += band_power(frequencies, density)
+            above[group_of(device)] += band_power(frequencies, density, FOLD_HZ)
+        total = band_power(frequencies, [row["onoise_spectrum"] for row in rows])
+        row = min(rows, key=lambda r: abs(r["frequency"] - HELD_HZ))
+        density = grouped({device: row["onoise_" + device] for device in devices})
+
+        title = (f"Held noise at {run.name}: {math.sqrt(total) * 1e6:.1f} uVrms to 1 GHz, "
+                 f"{row['onoise_spectrum'] * 1e9:.1f} nV/rtHz at {row['frequency'] / 1e6:.2f} MHz")
+        print_table(title, ["uVrms", "share %", ">50k uV", "nV/rtHz"],
+                    [(group, (math.sqrt(whole[group]) * 1e6, 100 * whole[group] / total,
+                              math.sqrt(above[group]) * 1e6, density.get(group, 0) * 1e9))
+                     for group in sorted(whole, key=lambda g: -whole[g])])
 
 
 # ---- offset -----------------------------------------------------------------
@@ -195,5 +255,8 @@ def offset_shares():
 
 if __name__ == "__main__":
     WORK.mkdir(parents=True, exist_ok=True)
-    noise_shares()
-    offset_shares()
+    if sys.argv[1:2] == ["held"]:
+        held_shares(sys.argv[2] if len(sys.argv) > 2 else "tt")
+    else:
+        noise_shares()
+        offset_shares()

@@ -137,7 +137,7 @@ PORTS = ["vdd", "vss", "enable", "vbp", "vbpc", "vbnc", "vbn", "sleep"]
 
 # Inner nets that the benches probe, labelled so that they keep their names
 # in a faulted layout too.
-PROBED = ["ngate", "pgate", "nsrc", "sense", "nlift", "plift"]
+PROBED = ["ngate", "pgate", "nsrc", "sense", "nlift", "plift", "awake"]
 
 
 # ----------------------------------------------------------------------------
