@@ -8,7 +8,10 @@
 * Isolation resistor
 * ----------------------------------------------------------------------------
 
-xriso  amp  res  vss  rppd  w=4u  l=30.7u   ; 2 kohm, 4u wide for the 0.8 mA step peak
+* Riso sets the noise bandwidth that the sampling capacitor holds. Its corner
+* with Cres and Cs, 1.0 MHz, lies below the gain-8 loop's crossover, while the
+* kick still recovers well inside the 2.5 us track window.
+xriso  amp  res  vss  rppd  w=1.23u  l=30.7u   ; 6.5 kohm, 0.2 mA/um at the 0.25 mA step peak
 
 * ----------------------------------------------------------------------------
 * Reservoir capacitor

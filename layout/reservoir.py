@@ -9,7 +9,7 @@ from canvas import METAL1, METAL3, METAL5, TOPMETAL1, Canvas, db, um
 # Devices (um)
 # ----------------------------------------------------------------------------
 
-RISO_W = 4.0
+RISO_W = 1.23
 RISO_L = 30.7
 CRES_W = 57.7
 CRES_L = 57.7
@@ -34,10 +34,11 @@ PORT_REACH   = 4.0     # res tab beyond the array's Metal5
 # ----------------------------------------------------------------------------
 # Riso heads
 # ----------------------------------------------------------------------------
-# At the 0.8 mA peak of a full-scale step at amp, Riso carries 0.2 mA/um
-# against the kit's 1.2 mA/um. Each head has a contact bar rated as 11
-# contacts (3.3 mA), 16 cuts on every level from Via1 to Via4 (6.4 mA) and 4
-# TopVia1 cuts at the res end (5.6 mA).
+# At the 0.25 mA peak of a full-scale step at amp, Riso carries 0.2 mA/um
+# against the kit's 1.2 mA/um. Each head has a 1.1 um contact bar (about
+# three contacts, 0.9 mA), 16 cuts on every level from Via1 to Via4 (6.4 mA)
+# and 4 TopVia1 cuts at the res end (5.6 mA). The via stacks overhang the
+# narrow head on Metal1, which the rules allow.
 
 HEAD_COLUMNS   = 8
 HEAD_ROWS      = 2

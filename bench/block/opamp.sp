@@ -36,7 +36,7 @@ cdc     inn vref 1
 
 * ---- load: string, reservoir and the sampling capacitor ---------------------
 rstring amp  vref 64k
-riso    amp  res  2k
+riso    amp  res  6.5k
 cres    res  0    20p
 rswitch res  held 1k
 chold   held 0    4p
