@@ -7,8 +7,9 @@ CORNER  ?= tt
 BENCH   ?= thd
 PYTHON  ?= python3
 RUNS    ?= build/runs
+JOBS    ?= 2
 
-.PHONY: all setup thd sim test unit signoff blocks shares crossings layout access model fits long histogram plots clean
+.PHONY: all setup thd sim test unit signoff blocks shares held_shares crossings layout access model fits long histogram plots clean
 
 all: test
 
@@ -18,8 +19,12 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
 # ---- main job ---------------------------------------------------------------
+# The thd record is noiseless, so the held noise of the same corner is added
+# to its SINAD and ENOB afterwards.
 thd: setup layout
-	signoff sim $(CONFIG) thd --corner $(CORNER)
+	signoff sim $(CONFIG) thd --corner $(CORNER) --out $(RUNS)/thd
+	signoff sim $(CONFIG) held_noise --corner $(CORNER) --at gain=8 --out $(RUNS)/held_noise
+	$(PYTHON) -m turvel.converter $(RUNS)/thd/spec/thd/$(CORNER) $(RUNS)/held_noise/spec/held_noise/$(CORNER)_gain_8.0
 
 sim: setup layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -54,13 +59,19 @@ $(RUNS)/%.log: bench/block/%.sp
 shares:
 	$(PYTHON) bench/shares.py
 
+# Device-group shares of the noise that the sampling capacitor holds, over the
+# whole band and above fs/2, in each range.
+held_shares:
+	$(PYTHON) bench/shares.py held $(CORNER)
+
 # ---- crossings --------------------------------------------------------------
 # Block benches and the driver's loop and step at the crossings of the supply,
 # temperature and process ranges, run outside CI into build/signoff/crossings.
 # The document is written even when rows miss, and make then fails.
 crossings: layout
-	@status=0; signoff run bench/crossings/crossings.toml -j 2 || status=$$?; \
-	$(PYTHON) bench/crossings/table.py && exit $$status
+	@revision=$$(git rev-parse --short HEAD); git diff --quiet HEAD || revision="$$revision with uncommitted changes"; \
+	status=0; signoff run bench/crossings/crossings.toml -j $(JOBS) || status=$$?; \
+	REVISION="$$revision" $(PYTHON) bench/crossings/table.py && exit $$status
 
 # ---- layout -----------------------------------------------------------------
 PYTHON_EXE ?= /opt/eda/bin/python3

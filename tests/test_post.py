@@ -13,7 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 TONE_FIGURES = [
-    "thd_dbc", "sinad_db", "sfdr_db", "enob", "hd2_dbc", "hd3_dbc",
+    "thd_dbc", "sinad_distortion_db", "sfdr_db", "enob_distortion", "hd2_dbc", "hd3_dbc",
     "hd2_inphase_v", "hd3_inphase_v", "amplitude_v",
 ]
 DRIVER_FIGURES = ["gain_error_pct", "gain", "amplitude_v", "offset_v", "thd_dbc"]

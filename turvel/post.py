@@ -27,19 +27,21 @@ def driver_figures(folder, cycles, length, gain):
     }
 
 
+# The transient record is noiseless, so its SINAD and ENOB are distortion
+# alone. turvel.converter adds the held noise.
 def tone_figures(folder, cycles, length):
     held = measure(read_record(folder / "held.txt"), cycles, length)
     second, third = held.harmonics[2], held.harmonics[3]
     return {
-        "thd_dbc":       held.thd_dbc,
-        "sinad_db":      held.sinad_db,
-        "sfdr_db":       held.sfdr_db,
-        "enob":          held.enob,
-        "hd2_dbc":       second.level_dbc,
-        "hd3_dbc":       third.level_dbc,
-        "hd2_inphase_v": second.inphase_v,
-        "hd3_inphase_v": third.inphase_v,
-        "amplitude_v":   held.amplitude_v,
+        "thd_dbc":             held.thd_dbc,
+        "sinad_distortion_db": held.sinad_db,
+        "sfdr_db":             held.sfdr_db,
+        "enob_distortion":     held.enob,
+        "hd2_dbc":             second.level_dbc,
+        "hd3_dbc":             third.level_dbc,
+        "hd2_inphase_v":       second.inphase_v,
+        "hd3_inphase_v":       third.inphase_v,
+        "amplitude_v":         held.amplitude_v,
     }
 
 

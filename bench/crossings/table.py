@@ -7,6 +7,7 @@
 
 import csv
 import json
+import os
 import sys
 import textwrap
 import tomllib
@@ -69,13 +70,16 @@ def main():
     for path in (report, summary, values):
         if not path.exists():
             sys.exit(f"table.py: {path} is missing, so there is no finished run to write up")
+    revision = os.environ.get("REVISION", "").strip()
+    if not revision:
+        sys.exit("table.py: REVISION names no revision for the run")
     verdict = json.loads(report.read_text())["verdict"]
     with open(ROOT / CONFIG, "rb") as stream:
         corners = tomllib.load(stream)["corner"]
     names = [corner["name"] for corner in corners]
 
     # ---- corners ------------------------------------------------------------
-    text = [TITLE, paragraph(INTRODUCTION), "1 Crossings\n===========\n",
+    text = [TITLE, paragraph(INTRODUCTION + f" The run was made on {revision}."), "1 Crossings\n===========\n",
             "The crossings are given in the table below, with tt as the reference.\n",
             table(["Name", "MOS", "Supply (V)", "Temperature (C)", "Resistors", "Capacitors"],
                   [[corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
