@@ -52,18 +52,25 @@ xrpc7   plift6 plift7 vss    rppd w=0.5u l=47.5u                                
 xrpc8   plift7 plift  vss    rppd w=0.5u l=47.5u                                        ; bar 8 of 8
 
 * ---- enable input ------------------------------------------------------------
-* The pin drives only this Schmitt trigger, whose output is sleep, so every
-* pull switch below changes state at its one threshold. Two thresholds, one on
-* the pin and one on an inverter, let the start-up kick the core against the
-* pgate pull-up on every slow enable edge. The long devices set the thresholds
-* by their ratios and keep the crowbar current within 3.5 uA over process,
-* supply and temperature.
+* The pin drives only this Schmitt trigger. Its output trip is buffered by two
+* inverters into sleep, and the feedback pair takes its gates from sleep, so
+* the loop snaps as soon as trip reaches the first inverter's threshold and
+* sleep and awake stay at their rails until then. Fed back from its own
+* output, the trigger crept to near half the supply before it snapped, and
+* the pull switches followed. The long devices and the weak first inverter
+* keep the crowbar current within about 3 uA over process, supply and
+* temperature.
 xmstn1 stn    enable vss    vss sg13_hv_nmos w=0.5u l=20u as=0.2p ad=0.2p ps=1.8u pd=1.8u   ; VT+ near 0.6 vdd with xmstn3
-xmstn2 sleep  enable stn    vss sg13_hv_nmos w=1u   l=2u  as=0.4p ad=0.4p ps=2.8u pd=2.8u   ; output edge only
-xmstn3 vdd    sleep  stn    vss sg13_hv_nmos w=0.5u l=20u as=0.2p ad=0.2p ps=1.8u pd=1.8u   ; feedback, sets the crowbar current
+xmstn2 trip   enable stn    vss sg13_hv_nmos w=1u   l=2u  as=0.4p ad=0.4p ps=2.8u pd=2.8u   ; output edge only
+xmstn3 vdd    sleep  stn    vss sg13_hv_nmos w=0.3u l=20u as=0.12p ad=0.12p ps=1.4u pd=1.4u ; feedback, sets the hysteresis and the crowbar current
 xmstp1 stp    enable vdd    vdd sg13_hv_pmos w=1u   l=20u as=0.4p ad=0.4p ps=2.8u pd=2.8u   ; VT- near 0.4 vdd with xmstp3
-xmstp2 sleep  enable stp    vdd sg13_hv_pmos w=2u   l=2u  as=0.8p ad=0.8p ps=4.8u pd=4.8u   ; output edge only
-xmstp3 vss    sleep  stp    vdd sg13_hv_pmos w=0.5u l=20u as=0.2p ad=0.2p ps=1.8u pd=1.8u   ; feedback, sets the crowbar current
+xmstp2 trip   enable stp    vdd sg13_hv_pmos w=2u   l=2u  as=0.8p ad=0.8p ps=4.8u pd=4.8u   ; output edge only
+xmstp3 vss    sleep  stp    vdd sg13_hv_pmos w=0.3u l=20u as=0.12p ad=0.12p ps=1.4u pd=1.4u ; feedback, sets the hysteresis and the crowbar current
+
+xmrdn  ready  trip   vss    vss sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u pd=1.8u   ; weak, as trip rests near its threshold before the snap
+xmrdp  ready  trip   vdd    vdd sg13_hv_pmos w=0.5u l=5u  as=0.2p ad=0.2p ps=1.8u pd=1.8u   ; twice the NMOS ratio, threshold near half the supply
+xmsln  sleep  ready  vss    vss sg13_hv_nmos w=1u   l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u ; drives sleep, the pull switches and the feedback pair
+xmslp  sleep  ready  vdd    vdd sg13_hv_pmos w=2u   l=0.4u  as=0.8p ad=0.8p ps=4.8u pd=4.8u ; twice the NMOS for equal edges
 
 xmawn  awake  sleep  vss    vss sg13_hv_nmos w=1u   l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u ; complement for the PMOS pull-ups
 xmawp  awake  sleep  vdd    vdd sg13_hv_pmos w=2u   l=0.4u  as=0.8p ad=0.8p ps=4.8u pd=4.8u ; twice the NMOS for equal edges

@@ -714,37 +714,37 @@ benches), with every cell extracted. Every time is to res within 1.6 mV
      - Unit
    * - Supply current in power-down
      - enable low, mean over 20 us of a transient
-     - 0.93
-     - 0.76
-     - 0.88
+     - 0.97
+     - 0.79
+     - 0.91
      - ≤ 1000
      - nA
    * - Wake time, long power-down
      - gain 8, res at 2.0 V, sampler tracking
      - 1.14
      - 1.47
-     - 0.95
+     - 0.94
      - ≤ 10
      - us
    * - Wake time, long power-down
      - gain 8, res at 0.4 V, sampler tracking
-     - 1.08
-     - 1.37
-     - 0.89
+     - 1.07
+     - 1.38
+     - 0.87
      - ≤ 10
      - us
    * - Wake time, 200 ns power-down
      - gain 8, res at 2.0 V, sampler tracking
-     - 1.08
-     - 1.35
-     - 0.91
+     - 1.07
+     - 1.36
+     - 0.89
      - ≤ 10
      - us
    * - Wake time, 200 ns power-down
      - gain 8, res at 0.4 V, sampler tracking
-     - 1.06
+     - 1.05
      - 1.32
-     - 0.90
+     - 0.88
      - ≤ 10
      - us
    * - res from its target at the end of a wake run
@@ -763,51 +763,79 @@ benches), with every cell extracted. Every time is to res within 1.6 mV
      - \-
    * - Wake time on an enable ramp
      - from sleep crossing half the supply, worse ramp
-     - 1.12
-     - 1.44
-     - 0.93
+     - 1.07
+     - 1.41
+     - 0.87
      - ≤ 10
      - us
    * - res from its target at the end of the on phase
      - either ramp
      - 1.85
-     - 1.36
+     - 1.37
      - 2.32
      - ≤ 10
      - mV
    * - Enable threshold VT+
      - 200 us ramp
-     - 1.94
-     - 1.67
-     - 2.07
+     - 1.93
+     - 1.63
+     - 2.08
      - ≤ 0.7 vdd
      - V
    * - Enable threshold VT-
      - 200 us ramp
-     - 1.37
+     - 1.33
      - 1.08
-     - 1.50
+     - 1.45
      - ≥ 0.3 vdd
      - V
    * - Enable hysteresis, VT+ minus VT-
      - 200 us ramp
-     - 0.57
      - 0.59
-     - 0.56
+     - 0.55
+     - 0.63
      - ≥ 0.2
      - V
    * - Enable hysteresis, VT+ minus VT-
      - 10 us ramp
-     - 0.80
-     - 0.79
-     - 0.81
+     - 0.78
+     - 0.74
+     - 0.83
      - ≥ 0.2
      - V
-   * - Peak supply current on an enable ramp
-     - either ramp, either direction
-     - 292
+   * - Kicks of the core, rippled ramps
+     - 200 us ramps with 0.18 Vpp at 1 MHz and at 100 kHz
+     - 1
+     - 1
+     - 1
+     - exactly 1
+     - \-
+   * - Lowest core current between the trips
+     - every ramp, as a fraction of the on value
+     - 0.9996
+     - 0.9996
+     - 0.9998
+     - ≥ 0.9
+     - \-
+   * - Distance of sleep and awake from their rails
+     - every ramp, between the trips
+     - 0.03
+     - 0.02
+     - 0.13
+     - ≤ 300
+     - mV
+   * - Peak supply current on a rising ramp
+     - either ramp
+     - 291
      - 213
      - 386
+     -
+     - uA
+   * - Peak supply current on a falling ramp
+     - either ramp, for about 20 ns at the trip
+     - 704
+     - 491
+     - 849
      -
      - uA
    * - Range change, gain 2 to 8
@@ -863,7 +891,7 @@ benches), with every cell extracted. Every time is to res within 1.6 mV
 The power-down current is leakage alone, about a thousandth of its limit. A
 long power-down starts the run from the power-down operating point, and the
 short one is a 200 ns low pulse on enable from a running driver. The two
-differ by at most 0.12 us. As the bias lines return, the loop overshoots
+differ by at most 0.11 us. As the bias lines return, the loop overshoots
 before res settles. The power-down operating point of the powerdown, wake
 and enable_ramp benches converged only through ngspice's transient fallback,
 most likely because the inner nodes of the off core are held by leakage
@@ -880,8 +908,12 @@ voltage across the core resistor rises through half its on value, so a core
 that never starts reads 0 and one that restarts on the falling ramp reads 2.
 The thresholds are read where sleep crosses half the supply. On the 10 us
 ramp the trigger's own delay adds about 0.2 V to the hysteresis, so the
-200 us ramp gives the static figure. The peak supply current is the driver's
-own on current, with no spike from the start-up.
+200 us ramp gives the static figure. The sag and the distance from the rails
+are taken from 10 us after the rising trip to 0.2 us before the falling one.
+On the rising ramp the peak supply current is the driver's own on current,
+with no spike from the start-up. At the falling trip the pull switches snap
+on together and charge the bias lines to their rails, which draws about 5 pC
+above the on current within 20 ns at fast.
 
 The excursion of inn during a range change is the step of inn to the new
 tap's voltage as the switches change over, which the loop then removes
@@ -970,9 +1002,9 @@ wiring of each cell, from the ``signoff run`` of each configuration.
      - 569 fF
      - open-loop gain with the driver's load
    * - bias_ref
-     - 57.56 x 83.98 um
-     - 4,834 um²
-     - 326 fF
+     - 57.56 x 91.30 um
+     - 5,255 um²
+     - 353 fF
      - line regulation
    * - feedback
      - 89.46 x 131.48 um
@@ -1040,8 +1072,9 @@ In bias_ref the K = 4 NMOS pair is one row of five 10 um x 2 um units, B B A B
 B, with a dummy at each end, and the core resistor lies below it. The PMOS
 mirror is interdigitated as A B B A of 4 um halves with dummies, in one n-well
 with the bias legs' PMOS. The long lift resistors are straight rppd bars in
-series (design notes, section 3.7). The Schmitt trigger, its inverter and the
-pull switches sit in the top rows, at the end away from the core.
+series (design notes, section 3.7). The Schmitt trigger, its buffer, the
+inverter for awake and the pull switches sit in the top rows, at the end away
+from the core, with the buffer's PMOS beside the start-up devices.
 
 The reservoir is a 2 x 2 array of the four 5 pF cap_cmim with res on the top
 plates, joined on TopMetal1, and vss on a Metal5 sheet under the bottom
@@ -1068,7 +1101,7 @@ reads the GDS of the four delivered leaves, places them as instances, draws
 the wires between them on straight metal and writes both
 ``build/gds/turvel.gds`` and its LEF abstract, ``build/lef/turvel.lef``. The
 sampler is the ADC's and is not part of the macro. The macro measures
-252.00 um x 336.00 um (84,672 um², aspect 0.75), against 53,446 um² for the
+252.00 um x 336.00 um (84,672 um², aspect 0.75), against 53,867 um² for the
 four leaves alone, and both sides are multiples of 3.36 um, so that a flipped
 macro keeps its pins on the routing tracks.
 
@@ -1166,7 +1199,7 @@ reference source gives.
 The macro is judged by ``signoff/macro.toml``, whose cells are turvel and the
 sampler, both from their layouts, because the gain deck loads res with the
 sampler. It runs DRC, LVS of the whole macro against ``circuit/turvel.spice``
-and its children (111 devices and 7 ports after parallel devices are merged),
+and its children (115 devices and 7 ports after parallel devices are merged),
 extraction with wire resistance (1,975 fF and 2,067 resistors of wiring), the
 LEF check, the kit rules that the project measures, and one row on the macro
 alone: the dc gain error in each range, from ``bench/dcgain.sp``. Its
@@ -1745,8 +1778,11 @@ largest at the fast corner.
 9.4 Power-down
 --------------
 
-The enable pin drives only a Schmitt trigger in bias_ref, whose output is
-sleep, and one inverter on sleep makes its complement, awake. The switches
+The enable pin drives only a Schmitt trigger in bias_ref. Its output, trip,
+passes through two inverters to make sleep, and one inverter on sleep makes
+its complement, awake. The trigger's feedback pair takes its gates from
+sleep, so the loop snaps as soon as trip reaches the first inverter's
+threshold, and sleep and awake stay at their rails until then. The switches
 below pull each line to the rail that turns its devices off. Every switch
 takes its gate from sleep or awake, so all of them change state at the one
 threshold of the trigger, and its hysteresis keeps a slow or noisy enable edge
@@ -1772,7 +1808,7 @@ device is sg13_hv.
      - trigger pull-down, output edge
    * - xmstn3
      - NMOS
-     - 0.5 / 20 um
+     - 0.3 / 20 um
      - sleep
      - trigger feedback, sets VT+
    * - xmstp1, xmstp2
@@ -1782,9 +1818,19 @@ device is sg13_hv.
      - trigger pull-up, output edge
    * - xmstp3
      - PMOS
-     - 0.5 / 20 um
+     - 0.3 / 20 um
      - sleep
      - trigger feedback, sets VT-
+   * - xmrdn, xmrdp
+     - inverter
+     - 0.5 / 10, 0.5 / 5 um
+     - trip
+     - weak first stage of the buffer
+   * - xmsln, xmslp
+     - inverter
+     - 1 / 0.45, 2 / 0.4 um
+     - ready
+     - makes sleep
    * - xmawn, xmawp
      - inverter
      - 1 / 0.45, 2 / 0.4 um
@@ -1836,9 +1882,10 @@ device is sg13_hv.
      - sleep
      - out1 to vss, driver off
 
-The trigger's input and feedback devices are 20 um long, so that its crowbar
-current stays at a few microamps while the pin lingers near a threshold
-(design notes, section 1.9). Its thresholds and hysteresis are given in
+The trigger's input and feedback devices are 20 um long and the first
+inverter of its buffer is weak, so that the crowbar current stays within
+3.3 uA while the pin lingers near a threshold (design notes, sections 1.9
+and 1.11). Its thresholds and hysteresis are given in
 section 4.6.
 
 A deck that runs the op-amp without the top cell must connect its sleep port

@@ -237,6 +237,35 @@ Clead of 20.8 um, 21.2 um, 21.5 um and 21.8 um squares gave -0.62, -0.47,
 -0.36 and -0.25 dB at ss with bcs and +0.20, +0.35, +0.46 and +0.57 dB at ff
 with wcs. Clead is now 21.4 um square (0.69 pF), which centres the two ends.
 
+1.11 Pull switches driven by a creeping trigger output
+------------------------------------------------------
+
+The trigger of section 1.8 fed its feedback pair from its own output, sleep.
+Its long devices give that loop little gain, so it closed only with sleep
+near half the supply, and on a slow edge sleep crept toward mid-supply from
+either rail before it snapped. In the extracted enable ramp bench sleep and
+awake came as far as 1.02 V from their rails on the 200 us ramp at fast, the
+NMOS pull switches on sleep conducted while the driver was on, and the core
+current fell to nothing before the falling trip at tt and fast. With a
+0.18 Vpp ripple at 1 MHz on the ramp the core collapsed and restarted, and
+the bench counted 2 kicks at tt and 3 at fast.
+
+A buffer after that trigger would have needed its threshold within about
+0.1 V of half the supply at every corner, because the output crept to within
+that of mid-supply. The trigger's output is now called trip and drives two
+inverters in series, whose output is sleep, and the feedback pair takes its
+gates from sleep. The loop gain then includes both inverters, so the loop
+snaps as soon as trip reaches the first inverter's threshold and sleep stays
+at its rail until then. The first inverter is weak (0.5 / 10 um NMOS,
+0.5 / 5 um PMOS), because trip rests near its threshold just before the snap.
+The feedback devices went from 0.5 um to 0.3 um wide to give back the
+hysteresis that the stronger loop added. The extracted bench now reads a
+creep of at most 0.13 mV, a core sag of at least 0.999 and exactly one kick
+on every ramp, with and without ripple, at every corner. A standalone sweep
+of the trigger with its buffer over 20 combinations of process, supply and
+temperature gives at most 3.3 uA of crowbar current, against 5.6 uA for the
+old trigger and inverter, whose inverter conducted on the creeping sleep.
+
 2 Benches
 =========
 

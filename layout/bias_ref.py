@@ -59,12 +59,14 @@ MIRROR = [
 STARTUP = [
     Device("xmscut",  1.0,  0.4,  1, "sleep", ("vdd", "spsw")),
     Device("xmspu",   0.5,  40.0, 1, "vss",   ("spsw", "sense")),
+    Device("xmrdp",   0.5,  5.0,  1, "trip",  ("vdd", "ready")),
+    Device("xmslp",   2.0,  0.4,  1, "ready", ("vdd", "sleep")),
 ]
 
 ENABLE_P = [
     Device("xmstp1",  1.0,  20.0, 1, "enable", ("vdd", "stp")),
-    Device("xmstp2",  2.0,  2.0,  1, "enable", ("stp", "sleep")),
-    Device("xmstp3",  0.5,  20.0, 1, "sleep",  ("stp", "vss")),
+    Device("xmstp2",  2.0,  2.0,  1, "enable", ("stp", "trip")),
+    Device("xmstp3",  0.3,  20.0, 1, "sleep",  ("stp", "vss")),
     Device("xmawp",   2.0,  0.4,  1, "sleep",  ("vdd", "awake")),
     Device("xmoffpg", 2.0,  0.4,  1, "awake",  ("vdd", "pgate")),
     Device("xmoffbp", 4.0,  0.4,  1, "awake",  ("vdd", "vbp")),
@@ -73,25 +75,32 @@ ENABLE_P = [
 
 ENABLE_N = [
     Device("xmstn1",  0.5,  20.0, 1, "enable", ("vss", "stn")),
-    Device("xmstn2",  1.0,  2.0,  1, "enable", ("stn", "sleep")),
-    Device("xmstn3",  0.5,  20.0, 1, "sleep",  ("stn", "vdd")),
+    Device("xmstn2",  1.0,  2.0,  1, "enable", ("stn", "trip")),
+    Device("xmstn3",  0.3,  20.0, 1, "sleep",  ("stn", "vdd")),
     Device("xmawn",   1.0,  0.45, 1, "sleep",  ("vss", "awake")),
     Device("xmoffng", 1.0,  0.45, 1, "sleep",  ("vss", "ngate")),
     Device("xmoffbn", 2.0,  0.45, 1, "sleep",  ("vss", "vbn")),
     Device("xmoffnc", 1.0,  0.45, 1, "sleep",  ("vss", "vbnc")),
 ]
 
+BUFFER_N = [
+    Device("xmrdn",   0.5,  10.0, 1, "trip",   ("vss", "ready")),
+    Device("xmsln",   1.0,  0.45, 1, "ready",  ("vss", "sleep")),
+]
+
 # Rows from the bottom up, with the side their gates face. The start-up row
-# shares the mirror row's well tie, and the Schmitt trigger, its inverter and
-# the pull switches sit at the top, away from the core.
+# shares the mirror row's well tie and the buffer row the top row's substrate
+# tie. The Schmitt trigger, its buffer and the pull switches sit at the top,
+# away from the core, with the buffer's PMOS half in the start-up row.
 ROWS = [
     ("core",     False, CORE,     "up"),
     ("mirror",   True,  MIRROR,   "down"),
     ("startup",  True,  STARTUP,  "up"),
     ("enable_p", True,  ENABLE_P, "down"),
     ("enable_n", False, ENABLE_N, "down"),
+    ("buffer_n", False, BUFFER_N, "up"),
 ]
-SHARED_TIES = {"startup": "mirror"}
+SHARED_TIES = {"startup": "mirror", "buffer_n": "enable_n"}
 
 
 # ----------------------------------------------------------------------------

@@ -35,10 +35,10 @@ The turvel cell has the pins below, in netlist order.
 | vin | analog input | signal around vref, 0.9 V to 1.5 V at gain 2, 1.1 V to 1.3 V at gain 8 |
 | vref | analog input | 1.2 V reference from a low-impedance source, bottom of the string |
 | range | digital input | low for gain 2, high (vdd) for gain 8 |
-| enable | digital input | high for on, low for power-down, through a Schmitt trigger with VT+ of 0.57 vdd to 0.65 vdd, VT- of 0.36 vdd to 0.42 vdd and at least 0.56 V of hysteresis over the corners |
+| enable | digital input | high for on, low for power-down, through a Schmitt trigger with VT+ of 0.58 vdd to 0.64 vdd, VT- of 0.36 vdd to 0.41 vdd and at least 0.55 V of hysteresis over the corners |
 | res | analog output | 0.4 V to 2.0 V, to the ADC's sampling switch |
 
-With enable low, bias_ref pulls every bias line to the rail that turns its devices off and cuts its start-up leg, and stage 2 holds the op-amp's inner node at vss. The driver then draws about 1 nA, its output is high-impedance, and res rests at vref through the string. Enable drives only a Schmitt trigger, whose output is sleep, so every pull switch changes state at one threshold and a slow enable edge starts the core exactly once. The range pin must swing to the driver's own vdd, because its buffer is a plain inverter. The range may change while the driver runs, on a rising edge of sample.
+With enable low, bias_ref pulls every bias line to the rail that turns its devices off and cuts its start-up leg, and stage 2 holds the op-amp's inner node at vss. The driver then draws about 1 nA, its output is high-impedance, and res rests at vref through the string. Enable drives only a Schmitt trigger, whose output is buffered to make sleep, and the trigger's feedback is taken from sleep. Sleep therefore stays at its rail until the trigger snaps, every pull switch changes state at one threshold, and a slow or rippled enable edge starts the core exactly once. The range pin must swing to the driver's own vdd, because its buffer is a plain inverter. The range may change while the driver runs, on a rising edge of sample.
 
 ## 2 Results
 
@@ -66,15 +66,18 @@ The table gives each row's figure at each corner from the `signoff run` of `sign
 | dc gain error over mismatch, worst of 30 samples, gain 2 and gain 8 (dcgain, own row) | ≤ 0.5 % | 0.070 %, 0.284 % | | | extracted, mismatch |
 | dc gain error over mismatch, mean plus 3 sigma of magnitudes, gain 2 and gain 8 (dcgain, own row) | ≤ 0.5 % | 0.078 %, 0.315 % | | | extracted, mismatch |
 | signed dc gain error over mismatch, mean ± 3 sigma, gain 8 (dcgain, own row) | ±0.5 % | -0.322 % to +0.050 % | | | extracted, mismatch |
-| supply current in power-down (powerdown, own row) | ≤ 1 uA | 0.93 nA | 0.76 nA | 0.88 nA | extracted |
-| wake to res within 1.6 mV, gain 8, worst of 0.4 V and 2.0 V, long and 200 ns power-down (wake, own row) | ≤ 10 us | 1.14 us | 1.47 us | 0.95 us | extracted |
+| supply current in power-down (powerdown, own row) | ≤ 1 uA | 0.97 nA | 0.79 nA | 0.91 nA | extracted |
+| wake to res within 1.6 mV, gain 8, worst of 0.4 V and 2.0 V, long and 200 ns power-down (wake, own row) | ≤ 10 us | 1.14 us | 1.47 us | 0.94 us | extracted |
 | res at the end of the wake run from its target, worst case (wake, own row) | ≤ 10 mV | 1.85 mV | 1.37 mV | 2.32 mV | extracted |
 | kicks of the core over a 10 us and a 200 us enable ramp up and down (enable_ramp, own row) | exactly 1 | 1 | 1 | 1 | extracted |
-| wake from sleep crossing half the supply on an enable ramp (enable_ramp, own row) | ≤ 10 us | 1.12 us | 1.44 us | 0.93 us | extracted |
-| res at the end of the on phase from its target (enable_ramp, own row) | ≤ 10 mV | 1.85 mV | 1.36 mV | 2.32 mV | extracted |
-| enable hysteresis, VT+ minus VT-, least of the two ramps (enable_ramp, own row) | ≥ 0.2 V | 0.57 V | 0.59 V | 0.56 V | extracted |
-| enable VT+ as a fraction of vdd, highest (enable_ramp, own row) | ≤ 0.7 | 0.62 | 0.65 | 0.61 | extracted |
+| wake from sleep crossing half the supply on an enable ramp (enable_ramp, own row) | ≤ 10 us | 1.07 us | 1.41 us | 0.87 us | extracted |
+| res at the end of the on phase from its target (enable_ramp, own row) | ≤ 10 mV | 1.85 mV | 1.37 mV | 2.32 mV | extracted |
+| enable hysteresis, VT+ minus VT-, least of the two ramps (enable_ramp, own row) | ≥ 0.2 V | 0.59 V | 0.55 V | 0.63 V | extracted |
+| enable VT+ as a fraction of vdd, highest (enable_ramp, own row) | ≤ 0.7 | 0.61 | 0.64 | 0.61 | extracted |
 | enable VT- as a fraction of vdd, lowest (enable_ramp, own row) | ≥ 0.3 | 0.38 | 0.36 | 0.38 | extracted |
+| kicks of the core over the 200 us ramps with 0.18 Vpp ripple at 1 MHz and 100 kHz (enable_ramp, own row) | exactly 1 | 1 | 1 | 1 | extracted |
+| lowest core current between the trips as a fraction of its on value, every ramp (enable_ramp, own row) | ≥ 0.9 | 0.9996 | 0.9996 | 0.9998 | extracted |
+| largest distance of sleep and awake from their rails between the trips, every ramp (enable_ramp, own row) | ≤ 0.3 V | 0.03 mV | 0.02 mV | 0.13 mV | extracted |
 | range change to res within 1.6 mV, worse direction (range, own row) | ≤ 2 us | 0.63 us | 0.77 us | 0.52 us | extracted |
 | overload recovery to res within 1.6 mV, worse rail (overload, own row) | ≤ 2 us | 1.11 us | 1.10 us | 1.00 us | extracted |
 | distance of amp from its rail at the end of the overload (overload, own row) | ≤ 0.3 V | 23 mV | 16 mV | 27 mV | extracted |
@@ -84,14 +87,14 @@ Each drawn cell is judged on its own by its configuration in `signoff/`, which r
 | cell | size | area | wiring | LVS | LU.b | row on the cell alone | limit | tt, slow, fast |
 |---|---|---|---|---|---|---|---|---|
 | opamp | 65.40 x 315.70 um | 20,647 um² | 569 fF | 34 devices, 10 ports | 16.7 um | open-loop gain at 1 Hz with the driver's load | ≥ 80 dB | 112.0, 113.0, 106.6 dB |
-| bias_ref | 57.56 x 83.98 um | 4,834 um² | 326 fF | 47 devices, 8 ports | 14.6 um | line regulation, worst of -40 C and 85 C | ≤ 10 %/V | 5.9, 5.9, 5.8 %/V |
+| bias_ref | 57.56 x 91.30 um | 5,255 um² | 353 fF | 51 devices, 8 ports | 14.6 um | line regulation, worst of -40 C and 85 C | ≤ 10 %/V | 5.9, 5.9, 5.8 %/V |
 | feedback | 89.46 x 131.48 um | 11,762 um² | 634 fF, 162 resistors | 25 devices, 6 ports | 3.0 um | gain-8 ratio error, extracted with wire resistance | ≤ 0.05 % | 0.00015, 0.00014, 0.00008 % |
 | reservoir | 134.29 x 120.66 um | 16,203 um² | 87 fF | 5 devices, 3 ports | no N+ | res within 0.2 mV after a sample kick | ≤ 2.5 us | 0.53, 0.62, 0.45 us |
 | sampler | 54.83 x 81.03 um | 4,443 um² | 50 fF | 11 devices, 5 ports | 6.1 um | droop of a held 2.0 V as res falls to 0.4 V | ≤ 2 mV | 0.58, 0.53, 0.64 mV |
 
-The delivered cells (all but the sampler) add up to 53,446 um². Only feedback and the macro are extracted with wire resistance, because their rows are dc ratios that series resistance would move. Every other configuration, and every transient bench, extracts capacitance alone.
+The delivered cells (all but the sampler) add up to 53,867 um². Only feedback and the macro are extracted with wire resistance, because their rows are dc ratios that series resistance would move. Every other configuration, and every transient bench, extracts capacitance alone.
 
-The turvel macro joins the four delivered cells into one hard block of 252.00 x 336.00 um (84,672 um²), with its pins at the edge and its LEF abstract. It is judged by `signoff/macro.toml`, whose cells are turvel and the sampler (the gain deck loads res with it), by DRC, LVS of the whole macro against `circuit/turvel.spice` and its children (111 devices, 7 ports), extraction with wire resistance (1,975 fF and 2,067 resistors of wiring), the LEF check, the kit rules and one row on the macro alone. Its `signoff run` gave SIGNOFF PASS with the figures below, from the extracted layout.
+The turvel macro joins the four delivered cells into one hard block of 252.00 x 336.00 um (84,672 um²), with its pins at the edge and its LEF abstract. It is judged by `signoff/macro.toml`, whose cells are turvel and the sampler (the gain deck loads res with it), by DRC, LVS of the whole macro against `circuit/turvel.spice` and its children (115 devices, 7 ports), extraction with wire resistance (1,975 fF and 2,067 resistors of wiring), the LEF check, the kit rules and one row on the macro alone. Its `signoff run` gave SIGNOFF PASS with the figures below, from the extracted layout.
 
 | row on the macro | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -116,7 +119,7 @@ The model rows come from the model bench, which fits the Verilog-A macromodel `m
 
 The model agrees with the transistors on the held samples, whose distortion the sampler sets. It does not reproduce the distortion of res, which is 13.9 dB to 15.0 dB lower in the model and mostly in quadrature in the transistors, so it comes from memory that the model leaves out (design notes, section 4.5). The model saves less CPU time than its size suggests, because bias_ref, feedback and the sampler stay transistors in both runs.
 
-The string current through the 10 ohm source of vref accounts for about 0.11 % of the gain-8 error, by calculation. The noise figure is a `.noise` estimate with the sampler held in track, because ngspice has no periodic noise analysis. A start-up time of 0 us means that the core current is within 2 % of its static value by the time the supply passes 2.7 V. The offset sigma of 300 mismatch samples of the extracted driver with every cell drawn is 0.86 mV (`signoff sim signoff/turvel.toml offset --samples 300`), and the 30 samples of the row read 0.78 mV. The mismatch rows run at tt alone. The nominal dc gain error is 0.016 % at gain 2 and 0.111 % at gain 8 at tt (`signoff sim` of the dcgain bench without mismatch), and the signed error's mean ± three sigma over the string's mismatch spans -0.089 % to +0.049 % at gain 2 and -0.322 % to +0.050 % at gain 8 (datasheet, section 4.7). The enable input's thresholds are read where sleep crosses half the supply, and the hysteresis on the 10 us ramp is larger (0.79 V to 0.81 V) than on the 200 us ramp, because the trigger's own delay adds to it. The power-down, wake, enable, range-change and overload figures are described in the datasheet, section 4.6. One THD run at tt takes 3 min 44 s with the extraction of the five cells (`signoff sim`, 222 s of CPU time). `.ci/run` on a clean clone with an empty HOME took 17 min 56 s of wall time on 8 cores, within the 30-minute aim, with 161 unit tests passed and SIGNOFF PASS from all seven configurations, the macro's among them. The supply, temperature and process crossings that the corners do not reach are recorded in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside CI).
+The string current through the 10 ohm source of vref accounts for about 0.11 % of the gain-8 error, by calculation. The noise figure is a `.noise` estimate with the sampler held in track, because ngspice has no periodic noise analysis. A start-up time of 0 us means that the core current is within 2 % of its static value by the time the supply passes 2.7 V. The offset sigma of 300 mismatch samples of the extracted driver with every cell drawn is 0.86 mV (`signoff sim signoff/turvel.toml offset --samples 300`), and the 30 samples of the row read 0.78 mV. The mismatch rows run at tt alone. The nominal dc gain error is 0.016 % at gain 2 and 0.111 % at gain 8 at tt (`signoff sim` of the dcgain bench without mismatch), and the signed error's mean ± three sigma over the string's mismatch spans -0.089 % to +0.049 % at gain 2 and -0.322 % to +0.050 % at gain 8 (datasheet, section 4.7). The enable input's thresholds are read where sleep crosses half the supply, and the hysteresis on the 10 us ramp is larger (0.74 V to 0.83 V) than on the 200 us ramp, because the trigger's own delay adds to it. The power-down, wake, enable, range-change and overload figures are described in the datasheet, section 4.6. One THD run at tt takes 3 min 44 s with the extraction of the five cells (`signoff sim`, 222 s of CPU time). `.ci/run` on a clean clone with an empty HOME took 17 min 56 s of wall time on 8 cores, within the 30-minute aim, with 161 unit tests passed and SIGNOFF PASS from all seven configurations, the macro's among them. The supply, temperature and process crossings that the corners do not reach are recorded in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside CI).
 
 The spectrum of the held samples at gain 8 and the loop gain in both ranges are shown below, both from `signoff sim` at tt (`make plots`). The datasheet has the step at res and the noise density as well. The drawn core follows, made by `layout/plot.py`: the Miller capacitor at the top, stage 2 below it, then the PMOS mirror and cascodes, the NMOS cascodes and sinks, the common-centroid input pair and its tail at the bottom.
 
