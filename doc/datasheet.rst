@@ -19,7 +19,7 @@ The op-amp is a PMOS-input folded-cascode stage followed by a class-A
 common-source stage with Miller compensation. An rppd string from the op-amp
 output to vref sets the gain, and the range switch sits in the tap that feeds
 the inverting input, so it carries gate current alone. The output reaches res
-through a 2 kohm and 20 pF reservoir outside the loop, which supplies the
+through a 6.5 kohm and 20 pF reservoir outside the loop, which supplies the
 charge that the sampling capacitor takes when the ADC's switch closes. A
 beta-multiplier reference with its own start-up biases both stages. The
 enable pin powers the driver down, and the reference then turns every bias
@@ -974,6 +974,95 @@ string adds no figure of its own here, because ngspice draws mismatch from
 the kit's model alone and knows nothing of the gradients that the common
 centroid of the drawn string cancels.
 
+4.8 Noise at the converter
+--------------------------
+
+The ADC's sampling capacitor holds the noise of every band that reaches it,
+and sampling at 100 kS/s folds all of it into the first Nyquist zone, 0 to
+50 kHz, where no digital filter can part it from the signal. The held_noise
+bench therefore integrates the noise at held, with the sampler tracking and
+the 1 kohm source, over three bands: to 10 kHz (N10k), to 50 kHz (N50k) and
+to 1 GHz (N1G). The held noise is N1G. The SNR is that of the range's
+full-scale sine (1.6 Vpp at gain 8, 1.2 Vpp at gain 2) against it. The folded
+noise is sqrt(N10k² + (N1G² - N50k²) x 2 x 10 kHz / 100 kHz) / G, referred to
+the input, which spreads the noise above fs/2 evenly over the first zone and
+keeps the fifth of it that falls in a 10 kHz band. Each figure is a
+``.noise`` estimate of the continuous-time driver, because ngspice has no
+periodic noise analysis, from the ``signoff run`` of ``signoff/turvel.toml``
+at REVISION with every cell extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Corner
+     - Gain 2, held (uVrms)
+     - Gain 2, SNR (dB)
+     - Gain 2, folded (uVrms)
+     - Gain 8, held (uVrms)
+     - Gain 8, SNR (dB)
+     - Gain 8, folded (uVrms)
+   * - tt, 27 C
+     - 65.3
+     - 76.3
+     - 16.7
+     - 176.8
+     - 70.1
+     - 12.8
+   * - tt, 85 C
+     - 72.6
+     - 75.3
+     - 18.7
+     - 197.7
+     - 69.1
+     - 14.4
+   * - slow
+     - 54.9
+     - 77.8
+     - 14.2
+     - 149.1
+     - 71.6
+     - 10.9
+   * - fast
+     - 75.2
+     - 75.0
+     - 19.0
+     - 203.2
+     - 68.9
+     - 14.4
+   * - Limit
+     - ≤ 212
+     -
+     - ≤ 25
+     - ≤ 212
+     -
+     - ≤ 25
+
+The rows ``held_noise`` and ``folded_noise`` hold these figures at every
+corner, and ``held_noise_hot`` and ``folded_noise_hot`` at tt and 85 C. The
+limit of the held noise is twice the quantisation noise of a 12-bit
+converter over 0.45 V to 1.95 V (106 uVrms). At gain 8 and tt the driver
+holds 1.7 times that quantisation noise, so the converter would see an SNR of
+68.8 dB (11.1 bits) for the 1.6 Vpp sine, and 68.2 dB (11.0 bits) for a sine
+over its whole 1.5 V span, where the converter alone would give 74.0 dB. At
+fast these are 67.9 dB and 67.3 dB. The folded noise is below the 25 uVrms of
+the specification's noise row in both ranges, although it is 1.4 to 1.8 times
+the row's own 1 Hz to 10 kHz figure.
+
+Nearly all of the held noise lies above 50 kHz. It is the driver's white
+noise (the string seen from the tap, the input pair, the sinks and the PMOS
+mirror in about equal parts at gain 8) over the noise bandwidth of the loop
+and the reservoir in cascade. Riso (6.5 kohm) puts the reservoir's corner at
+1.0 MHz, below the gain-8 loop's crossover, so the reservoir sets that
+bandwidth. kT/C of the 4 pF sampling capacitor (32 uV) is a small part of
+it. ``make held_shares CORNER=fast`` prints each device group's share over
+the whole band and above fs/2.
+
+The ``thd`` bench's SINAD and ENOB come from a noiseless transient record
+and are distortion alone (83.9 dB and 13.7 bits at fast). ``make thd`` adds
+the held noise of the same corner and prints the SINAD and ENOB that the
+converter would see, with and without its own quantisation noise.
+
 5 Layout
 ========
 
@@ -1078,9 +1167,9 @@ from the core, with the buffer's PMOS beside the start-up devices.
 
 The reservoir is a 2 x 2 array of the four 5 pF cap_cmim with res on the top
 plates, joined on TopMetal1, and vss on a Metal5 sheet under the bottom
-plates. Riso (4 um x 30.7 um) lies beside the array. At the 0.8 mA peak of a
-full-scale step it carries 0.2 mA per um of width, and each of its heads has
-contacts and via arrays rated above that current.
+plates. Riso (1.23 um x 30.7 um) lies beside the array. At the 0.25 mA peak
+of a full-scale step it carries 0.2 mA per um of width, and each of its heads
+has contacts and via arrays rated above that current.
 
 The sampler holds its transmission gate, the half-size dummies and the clock
 inverters in two rows below the 4 pF cap_cmim, with held kept short. The
@@ -1332,6 +1421,11 @@ The other benches measure their figures as given below.
        ngspice has no periodic noise analysis, so the figure is an estimate of
        the continuous-time driver and leaves out the noise that sampling folds
        into the held value.
+   * - held_noise
+     - ``.noise`` at held with the sampler tracking and the 1 kohm source,
+       integrated to 10 kHz, 50 kHz and 1 GHz in three analyses of one deck,
+       in each range. The bench prints the held noise (to 1 GHz), the SNR of
+       the range's full-scale sine and the folded input noise of section 4.8.
    * - offset
      - 30 mismatch samples with fixed seeds at tt. Each prints its signed
        offset, (v(amp) - vref) / 8 averaged from 15 us to 20 us with vin at
@@ -1377,7 +1471,12 @@ The other benches measure their figures as given below.
        runs from sleep crossing half the supply on the rising ramp to the
        last instant that res lies more than 1.6 mV from its value at the end
        of the on phase, and the thresholds are the enable voltages where
-       sleep crosses half the supply.
+       sleep crosses half the supply. The rippled runs add a 0.18 Vpp sine of
+       1 MHz or 100 kHz to enable over both 200 us ramps, zero at each
+       ramp's ends. The core sag is the lowest core voltage from 10 us after
+       the rising trip to 0.2 us before the falling trip, as a fraction of
+       its on value, and the creep is the largest distance of sleep from vss
+       and of its complement from vdd in the same window.
    * - range
      - vin at vref + 0.1 V, range rising at 20 us and falling at 40 us, each
        on a rising edge of sample, judged inside its track window like the
@@ -1549,9 +1648,9 @@ at res_typ and 27 C, every rppd bulk is on vss, and every MOS is sg13_hv.
      - range buffer
    * - xriso
      - rppd
-     - 4 um x 30.7 um
-     - 2.00 kohm
-     - Riso, 0.2 mA per um at the 0.8 mA step peak
+     - 1.23 um x 30.7 um
+     - 6.5 kohm
+     - Riso, sets the noise bandwidth at held, 0.2 mA per um at the 0.25 mA step peak
    * - xcres1 to xcres4
      - cap_cmim
      - 57.7 um x 57.7 um
@@ -1617,9 +1716,12 @@ passives).
 Riso runs from amp to res, and Cres holds res. Cres is split into four MIM
 devices, because the kit allows at most 8 pF a device. When the ADC's switch
 closes, Cres supplies the charge that the 4 pF sampling capacitor takes, and
-Riso keeps that capacitive load off the op-amp output. The reservoir is
-outside the loop, so res must carry no DC load. A DC current of 1 uA would
-move res by 2 mV.
+Riso keeps that capacitive load off the op-amp output. Riso and the two
+capacitors also set the bandwidth of the noise that the ADC holds, with a
+corner at 1.0 MHz, below the gain-8 loop's crossover, and res follows amp
+with a time constant of 156 ns at tt (189 ns at slow), which the kick, the
+step and the recoveries include. The reservoir is outside the loop, so res
+must carry no DC load. A DC current of 1 uA would move res by 6.5 mV.
 
 During the 1.6 V steps the rppd model of Riso warns that the voltage across it
 exceeds its vmax.
@@ -1905,8 +2007,10 @@ and the figures that the model does not reproduce, are listed below.
   their schematics or described in their scripts but not checked.
 - The model does not reproduce the distortion of res at the sampling
   instants (section 4.4). No row holds it.
-- Noise is a ``.noise`` estimate of the continuous-time driver and leaves out
-  the noise that sampling folds into the held value.
+- Noise is a ``.noise`` estimate of the continuous-time driver with the
+  sampler tracking. The held and folded noise spread everything above fs/2
+  evenly over the first Nyquist zone. No periodic noise analysis checks
+  either estimate.
 - The wires between the cells inside the macro (the amp spine, the inn link,
   the bias tracks and the vref riser) are extracted only in the macro's
   configuration, whose one row is the dc gain. The transient rows of

@@ -237,7 +237,132 @@ Clead of 20.8 um, 21.2 um, 21.5 um and 21.8 um squares gave -0.62, -0.47,
 -0.36 and -0.25 dB at ss with bcs and +0.20, +0.35, +0.46 and +0.57 dB at ff
 with wcs. Clead is now 21.4 um square (0.69 pF), which centres the two ends.
 
-1.11 Pull switches driven by a creeping trigger output
+1.11 Held noise twice the converter's quantisation noise
+--------------------------------------------------------
+
+The held_noise bench, first run on the circuits of 866e3c9 (``signoff sim``
+of the bench at d8bfc92, every cell extracted), read the noise that the 4 pF
+sampling capacitor holds, to 1 GHz, as given in the table below. At gain 8
+it lay over the 212 uVrms row at tt (at 85 C) and fast, and at gain 2 the
+folded input noise reached 25.0 uVrms at tt, 85 C and 25.9 uVrms at fast,
+over its 25 uVrms row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain 2, held (uVrms)
+     - Gain 2, folded (uVrms)
+     - Gain 8, held (uVrms)
+     - Gain 8, SNR (dB)
+     - Gain 8, folded (uVrms)
+   * - tt
+     - 93.6
+     - 22.4
+     - 227.9
+     - 67.9
+     - 15.1
+   * - tt, 85 C
+     - 103.9
+     - 25.0
+     - 253.1
+     - 67.0
+     - 16.9
+   * - slow
+     - 78.5
+     - 18.9
+     - 192.0
+     - 69.4
+     - 12.8
+   * - fast
+     - 108.6
+     - 25.9
+     - 262.7
+     - 66.7
+     - 17.2
+
+The fast corner was analysed first, because it has the widest loop (GBW
+17 MHz, crossover near 2.1 MHz at gain 8) and the most settling margin.
+``make held_shares CORNER=fast`` (schematic) put 98 % of the held noise
+power above 50 kHz, where sampling folds it. The string took 27 %, the input
+pair 26 %, the sinks 23 %, the PMOS mirror 9 %, the reference 8 % and the
+1 kohm source 4 %, while kT/C of the sampler and of the reservoir took 1.8 %.
+The held noise is therefore the driver's white noise, about 150 nV/rtHz at
+held, times the noise bandwidth of the loop and the reservoir in cascade.
+The reservoir's corner, 1 / (2 pi Riso (Cres + Cs)), lay at 3.3 MHz, above
+the loop's crossover, so the loop alone set that bandwidth. A lower density
+would need a smaller string (twice the string current, and twice the gain
+error from the vref source) or more gm1 (supply current and a redrawn core).
+
+Riso was raised instead, which moves the reservoir's corner below the
+crossover and leaves the loop as it is. One leaf changes, in width only, so
+the macro's floorplan holds. The sweep below was run with the reservoir
+redrawn at each width and extracted (``signoff sim`` of each bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Riso
+     - Held, fast, gain 8 (uVrms)
+     - Held, tt 85 C, gain 8 (uVrms)
+     - Step, slow (us)
+     - Overload, slow (us)
+     - Kick, slow (us)
+   * - 2 kohm
+     - 262.7
+     - 253.1
+     - 1.07
+     - 1.10
+     - 0.62
+   * - 4 kohm
+     - 229.2
+     -
+     - 1.22
+     -
+     -
+   * - 6 kohm
+     - 207.4
+     - 201.6
+     - 1.26
+     - 1.61
+     - 1.45
+   * - 6.5 kohm
+     - 203.2
+     - 197.8
+     - 1.37
+     - 1.69
+     - 1.55
+   * - 7 kohm
+     - 199.2
+     - 194.0
+     - 1.48
+     - 1.77
+     - 1.65
+   * - 8 kohm
+     - 192.3
+     - 187.6
+     - 1.68
+     -
+     - 1.83
+
+Riso is now 6.5 kohm (1.23 um by 30.7 um), with the reservoir's corner at
+1.0 MHz, which splits the margins between the held noise (4 % at fast) and
+the overload recovery (16 % at slow). The held-sample THD did not move
+(-84.0 dBc at fast at every width tried). The margins of the rows below moved
+by more than a tenth, each because res now follows amp with a time constant
+of 156 ns at tt (189 ns at slow) instead of 48 ns: the step (slow, 1.07 us to
+1.37 us), the overload recovery (slow, 1.10 us to 1.69 us), the range change
+(slow, 0.77 us to 1.16 us), the wake (slow, 1.47 us to 2.04 us) and the
+reservoir's kick (slow, 0.62 us to 1.55 us against 2.5 us). The phase margin
+at gain 2 rose from 72.1 deg to 77.5 deg at fast, because Riso isolates Cres
+from the op-amp output more.
+
+This costs the planned gain of 16 settling time. Its loop is half as fast as
+gain 8's, and with the reservoir's time constant now close to the loop's, a
+1.6 V step at slow is estimated to settle in about 2 us by the same
+reasoning, against 1.37 us with the 2 kohm Riso.
+
+1.12 Pull switches driven by a creeping trigger output
 ------------------------------------------------------
 
 The trigger of section 1.8 fed its feedback pair from its own output, sleep.
@@ -259,12 +384,14 @@ snaps as soon as trip reaches the first inverter's threshold and sleep stays
 at its rail until then. The first inverter is weak (0.5 / 10 um NMOS,
 0.5 / 5 um PMOS), because trip rests near its threshold just before the snap.
 The feedback devices went from 0.5 um to 0.3 um wide to give back the
-hysteresis that the stronger loop added. The extracted bench now reads a
-creep of at most 0.13 mV, a core sag of at least 0.999 and exactly one kick
-on every ramp, with and without ripple, at every corner. A standalone sweep
-of the trigger with its buffer over 20 combinations of process, supply and
-temperature gives at most 3.3 uA of crowbar current, against 5.6 uA for the
-old trigger and inverter, whose inverter conducted on the creeping sleep.
+hysteresis that the stronger loop added. The enable ramp bench
+(``signoff sim``, every cell extracted) now reads a creep of at most 0.13 mV,
+a core sag of at least 0.999 and exactly one kick on every ramp, with and
+without ripple, at every corner. A standalone deck of the trigger with its
+buffer, run once outside the project's benches and not kept, swept slow ramps
+over 20 combinations of process, supply and temperature and gave at most
+3.3 uA of crowbar current, against 5.6 uA for the old trigger and inverter,
+whose inverter conducted on the creeping sleep.
 
 2 Benches
 =========
@@ -382,6 +509,20 @@ then reads 4.95 uA at tt against 5.02 uA on the schematic. The feedback block
 bench opened Clead through its internal resistor to show the pole that it
 cancels, which the extracted capacitor does not allow, and that figure has
 been dropped (16.5 MHz at tt on the schematic).
+
+2.13 Wide-band noise shares
+---------------------------
+
+The first held-band shares, read from ngspice's own per-device integrals,
+gave the sampler's NMOS switch 0.65 V and stage 2 4.4 mV of noise to 1 GHz,
+against a total of 264 uV. ngspice's per-device integrals are wrong over
+such a band, while its total agrees with the density integrated here. The
+shares script now integrates each device's density itself, as a power law
+between points, and the group totals add up to the whole. The script also
+dropped every rppd line, which ngspice names with a ``_body`` suffix, so the
+string, Riso and the reference resistor were missing from every earlier
+table of shares. At 1 kHz the string adds about 11 nV/rtHz to an input
+density of 88 nV/rtHz, so the earlier flicker shares hardly change.
 
 3 Layout
 ========

@@ -412,3 +412,108 @@ extracted cells unless a row says otherwise.
        no longer includes their schematics.
      - ``signoff/opamp.toml`` and ``bench/crossings/crossings.toml`` list
        every cell with ``build/gds/{cell}.gds`` and capacitance extraction.
+
+5 Review of what the converter and the chip see
+================================================
+
+Two findings came from runs of the signed-off driver at 866e3c9: a ``.noise``
+run of the held node with the sampler tracking (R31), and enable ramps with a
+ripple added (R32). The plan for what the converter holds, for what a chip
+meets and for a second gain bit was then read against the current circuits,
+benches and layout scripts. Findings that a later part of the plan covers are
+marked open, with that part named. Figures come from the ``signoff run`` of
+``signoff/turvel.toml`` on this revision, with every cell extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - The noise row integrates res to 10 kHz, but the 4 pF capacitor holds
+       every band that reaches it, and sampling folds it all below 50 kHz.
+       At tt and gain 8 the held node carried 228 uVrms (253 uVrms at 85 C),
+       twice the quantisation noise of a 12-bit converter over 1.5 V.
+     - high
+     - Riso raised from 2 kohm to 6.5 kohm, so that the reservoir's corner
+       (1.0 MHz) lies below the gain-8 loop's crossover and sets the noise
+       bandwidth (design notes, section 1.11).
+     - Rows ``held_noise``, ``held_noise_hot``, ``folded_noise`` and
+       ``folded_noise_hot`` of the held_noise bench, gains 2 and 8, every
+       corner and tt at 85 C.
+   * - R32
+     - Sleep was the Schmitt trigger's own output and crept to within about
+       0.1 V of half the supply before the trip, so the NMOS pulls conducted
+       early. A 0.18 Vpp, 1 MHz ripple on a 200 us falling enable ramp then
+       collapsed the core and restarted it once at tt and twice at fast.
+     - medium
+     - The pull switches take their gates from lines that change state at
+       the trip alone (design notes, section 1.12).
+     - Rows ``enable_ripple_kicks``, ``core_sag``, ``core_sag_ripple``,
+       ``trigger_creep`` and ``trigger_creep_ripple`` of the enable_ramp
+       bench, every corner.
+   * - R33
+     - A clocked wake row judged against each sample's own final value
+       would pass a driver that never wakes, because its samples all rest
+       at vref, and two samples would let a 9 us wake pass.
+     - high
+     - Open, for the clocked wake of the Turvel architecture, section 12.3: samples are
+       judged against the always-on held value, with at most one late
+       sample where the first window closes 2.5 us or 5 us after enable.
+     - Not built yet.
+   * - R34
+     - A sag window opening at the rising trip reads about 0 on any circuit,
+       a 2 MHz ripple of 0.15 Vpp is milder than the case that fails, and a
+       plain buffer after the trigger trips on the creep unless its
+       threshold lies within about 0.1 V of half the supply.
+     - high
+     - The sag and creep window runs from 10 us after the rising trip to
+       0.2 us before the falling trip, the ripple is 0.18 Vpp at 1 MHz and
+       100 kHz, and a row holds the pull gates at their rails.
+     - The rows of R32. Before the mend they read a sag of 0 and a creep of
+       up to 1.10 V (fast, 1 MHz ripple).
+   * - R35
+     - The range bench's 1.3 V input asks 2.8 V of res at gain 16, and
+       overload at 0.35 V never saturates amp at gains 2 and 4.
+     - medium
+     - Open, for the second gain bit of the Turvel architecture, section 12.4.
+     - Not built yet.
+   * - R36
+     - With one half bar below the gain-16 tap the gain error's mean plus
+       three sigma comes to about 0.53 %, over 0.5 %.
+     - high
+     - Open, for the second gain bit of the Turvel architecture, section 12.4.
+     - Not built yet.
+   * - R37
+     - Output noise grows as the square root of the gain, so gain 16 holds
+       about 313 uV, and the bandwidth is the wrong lever there because it
+       doubles a linear settling time that is already long.
+     - medium
+     - Held noise is a row at gains 2 and 8. The fast corner was analysed
+       before any change (design notes, section 1.11). Gains 4 and 16 are
+       open, for the Turvel architecture, section 12.4, judged on folded noise.
+     - Rows of R31 at gains 2 and 8. Gains 4 and 16 not built yet.
+   * - R38
+     - The added sine records and the macro's transient rows would take CI
+       past 30 minutes.
+     - medium
+     - Open, for the Turvel architecture, sections 12.3 and 12.4.
+     - Not built yet.
+   * - R39
+     - Enable falling as a track window ends makes each duty-cycled sample
+       rest on a race between the sampler's clock and the power-down path.
+     - low
+     - Open, for the duty-cycled bench of the Turvel architecture, section 12.3: enable
+       stays high 0.5 us past each window.
+     - Not built yet.
+   * - R40
+     - Pins that end on gates alone (range, enable) can fail the chip's
+       antenna check, and the LEF gives no antenna areas.
+     - low
+     - Open, for the Turvel architecture, section 12.3: an antenna diode on each such
+       pin and antenna areas on every LEF pin.
+     - Not built yet.

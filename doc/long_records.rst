@@ -23,11 +23,17 @@ once, one ngspice thread each.
 
     make long
 
+The records below were made before Riso was raised from 2 kohm to 6.5 kohm
+(design notes, section 1.11) and have not been made again since. The
+128-sample THD of the held samples did not move with that change (-84.0 dBc
+at fast in both).
+
 1.1 Results
 -----------
 
 The table gives the figures of the held samples from the run of ``make long``
-on the revision that drew the macro, in which every cell is drawn and bias_ref,
+on d6c8ef5, the revision that drew the macro, whose circuits and benches stayed
+unchanged up to 866e3c9. Every cell is drawn there, and bias_ref,
 feedback, the reservoir and the sampler are simulated from their extraction
 with capacitance. The source is the model with the extracted transistor cells.
 The THD of res at the sampling instants and the CPU time of each record are
@@ -98,7 +104,8 @@ At gain 8 the held-sample THD is within 0.4 dB of the model bench's
 128-sample records of the same run at tt and fast (-88.8 dBc and -83.9 dBc)
 and 3.7 dB lower at slow (-86.8 dBc), where the tone of the long record is at
 3.101 kHz rather than 5.469 kHz. SINAD equals the magnitude of THD to 0.1 dB,
-because the transient has no noise and the distortion is the whole residual.
+because the transient has no noise and the distortion is the whole residual,
+so SINAD and ENOB here are distortion alone.
 The res THD agrees with the model's 128-sample records (-116.9 dBc to
 -119.4 dBc at gain 8). Each record took 3361 s to 4082 s of CPU, about twice
 the time of the revision that added the model, because the leaves are now
@@ -108,7 +115,7 @@ records took 68 minutes of wall time.
 1.2 Revision that added the model
 ---------------------------------
 
-The first complete run, on the revision that added the model, simulated
+The first complete run, on 1ad2392, the revision that added the model, simulated
 bias_ref, feedback and the sampler from their schematics and the core from its
 extraction. It gave the figures below.
 
@@ -180,7 +187,8 @@ this revision is 0.8 dB to 2.0 dB lower at gain 8.
 1.3 First run
 -------------
 
-The first run of ``make long`` read each sample at a time passed to ngspice as
+The first run of ``make long``, made on the working tree before 1ad2392 was
+committed, read each sample at a time passed to ngspice as
 text, which keeps six digits and puts the samples up to 50 ns off beyond
 10 ms. Its held-sample figures are unaffected, because a held sample is flat
 for 7.5 us, and they equal the table above within 0.1 dB. Its res figures
@@ -214,7 +222,7 @@ command below.
 The table gives the worst INL and DNL of the driver and SAR together, the
 worst INL of the SAR alone behind an ideal driver, and the worst INL that the
 driver adds, on the records of the model bench runs that ``make long`` made
-on the revision that drew the macro, where the transistor maps come from the
+on d6c8ef5, the revision that drew the macro, where the transistor maps come from the
 extracted cells. One LSB is 366 uV.
 
 .. list-table::
@@ -274,8 +282,8 @@ these figures.
 2.2 Revision that added the model
 ---------------------------------
 
-The same test on the model bench records of the revision that added the
-model, with the core extracted and the other cells from their schematics,
+The same test on the model bench records of 1ad2392, the revision that added
+the model, with the core extracted and the other cells from their schematics,
 gave the figures below.
 
 .. list-table::
