@@ -28,11 +28,11 @@ let n50k = noise4.onoise_total
 let n1g  = noise6.onoise_total
 
 * ---- figures -----------------------------------------------------------------
-let held_uvrms   = n1g * 1e6
+let held_uvrms    = n1g * 1e6
 let band10k_uvrms = n10k * 1e6
 let band50k_uvrms = n50k * 1e6
-let snr_db       = 20 * log10(($&swing / 2 / sqrt(2)) / n1g)
-let folded_uvrms = sqrt(n10k^2 + (n1g^2 - n50k^2) * 2 * 10e3 / 100e3) / $&gain * 1e6
+let snr_db        = 20 * log10(($&swing / 2 / sqrt(2)) / n1g)
+let folded_uvrms  = sqrt(n10k^2 + (n1g^2 - n50k^2) * 2 * 10e3 / 100e3) / $&gain * 1e6
 print held_uvrms snr_db folded_uvrms band10k_uvrms band50k_uvrms
 .endc
 .end

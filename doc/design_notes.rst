@@ -287,6 +287,8 @@ The fast corner was analysed first, because it has the widest loop (GBW
 power above 50 kHz, where sampling folds it. The string took 27 %, the input
 pair 26 %, the sinks 23 %, the PMOS mirror 9 %, the reference 8 % and the
 1 kohm source 4 %, while kT/C of the sampler and of the reservoir took 1.8 %.
+The sampler's share, 33 uVrms, is the 32 uVrms of kT/C on 4 pF, so the kit's
+switch model gives its noise rightly here.
 The held noise is therefore the driver's white noise, about 150 nV/rtHz at
 held, times the noise bandwidth of the loop and the reservoir in cascade.
 The reservoir's corner, 1 / (2 pi Riso (Cres + Cs)), lay at 3.3 MHz, above

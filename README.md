@@ -159,7 +159,7 @@ The project needs these tools on the machine:
 - KLayout's Python module, for the layout scripts and the kit's PCells. `make layout` runs every script with `$PYTHON_EXE` (by default `/opt/eda/bin/python3`).
 - OpenROAD and the ihp-sg13g2 platform of OpenROAD-flow-scripts under `$FLOW_HOME`, for `make access` only.
 
-The main job runs the THD bench at the typical corner and prints THD, SINAD, SFDR and ENOB:
+The main job runs the THD bench at the typical corner and prints THD, SFDR and the SINAD and ENOB of the noiseless transient record, which are distortion alone. It then runs the held_noise bench at the same corner and prints the SINAD and ENOB with the held noise added, and with the quantisation noise of a 12-bit converter over 1.5 V added as well, which is what the converter would see:
 
     make thd
 
@@ -169,7 +169,7 @@ The test command runs the unit tests with pytest, draws every cell and then the 
 
 `make model` compiles the op-amp's Verilog-A model with OpenVAF into `build/model/opamp.osdi`, and `make test` and `.ci/run` do so first. `make long` runs the long records (J = 127, M = 4096) on the model fitted at each corner, and `make histogram` runs the sine-wave histogram test of a 12-bit SAR behind the driver. Both run outside CI and their results are kept in [doc/long_records.rst](doc/long_records.rst).
 
-A single bench runs at one corner with `make sim BENCH=step CORNER=slow`. The plain ngspice block benches run with `make blocks` on the cells' schematics, which carry no wire loads now that every cell is drawn, so they serve as a quick check only. The crossings run the same decks on the extracted cells with `make crossings`, and the device-group shares of noise and offset run with `make shares`.
+A single bench runs at one corner with `make sim BENCH=step CORNER=slow`. The plain ngspice block benches run with `make blocks` on the cells' schematics, which carry no wire loads now that every cell is drawn, so they serve as a quick check only. The crossings run the same decks on the extracted cells with `make crossings`, and the device-group shares of noise and offset run with `make shares`. `make held_shares CORNER=fast` prints each device group's share of the noise held at the sampling capacitor, over the whole band and above fs/2.
 
 ## 4 Files
 
@@ -184,11 +184,11 @@ The repository is laid out as follows.
 | `bench/model/` | the model bench (`model.py` and its decks), which fits the model and compares it with the transistors, and the long-record runner |
 | `bench/block/` | block benches of bias_ref, the op-amp, feedback with reservoir, and the sampler |
 | `bench/crossings/` | the crossings configuration for `signoff run`, with each bench's working criteria as rows, and `table.py`, which writes doc/crossings.rst from the run |
-| `turvel/` | the measurement code: three- and four-parameter sine fits, SINAD, THD, SFDR, ENOB, start-up time, the model's parameter fits, the behavioural SAR and the sine-wave histogram test |
+| `turvel/` | the measurement code: three- and four-parameter sine fits, SINAD, THD, SFDR, ENOB, the SINAD and ENOB with the held noise added, start-up time, the model's parameter fits, the behavioural SAR and the sine-wave histogram test |
 | `tests/` | pytest tests, with the inputs that the project writes in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | `turvel.toml` (the driver, every bench on the extracted cells), one configuration a drawn cell (`opamp.toml`, `bias_ref.toml`, `feedback.toml`, `reservoir.toml`, `sampler.toml`: DRC, LVS, kit rules and one row on the cell alone), `macro.toml` (the macro: DRC, LVS, LEF, kit rules and its dc gain), the copy of the locked limits and the pending list |
 | `doc/` | the datasheet, design review, design notes, crossings, long records, and the plots with the script that makes them |
 
 ## 5 Status
 
-Every part of the specification is built. Every cell is drawn, every bench simulates the extracted cells, and each cell is judged alone by its own configuration. The Verilog-A model is fitted and compared at every corner. Beyond the specification the driver has a power-down mode with its wake-up, an enable input with one threshold and hysteresis, range change while running and overload recovery, each held by a project row at every corner, and its gain error is held over the string's mismatch. The delivered cells are joined into the turvel macro, with its pins at the edge and its LEF abstract, and the macro is judged by its own configuration. The datasheet is [doc/datasheet.rst](doc/datasheet.rst). Anything that is not met is listed in `signoff/pending`, which CI prints.
+Every part of the specification is built. Every cell is drawn, every bench simulates the extracted cells, and each cell is judged alone by its own configuration. The Verilog-A model is fitted and compared at every corner. Beyond the specification the driver has a power-down mode with its wake-up, an enable input with one threshold and hysteresis that trips once on a rippled edge, range change while running and overload recovery, each held by a project row at every corner, and its gain error is held over the string's mismatch. The noise that the converter's capacitor holds, and the noise that sampling folds into a 10 kHz band, are held by project rows in both ranges. The delivered cells are joined into the turvel macro, with its pins at the edge and its LEF abstract, and the macro is judged by its own configuration. The datasheet is [doc/datasheet.rst](doc/datasheet.rst). Anything that is not met is listed in `signoff/pending`, which CI prints. It holds two 'tool:' rows, because the kit's DRC deck that `signoff` runs checks LU.b and the spacing beside wide lines more loosely than their rules, and `layout/rules.py` stands in for both in every drawn cell's configuration.
