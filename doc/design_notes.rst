@@ -358,6 +358,11 @@ of 156 ns at tt (189 ns at slow) instead of 48 ns: the step (slow, 1.07 us to
 reservoir's kick (slow, 0.62 us to 1.55 us against 2.5 us). The phase margin
 at gain 2 rose from 72.1 deg to 77.5 deg at fast, because Riso isolates Cres
 from the op-amp output more.
+The crossings' limits on the reservoir's time constant and its 0.1 %
+settling, which are tt/1.5 to tt*1.5, were derived again from ``signoff sim``
+of the crossings' feedback bench at tt on the redrawn reservoir (156 ns and
+1070 ns, against 48.5 ns and 335 ns before), and those on bias_ref's currents
+from its bench at tt after the mend of section 1.12 (4.95, 2.57 and 22.0 uA).
 
 This costs the planned gain of 16 settling time. Its loop is half as fast as
 gain 8's, and with the reservoir's time constant now close to the loop's, a
@@ -730,3 +735,18 @@ with the old string ran at every corner. The input edges of the slew deck now
 take 20 ns, which is still far shorter than the slew of about 0.3 us. The
 fitted slew rates at fast stayed within 0.1 % (7.77 V/us and 17.98 V/us), and
 model_agreement reads 0.20 dB, 0.54 dB and 0.04 dB at tt, slow and fast in the last CI run.
+
+4.7 Transfer sweep began at an unsettled operating point
+--------------------------------------------------------
+
+After the enable trigger was buffered into sleep (section 1.12), the
+``signoff run`` of ``signoff/turvel.toml`` on 35fd25f stopped the model bench
+at slow with "amp does not rise monotonically over the range", and so the
+fault bias_leg_narrow could not be judged either. The operating point of the
+open-loop core at the start of the fine sweep was reached only by ngspice's
+transient fallback, which ends with amp still moving on the 27 Hz pole: the
+first row read 1.08 V, and the next, 2.2 uV of input later, 0.28 V. The rest
+of the sweep rose smoothly. Every sweep of the transfer deck now starts one
+step early, its measures take the first rising crossing, and the model bench
+drops the first row of each file. ``signoff sim`` of the model bench at slow
+then read 113.0 dB of open-loop gain and a THD agreement of 0.59 dB.

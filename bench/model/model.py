@@ -128,8 +128,10 @@ def simulate(folder, deck):
 
 def characterise(folder):
     simulate(folder, "transfer.sp")
-    coarse = read_columns(folder / "coarse.txt", 2)
-    fine = read_columns(folder / "fine.txt", 2)
+    # Each sweep's first row is its operating point, which may be unsettled
+    # (transfer.sp), and lies one step before the span.
+    coarse = read_columns(folder / "coarse.txt", 2)[:, 1:]
+    fine = read_columns(folder / "fine.txt", 2)[:, 1:]
     transfer = fit_transfer(coarse, fine)
 
     (folder / "centre.inc").write_text(f".param centre = {transfer.offset_v:.12g}\n")
