@@ -239,8 +239,8 @@ ranges that the corners do not reach are summarized in section 8.
 4.2 Driver
 ----------
 
-The table below gives the driver's figures from ``signoff sim`` runs of
-every bench of ``signoff/turvel.toml`` at each corner. Typ is the tt corner.
+The table below gives the driver's figures from the ``signoff run`` of
+``signoff/turvel.toml`` on @REV@, every bench at each corner. Typ is the tt corner.
 Min and max are the extremes over the three corners and over the conditions
 that a row names, with the corner in parentheses. Every bench simulates the
 drawn cells, extracted with their wiring capacitance (section 5). The source column names the part
@@ -264,18 +264,18 @@ kept for cases found during design.
      - Bench
    * - Gain error, gain 2
      - 1.2 Vpp at res, 5.469 kHz
-     - 0.013 (slow)
-     - 0.024
-     - 0.036 (fast)
+     - 0.015 (slow)
+     - 0.026
+     - 0.037 (fast)
      - ≤ 0.5
      - \%
      - extracted
      - driver
    * - Gain error, gain 8
      - 1.6 Vpp at res, 5.469 kHz
-     - 0.102 (slow)
-     - 0.117
-     - 0.138 (fast)
+     - 0.104 (slow)
+     - 0.118
+     - 0.139 (fast)
      - ≤ 0.5
      - \%
      - extracted
@@ -283,7 +283,7 @@ kept for cases found during design.
    * - Gain error over mismatch, gain 2
      - dc, 30 samples at tt, worst sample
      -
-     - 0.070
+     - 0.071
      -
      - ≤ 0.5, project
      - \%
@@ -292,7 +292,7 @@ kept for cases found during design.
    * - Gain error over mismatch, gain 8
      - dc, 30 samples at tt, worst sample
      -
-     - 0.284
+     - 0.286
      -
      - ≤ 0.5, project
      - \%
@@ -300,35 +300,35 @@ kept for cases found during design.
      - dcgain
    * - Phase margin, gain 2
      - full load, sampler tracking
-     - 72.1 (fast)
-     - 75.6
-     - 77.9 (slow)
+     - 77.5 (fast)
+     - 81.0
+     - 83.4 (slow)
      - ≥ 55
      - deg
      - extracted
      - loop
    * - Phase margin, gain 8
      - full load, sampler tracking
-     - 79.0 (fast)
-     - 80.3
-     - 80.9 (slow)
+     - 84.8 (fast)
+     - 85.9
+     - 86.7 (slow)
      - ≥ 55
      - deg
      - extracted
      - loop
    * - Settling time to 0.1 %
      - 1.6 V step at res, gain 8, worse of rising and falling
-     - 0.62 (fast)
-     - 0.79
-     - 1.07 (slow)
+     - 0.91 (fast)
+     - 1.12
+     - 1.37 (slow)
      - ≤ 2
      - us
      - extracted
      - step
    * - THD
      - gain 8, 1.6 Vpp at res, 5.469 kHz
-     - -89.2 (tt)
-     - -89.2
+     - -89.1 (tt)
+     - -89.1
      - -84.0 (fast)
      - ≤ -66
      - dBc
@@ -352,10 +352,82 @@ kept for cases found during design.
      - uVrms
      - extracted, .noise
      - noise
+   * - Held noise, 1 Hz to 1 GHz at held
+     - gain 2, sampler tracking, 1 kohm source
+     - 54.9 (slow)
+     - 65.3
+     - 75.2 (fast)
+     - ≤ 212, project
+     - uVrms
+     - extracted, .noise
+     - held_noise
+   * - Held noise, 1 Hz to 1 GHz at held
+     - gain 8, sampler tracking, 1 kohm source
+     - 149.1 (slow)
+     - 176.8
+     - 203.2 (fast)
+     - ≤ 212, project
+     - uVrms
+     - extracted, .noise
+     - held_noise
+   * - Held noise, 1 Hz to 1 GHz at held
+     - gain 2 and gain 8, tt, 85 C
+     - 72.6 (gain 2)
+     -
+     - 197.8 (gain 8)
+     - ≤ 212, project
+     - uVrms
+     - extracted, .noise
+     - held_noise
+   * - SNR of the held samples
+     - full-scale sine, 1.2 Vpp at gain 2, against the held noise
+     - 75.0 (fast)
+     - 76.3
+     - 77.8 (slow)
+     -
+     - dB
+     - extracted, .noise
+     - held_noise
+   * - SNR of the held samples
+     - full-scale sine, 1.6 Vpp at gain 8, against the held noise
+     - 68.9 (fast)
+     - 70.1
+     - 71.6 (slow)
+     -
+     - dB
+     - extracted, .noise
+     - held_noise
+   * - Folded noise, input-referred, in 10 kHz
+     - gain 2, band above fs/2 folded in
+     - 14.2 (slow)
+     - 16.7
+     - 19.0 (fast)
+     - ≤ 25, project
+     - uVrms
+     - extracted, .noise
+     - held_noise
+   * - Folded noise, input-referred, in 10 kHz
+     - gain 8, band above fs/2 folded in
+     - 10.9 (slow)
+     - 12.8
+     - 14.4 (fast)
+     - ≤ 25, project
+     - uVrms
+     - extracted, .noise
+     - held_noise
+   * - Folded noise, input-referred, in 10 kHz
+     - gain 2 and gain 8, tt, 85 C
+     - 14.4 (gain 8)
+     -
+     - 18.7 (gain 2)
+     - ≤ 25, project
+     - uVrms
+     - extracted, .noise
+     - held_noise
    * - Input offset, sigma
      - 30 mismatch samples, tt
      -
-     - 0.78
+     - 0.84
      -
      - ≤ 2
      - mV
@@ -381,7 +453,7 @@ kept for cases found during design.
      - supply
    * - SFDR
      - gain 2, 1.2 Vpp at res, 5.469 kHz
-     - 84.0 (fast)
+     - 83.9 (fast)
      - 89.2
      - 89.2 (tt)
      - ≥ 76, goal
@@ -430,10 +502,10 @@ The string current through the 10 ohm source of vref accounts for about
 the core current is within 2 % of its static value by the time the supply
 passes 2.7 V. The held sample droops by 0.5 mV to 0.6 mV, because the held and
 res wires of the drawn sampler couple by 1.5 fF (design notes, section 3.5).
-The offset sigma of 30 samples reads 0.78 mV. The estimate of a sigma from 30
+The offset sigma of 30 samples reads 0.84 mV. The estimate of a sigma from 30
 samples has a spread of about 13 %, and a run of 300 mismatch samples of the
 extracted driver with every cell drawn (``signoff sim signoff/turvel.toml
-offset --samples 300 -j 2``, 14 min of wall time) gave 0.86 mV, with a mean of
+offset --samples 300 -j 2`` on 55e44b2, 14 min of wall time) gave 0.86 mV, with a mean of
 -0.18 mV and samples from -2.29 mV to +2.07 mV. In 10 of those samples
 ngspice's gmin stepping failed, and in 8 of them source stepping failed as
 well, so the operating point came from the transient fallback. The offset
@@ -443,7 +515,7 @@ mismatch samples of the dc gain bench ngspice reached the operating point only
 through its transient fallback. That bench reads res after 10 us of transient
 at each input level, so the operating point is only its starting state.
 One ``signoff sim`` of the THD bench at tt, with the extraction of the five
-cells, takes 3 min 44 s of wall time and 222 s of CPU time on this machine,
+cells, took 3 min 44 s of wall time and 222 s of CPU time on 228a1bd,
 against 132 s when only the core was drawn.
 
 4.3 Op-amp core
@@ -517,7 +589,7 @@ the driver's benches and carries the long records of section 4.5. The model
 bench fits it to the extracted core with its real bias at each corner and
 compares the two on the THD record. The table below gives the fitted figures
 and the comparison from the model bench in the ``signoff run
-signoff/turvel.toml`` on this revision, with every cell extracted. The source of
+signoff/turvel.toml`` on @REV@, with every cell extracted. The source of
 the fitted figures is the extracted core, and the THD pairs name the model
 first.
 
@@ -611,7 +683,7 @@ held to 80 dB by a project row of its own. The model saves a factor of about
 2 in CPU time, because bias_ref, feedback and the sampler stay transistors.
 The CPU times were taken while the rest of the sign-off run shared the
 machine's cores. An unloaded run on the earlier revision, whose leaves were
-schematics, gave 39 s and 108 s at tt.
+schematics (c710c59), gave 39 s and 108 s at tt.
 
 4.5 Long records and converter linearity
 ----------------------------------------
@@ -697,7 +769,7 @@ range drives amp to a rail, and the driver recovers within one track window
 once the input returns.
 
 The table below gives the figures at each corner from the ``signoff run`` of
-``signoff/turvel.toml`` (powerdown, wake, enable_ramp, range and overload
+``signoff/turvel.toml`` on @REV@ (powerdown, wake, enable_ramp, range and overload
 benches), with every cell extracted. Every time is to res within 1.6 mV
 (0.1 % of 1.6 V) of its final value.
 
@@ -715,36 +787,36 @@ benches), with every cell extracted. Every time is to res within 1.6 mV
    * - Supply current in power-down
      - enable low, mean over 20 us of a transient
      - 0.97
-     - 0.79
+     - 0.00008
      - 0.91
      - ≤ 1000
      - nA
    * - Wake time, long power-down
      - gain 8, res at 2.0 V, sampler tracking
-     - 1.14
-     - 1.47
-     - 0.94
+     - 1.02
+     - 1.32
+     - 1.10
      - ≤ 10
      - us
    * - Wake time, long power-down
      - gain 8, res at 0.4 V, sampler tracking
-     - 1.07
-     - 1.38
-     - 0.87
+     - 1.63
+     - 2.05
+     - 1.32
      - ≤ 10
      - us
    * - Wake time, 200 ns power-down
      - gain 8, res at 2.0 V, sampler tracking
-     - 1.07
-     - 1.36
-     - 0.89
+     - 1.45
+     - 1.81
+     - 1.21
      - ≤ 10
      - us
    * - Wake time, 200 ns power-down
      - gain 8, res at 0.4 V, sampler tracking
-     - 1.05
-     - 1.32
-     - 0.88
+     - 1.52
+     - 1.90
+     - 1.25
      - ≤ 10
      - us
    * - res from its target at the end of a wake run
@@ -763,9 +835,9 @@ benches), with every cell extracted. Every time is to res within 1.6 mV
      - \-
    * - Wake time on an enable ramp
      - from sleep crossing half the supply, worse ramp
-     - 1.07
-     - 1.41
-     - 0.87
+     - 1.15
+     - 1.26
+     - 1.06
      - ≤ 10
      - us
    * - res from its target at the end of the on phase
@@ -812,7 +884,7 @@ benches), with every cell extracted. Every time is to res within 1.6 mV
      - \-
    * - Lowest core current between the trips
      - every ramp, as a fraction of the on value
-     - 0.9996
+     - 0.9997
      - 0.9996
      - 0.9998
      - ≥ 0.9
@@ -827,57 +899,57 @@ benches), with every cell extracted. Every time is to res within 1.6 mV
    * - Peak supply current on a rising ramp
      - either ramp
      - 291
-     - 213
+     - 212
      - 386
      -
      - uA
    * - Peak supply current on a falling ramp
      - either ramp, for about 20 ns at the trip
-     - 704
-     - 491
-     - 849
+     - 702
+     - 489
+     - 848
      -
      - uA
    * - Range change, gain 2 to 8
      - vin at vref + 0.1 V, res 1.4 V to 2.0 V
-     - 0.63
-     - 0.77
-     - 0.52
+     - 0.96
+     - 1.15
+     - 0.78
      - ≤ 2
      - us
    * - Range change, gain 8 to 2
      - vin at vref + 0.1 V, res 2.0 V to 1.4 V
-     - 0.27
-     - 0.34
-     - 0.21
+     - 0.96
+     - 1.16
+     - 0.78
      - ≤ 2
      - us
    * - Largest excursion of inn
      - either range change
-     - 231
-     - 236
+     - 230
+     - 233
      - 226
      -
      - mV
    * - Excursion of inn outside both taps
      - either range change
-     - 12.1
-     - 4.4
-     - 11.6
+     - 10.9
+     - 4.1
+     - 11.9
      -
      - mV
    * - Overload recovery from the upper rail
      - vin from vref + 0.35 V to vref + 0.1 V, gain 8
-     - 0.78
-     - 0.91
-     - 0.64
+     - 1.13
+     - 1.31
+     - 0.92
      - ≤ 2
      - us
    * - Overload recovery from the lower rail
      - vin from vref - 0.35 V to vref - 0.1 V, gain 8
-     - 1.11
-     - 1.10
-     - 1.00
+     - 1.60
+     - 1.69
+     - 1.40
      - ≤ 2
      - us
    * - Distance of amp from its rail in overload
@@ -891,7 +963,7 @@ benches), with every cell extracted. Every time is to res within 1.6 mV
 The power-down current is leakage alone, about a thousandth of its limit. A
 long power-down starts the run from the power-down operating point, and the
 short one is a 200 ns low pulse on enable from a running driver. The two
-differ by at most 0.11 us. As the bias lines return, the loop overshoots
+differ by up to 0.49 us (slow, res at 2.0 V). As the bias lines return, the loop overshoots
 before res settles. The power-down operating point of the powerdown, wake
 and enable_ramp benches converged only through ngspice's transient fallback,
 most likely because the inner nodes of the off core are held by leakage
@@ -922,7 +994,7 @@ The range buffer breaks one switch device as it makes the other, so for a
 fraction of a nanosecond no switch conducts and inn floats on its
 capacitance. The second figure is how far inn leaves the span of the two tap
 voltages, which a float kicked by the switch gates would show and a loop
-transient alone would not. It reaches 12.1 mV at tt, and the range-change
+transient alone would not. It reaches 11.9 mV at fast, and the range-change
 times above include its effect on res. The overload figures show that amp
 reached within 27 mV of the rail it was driven to, so both recoveries start
 from saturation.
@@ -933,8 +1005,8 @@ from saturation.
 The gain is set by the ratio of the string units, whose own mismatch is the
 largest part of the gain error's spread. The table below gives the dc gain
 error of 30 mismatch samples at tt from the ``signoff run`` of
-``signoff/turvel.toml``, beside the nominal figure from ``signoff sim`` of the
-dcgain bench without mismatch, both with every cell extracted. Every sample draws
+``signoff/turvel.toml`` on @REV@, beside the nominal figure from ``signoff sim``
+of the dcgain bench without mismatch (``--samples 0``) on fa496e2, both with every cell extracted. Every sample draws
 the mismatch of the MOS devices, the rppd units and the MIM capacitors. The
 signed error is negative, because the string current through the 10 ohm
 source of vref lowers the gain.
@@ -952,17 +1024,17 @@ source of vref lowers the gain.
      - Limit
    * - Gain 2 (\%)
      - -0.016
-     - -0.020
-     - 0.023
-     - 0.070
-     - 0.089
+     - -0.009
+     - 0.024
+     - 0.071
+     - 0.081
      - ≤ 0.5
    * - Gain 8 (\%)
      - -0.111
-     - -0.136
-     - 0.062
-     - 0.284
-     - 0.322
+     - -0.113
+     - 0.063
+     - 0.286
+     - 0.301
      - ≤ 0.5
 
 The mean and the sigma are those of the signed error, and mean plus three
@@ -989,7 +1061,7 @@ the input, which spreads the noise above fs/2 evenly over the first zone and
 keeps the fifth of it that falls in a 10 kHz band. Each figure is a
 ``.noise`` estimate of the continuous-time driver, because ngspice has no
 periodic noise analysis, from the ``signoff run`` of ``signoff/turvel.toml``
-at REVISION with every cell extracted.
+on @REV@ with every cell extracted.
 
 .. list-table::
    :header-rows: 1
@@ -1013,7 +1085,7 @@ at REVISION with every cell extracted.
      - 72.6
      - 75.3
      - 18.7
-     - 197.7
+     - 197.8
      - 69.1
      - 14.4
    * - slow
@@ -1074,7 +1146,9 @@ extracted cells with their wiring capacitance, and each cell is judged alone
 by its own configuration under ``signoff/``, which runs DRC, LVS, the kit
 rules that the project measures itself (LU.b and the wide-line spacing) and
 one row on the cell alone. The table below gives the area and the extracted
-wiring of each cell, from the ``signoff run`` of each configuration.
+wiring of each cell (the capacitors, and for feedback the resistors, of the
+netlist that its configuration extracts), from the ``signoff run`` of each
+configuration on @REV@.
 
 .. list-table::
    :header-rows: 1
@@ -1098,12 +1172,12 @@ wiring of each cell, from the ``signoff run`` of each configuration.
    * - feedback
      - 89.46 x 131.48 um
      - 11,762 um²
-     - 634 fF
+     - 621 fF, 648 resistors
      - gain-8 ratio with wire resistance
    * - reservoir
-     - 134.29 x 120.66 um
-     - 16,203 um²
-     - 87 fF
+     - 133.98 x 120.66 um
+     - 16,166 um²
+     - 78 fF
      - settling of res after a sample kick
    * - sampler
      - 54.83 x 81.03 um
@@ -1190,7 +1264,7 @@ reads the GDS of the four delivered leaves, places them as instances, draws
 the wires between them on straight metal and writes both
 ``build/gds/turvel.gds`` and its LEF abstract, ``build/lef/turvel.lef``. The
 sampler is the ADC's and is not part of the macro. The macro measures
-252.00 um x 336.00 um (84,672 um², aspect 0.75), against 53,867 um² for the
+252.00 um x 336.00 um (84,672 um², aspect 0.75), against 53,830 um² for the
 four leaves alone, and both sides are multiples of 3.36 um, so that a flipped
 macro keeps its pins on the routing tracks.
 
@@ -1289,7 +1363,7 @@ The macro is judged by ``signoff/macro.toml``, whose cells are turvel and the
 sampler, both from their layouts, because the gain deck loads res with the
 sampler. It runs DRC, LVS of the whole macro against ``circuit/turvel.spice``
 and its children (115 devices and 7 ports after parallel devices are merged),
-extraction with wire resistance (1,975 fF and 2,067 resistors of wiring), the
+extraction with wire resistance (2,118 fF and 10,774 resistors of wiring), the
 LEF check, the kit rules that the project measures, and one row on the macro
 alone: the dc gain error in each range, from ``bench/dcgain.sp``. Its
 ``signoff run`` gave SIGNOFF PASS with the figures below, signed, from the

@@ -400,6 +400,34 @@ over 20 combinations of process, supply and temperature and gave at most
 3.3 uA of crowbar current, against 5.6 uA for the old trigger and inverter,
 whose inverter conducted on the creeping sleep.
 
+1.13 Sampler's tracking criterion missed through the slower reservoir
+---------------------------------------------------------------------
+
+``make crossings`` on fa496e2 missed two working criteria of the block
+benches. The op-amp's unity frequency with the driver's load read 11.1 MHz
+at tt and 14.0 MHz at ss_bcs, above the 13.9 MHz that its tt*1.5 limit
+allowed: the block bench's load holds Riso, and the larger Riso isolates
+Cres from the op-amp's output, as the phase margin at gain 2 showed
+(section 1.11). The limits were derived again from the new tt figure, as the
+configuration's rule asks when a block changes.
+
+The sampler block bench steps amp by 1.6 V through the reservoir and reads
+the time for held to come within 0.1 mV of 2.0 V. It read 1526 ns at tt and
+1861.5 ns at ff_wcs, against its working criterion of 1250 ns, half the
+2.5 us track window, which held at 388 ns to 583 ns with the 2 kohm Riso.
+The time is about 9.7 of the reservoir's time constant Riso (Cres + Cs),
+which is 156 ns at tt and 191 ns at ff_wcs. The same time constant sets the
+bandwidth of the held noise, so the two pull against each other: 1250 ns at
+ff_wcs needs about 4 kohm, where the held noise at fast and gain 8 reads
+about 229 uVrms against 212 (section 1.11). Cres alone is no lever, since
+only the product Riso (Cres + Cs) enters both. Meeting both needs a lower
+white noise density at held, from a smaller string or more gm1, each with
+the costs given in section 1.11. The criterion stays as it is and the miss
+is listed in signoff/pending. The driver's own settling rows hold: the step
+at res reaches 0.1 % of 1.6 V within 1.37 us at worst over the crossings
+(ff_wcs), and res comes within 0.2 mV after a sample kick within 1.55 us at
+worst over the corners (slow).
+
 2 Benches
 =========
 

@@ -14,7 +14,7 @@ A PMOS-input folded-cascode stage and a class-A common-source stage with Miller 
        enable           │              │
                    ┌────▼─────┐   ┌────▼─────┐ amp    ┌───────────┐  res  ┌──────────┐
  vin ─[1 kohm]────►│+ stage1  │   │ stage2   ├───┬───►│ reservoir ├──────►│ sampler  ├──► held
-                   │  folded  ├──►│ CS, Cc,  │   │    │ 2 k, 20 p │       │ TG, 4 pF │
+                   │  folded  ├──►│ CS, Cc,  │   │    │6.5 k, 20 p│       │ TG, 4 pF │
               ┌───►│- cascode │out1 Rz      │   │    └───────────┘       └────▲─────┘
               │    └──────────┘   └──────────┘   │                             │
               │ inn  ┌──────────────────────┐    │                           sample
@@ -42,44 +42,48 @@ With enable low, bias_ref pulls every bias line to the rail that turns its devic
 
 ## 2 Results
 
-The table gives each row's figure at each corner from the `signoff run` of `signoff/turvel.toml` on this revision. Every bench simulates the drawn cells (the op-amp core, bias_ref, feedback, reservoir and sampler), each extracted with its wiring capacitance by `signoff`. The corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives).
+The table gives each row's figure at each corner from the `signoff run` of `signoff/turvel.toml` on revision @REV@, the run of `.ci/run` below. Every bench simulates the drawn cells (the op-amp core, bias_ref, feedback, reservoir and sampler), each extracted with its wiring capacitance by `signoff`. The corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives).
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| gain error, gain 2 (driver) | ≤ 0.5 % | 0.024 % | 0.013 % | 0.036 % | extracted |
-| gain error, gain 8 (driver) | ≤ 0.5 % | 0.117 % | 0.102 % | 0.138 % | extracted |
-| phase margin, gain 2 (loop) | ≥ 55 deg | 75.6 deg | 77.9 deg | 72.1 deg | extracted |
-| phase margin, gain 8 (loop) | ≥ 55 deg | 80.3 deg | 80.9 deg | 79.0 deg | extracted |
-| settling of a 1.6 V step to 0.1 % (step) | ≤ 2 us | 0.79 us | 1.07 us | 0.62 us | extracted |
-| THD, gain 8, 1.6 Vpp (thd) | ≤ -66 dBc | -89.2 dBc | -87.4 dBc | -84.0 dBc | extracted |
+| gain error, gain 2 (driver) | ≤ 0.5 % | 0.026 % | 0.015 % | 0.037 % | extracted |
+| gain error, gain 8 (driver) | ≤ 0.5 % | 0.118 % | 0.104 % | 0.139 % | extracted |
+| phase margin, gain 2 (loop) | ≥ 55 deg | 81.0 deg | 83.4 deg | 77.5 deg | extracted |
+| phase margin, gain 8 (loop) | ≥ 55 deg | 85.9 deg | 86.7 deg | 84.8 deg | extracted |
+| settling of a 1.6 V step to 0.1 % (step) | ≤ 2 us | 1.12 us | 1.37 us | 0.91 us | extracted |
+| THD, gain 8, 1.6 Vpp (thd) | ≤ -66 dBc | -89.1 dBc | -87.2 dBc | -84.0 dBc | extracted |
 | input noise, 1 Hz to 10 kHz (noise) | ≤ 25 uVrms | 9.3 uVrms at 27 C, 10.6 uVrms at 85 C | | | extracted, .noise estimate |
-| input offset sigma, 30 samples (offset) | ≤ 2 mV | 0.78 mV | | | extracted, mismatch |
+| noise held at the sampling capacitor, 1 Hz to 1 GHz, gain 2 and gain 8, with the SNR of the range's full-scale sine (held_noise, own row) | ≤ 212 uVrms | 65.3, 176.8 uVrms (76.3, 70.1 dB) | 54.9, 149.1 uVrms (77.8, 71.6 dB) | 75.2, 203.2 uVrms (75.0, 68.9 dB) | extracted, .noise estimate |
+| noise held at the sampling capacitor at 85 C, gain 2 and gain 8 (held_noise, own row) | ≤ 212 uVrms | 72.6, 197.8 uVrms (75.3, 69.1 dB) | | | extracted, .noise estimate |
+| input-referred noise in 10 kHz with the band above fs/2 folded in, gain 2 and gain 8 (held_noise, own row) | ≤ 25 uVrms | 16.7, 12.8 uVrms | 14.2, 10.9 uVrms | 19.0, 14.4 uVrms | extracted, .noise estimate |
+| the same folded noise at 85 C, gain 2 and gain 8 (held_noise, own row) | ≤ 25 uVrms | 18.7, 14.4 uVrms | | | extracted, .noise estimate |
+| input offset sigma, 30 samples (offset) | ≤ 2 mV | 0.84 mV | | | extracted, mismatch |
 | start-up after 2.7 V, 10 us and 1 ms ramps (startup) | ≤ 20 us | 0 us | 0 us | 0 us | extracted |
 | supply current (supply) | ≤ 360 uA | 291 uA | | | extracted |
-| SFDR, gain 2, 1.2 Vpp (sfdr, stretch) | ≥ 76 dB | 89.2 dB | 88.8 dB | 84.0 dB | extracted |
+| SFDR, gain 2, 1.2 Vpp (sfdr, stretch) | ≥ 76 dB | 89.2 dB | 88.5 dB | 83.9 dB | extracted |
 | PSRR at 1 kHz, gain 8 (psrr, stretch) | ≥ 60 dB | 83.6 dB | 83.0 dB | 80.4 dB | extracted |
 | droop of a held sample as res falls 1.6 V (hold, own row) | ≤ 2 mV | 0.58 mV | 0.53 mV | 0.64 mV | extracted |
 | reference line regulation, -40 C and 85 C (bias, own row) | ≤ 10 %/V | 5.9 %/V | 5.9 %/V | 5.8 %/V | extracted |
 | range switch resistance, -40 C and 85 C (switch, own row) | ≤ 2000 ohm | 747 ohm | 1551 ohm | 573 ohm | extracted |
-| model against transistor THD, held samples (model) | ≤ 3 dB | 0.35 dB | 0.64 dB | 0.06 dB | model and extracted |
+| model against transistor THD, held samples (model) | ≤ 3 dB | @AGR@ | model and extracted |
 | open-loop gain fitted for the model, with bias_ref (model, own row) | ≥ 80 dB | 112.0 dB | 113.0 dB | 106.6 dB | extracted |
-| dc gain error over mismatch, worst of 30 samples, gain 2 and gain 8 (dcgain, own row) | ≤ 0.5 % | 0.070 %, 0.284 % | | | extracted, mismatch |
-| dc gain error over mismatch, mean plus 3 sigma of magnitudes, gain 2 and gain 8 (dcgain, own row) | ≤ 0.5 % | 0.078 %, 0.315 % | | | extracted, mismatch |
-| signed dc gain error over mismatch, mean ± 3 sigma, gain 8 (dcgain, own row) | ±0.5 % | -0.322 % to +0.050 % | | | extracted, mismatch |
-| supply current in power-down (powerdown, own row) | ≤ 1 uA | 0.97 nA | 0.79 nA | 0.91 nA | extracted |
-| wake to res within 1.6 mV, gain 8, worst of 0.4 V and 2.0 V, long and 200 ns power-down (wake, own row) | ≤ 10 us | 1.14 us | 1.47 us | 0.94 us | extracted |
+| dc gain error over mismatch, worst of 30 samples, gain 2 and gain 8 (dcgain, own row) | ≤ 0.5 % | 0.071 %, 0.286 % | | | extracted, mismatch |
+| dc gain error over mismatch, mean plus 3 sigma of magnitudes, gain 2 and gain 8 (dcgain, own row) | ≤ 0.5 % | 0.068 %, 0.296 % | | | extracted, mismatch |
+| signed dc gain error over mismatch, mean ± 3 sigma, gain 8 (dcgain, own row) | ±0.5 % | -0.301 % to +0.076 % | | | extracted, mismatch |
+| supply current in power-down (powerdown, own row) | ≤ 1 uA | 0.97 nA | 0.08 pA | 0.91 nA | extracted |
+| wake to res within 1.6 mV, gain 8, worst of 0.4 V and 2.0 V, long and 200 ns power-down (wake, own row) | ≤ 10 us | 1.63 us | 2.05 us | 1.32 us | extracted |
 | res at the end of the wake run from its target, worst case (wake, own row) | ≤ 10 mV | 1.85 mV | 1.37 mV | 2.32 mV | extracted |
 | kicks of the core over a 10 us and a 200 us enable ramp up and down (enable_ramp, own row) | exactly 1 | 1 | 1 | 1 | extracted |
-| wake from sleep crossing half the supply on an enable ramp (enable_ramp, own row) | ≤ 10 us | 1.07 us | 1.41 us | 0.87 us | extracted |
+| wake from sleep crossing half the supply on an enable ramp (enable_ramp, own row) | ≤ 10 us | 1.15 us | 1.26 us | 1.06 us | extracted |
 | res at the end of the on phase from its target (enable_ramp, own row) | ≤ 10 mV | 1.85 mV | 1.37 mV | 2.32 mV | extracted |
 | enable hysteresis, VT+ minus VT-, least of the two ramps (enable_ramp, own row) | ≥ 0.2 V | 0.59 V | 0.55 V | 0.63 V | extracted |
 | enable VT+ as a fraction of vdd, highest (enable_ramp, own row) | ≤ 0.7 | 0.61 | 0.64 | 0.61 | extracted |
 | enable VT- as a fraction of vdd, lowest (enable_ramp, own row) | ≥ 0.3 | 0.38 | 0.36 | 0.38 | extracted |
 | kicks of the core over the 200 us ramps with 0.18 Vpp ripple at 1 MHz and 100 kHz (enable_ramp, own row) | exactly 1 | 1 | 1 | 1 | extracted |
-| lowest core current between the trips as a fraction of its on value, every ramp (enable_ramp, own row) | ≥ 0.9 | 0.9996 | 0.9996 | 0.9998 | extracted |
+| lowest core current between the trips as a fraction of its on value, every ramp (enable_ramp, own row) | ≥ 0.9 | 0.9997 | 0.9996 | 0.9998 | extracted |
 | largest distance of sleep and awake from their rails between the trips, every ramp (enable_ramp, own row) | ≤ 0.3 V | 0.03 mV | 0.02 mV | 0.13 mV | extracted |
-| range change to res within 1.6 mV, worse direction (range, own row) | ≤ 2 us | 0.63 us | 0.77 us | 0.52 us | extracted |
-| overload recovery to res within 1.6 mV, worse rail (overload, own row) | ≤ 2 us | 1.11 us | 1.10 us | 1.00 us | extracted |
+| range change to res within 1.6 mV, worse direction (range, own row) | ≤ 2 us | 0.96 us | 1.16 us | 0.78 us | extracted |
+| overload recovery to res within 1.6 mV, worse rail (overload, own row) | ≤ 2 us | 1.60 us | 1.69 us | 1.40 us | extracted |
 | distance of amp from its rail at the end of the overload (overload, own row) | ≤ 0.3 V | 23 mV | 16 mV | 27 mV | extracted |
 
 Each drawn cell is judged on its own by its configuration in `signoff/`, which runs the kit's KLayout DRC deck, LVS against its schematic, extraction, the kit rules that the project's own script measures (the worst distance from N+ outside a well to a substrate tie, LU.b, at most 20 um, and no wide-line spacing fault on Metal1 to Metal5 and TopMetal2) and one row on the cell alone at every corner. Every configuration gave SIGNOFF PASS with the figures below.
@@ -88,13 +92,13 @@ Each drawn cell is judged on its own by its configuration in `signoff/`, which r
 |---|---|---|---|---|---|---|---|---|
 | opamp | 65.40 x 315.70 um | 20,647 um² | 569 fF | 34 devices, 10 ports | 16.7 um | open-loop gain at 1 Hz with the driver's load | ≥ 80 dB | 112.0, 113.0, 106.6 dB |
 | bias_ref | 57.56 x 91.30 um | 5,255 um² | 353 fF | 51 devices, 8 ports | 14.6 um | line regulation, worst of -40 C and 85 C | ≤ 10 %/V | 5.9, 5.9, 5.8 %/V |
-| feedback | 89.46 x 131.48 um | 11,762 um² | 634 fF, 162 resistors | 25 devices, 6 ports | 3.0 um | gain-8 ratio error, extracted with wire resistance | ≤ 0.05 % | 0.00015, 0.00014, 0.00008 % |
-| reservoir | 134.29 x 120.66 um | 16,203 um² | 87 fF | 5 devices, 3 ports | no N+ | res within 0.2 mV after a sample kick | ≤ 2.5 us | 0.53, 0.62, 0.45 us |
+| feedback | 89.46 x 131.48 um | 11,762 um² | 621 fF, 648 resistors | 25 devices, 6 ports | 3.0 um | gain-8 ratio error, extracted with wire resistance | ≤ 0.05 % | 0.00015, 0.00014, 0.00008 % |
+| reservoir | 133.98 x 120.66 um | 16,166 um² | 78 fF | 5 devices, 3 ports | no N+ | res within 0.2 mV after a sample kick | ≤ 2.5 us | 1.31, 1.55, 1.08 us |
 | sampler | 54.83 x 81.03 um | 4,443 um² | 50 fF | 11 devices, 5 ports | 6.1 um | droop of a held 2.0 V as res falls to 0.4 V | ≤ 2 mV | 0.58, 0.53, 0.64 mV |
 
-The delivered cells (all but the sampler) add up to 53,867 um². Only feedback and the macro are extracted with wire resistance, because their rows are dc ratios that series resistance would move. Every other configuration, and every transient bench, extracts capacitance alone.
+The delivered cells (all but the sampler) add up to 53,830 um². The wiring column counts the capacitors, and for feedback the resistors, of the netlist that each configuration extracts, in the same run. Only feedback and the macro are extracted with wire resistance, because their rows are dc ratios that series resistance would move. Every other configuration, and every transient bench, extracts capacitance alone.
 
-The turvel macro joins the four delivered cells into one hard block of 252.00 x 336.00 um (84,672 um²), with its pins at the edge and its LEF abstract. It is judged by `signoff/macro.toml`, whose cells are turvel and the sampler (the gain deck loads res with it), by DRC, LVS of the whole macro against `circuit/turvel.spice` and its children (115 devices, 7 ports), extraction with wire resistance (1,975 fF and 2,067 resistors of wiring), the LEF check, the kit rules and one row on the macro alone. Its `signoff run` gave SIGNOFF PASS with the figures below, from the extracted layout.
+The turvel macro joins the four delivered cells into one hard block of 252.00 x 336.00 um (84,672 um²), with its pins at the edge and its LEF abstract. It is judged by `signoff/macro.toml`, whose cells are turvel and the sampler (the gain deck loads res with it), by DRC, LVS of the whole macro against `circuit/turvel.spice` and its children (115 devices, 7 ports), extraction with wire resistance (2,118 fF and 10,774 resistors of wiring), the LEF check, the kit rules and one row on the macro alone. Its `signoff run` gave SIGNOFF PASS with the figures below, from the extracted layout.
 
 | row on the macro | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -119,7 +123,7 @@ The model rows come from the model bench, which fits the Verilog-A macromodel `m
 
 The model agrees with the transistors on the held samples, whose distortion the sampler sets. It does not reproduce the distortion of res, which is 13.9 dB to 15.0 dB lower in the model and mostly in quadrature in the transistors, so it comes from memory that the model leaves out (design notes, section 4.5). The model saves less CPU time than its size suggests, because bias_ref, feedback and the sampler stay transistors in both runs.
 
-The string current through the 10 ohm source of vref accounts for about 0.11 % of the gain-8 error, by calculation. The noise figure is a `.noise` estimate with the sampler held in track, because ngspice has no periodic noise analysis. A start-up time of 0 us means that the core current is within 2 % of its static value by the time the supply passes 2.7 V. The offset sigma of 300 mismatch samples of the extracted driver with every cell drawn is 0.86 mV (`signoff sim signoff/turvel.toml offset --samples 300`), and the 30 samples of the row read 0.78 mV. The mismatch rows run at tt alone. The nominal dc gain error is 0.016 % at gain 2 and 0.111 % at gain 8 at tt (`signoff sim` of the dcgain bench without mismatch), and the signed error's mean ± three sigma over the string's mismatch spans -0.089 % to +0.049 % at gain 2 and -0.322 % to +0.050 % at gain 8 (datasheet, section 4.7). The enable input's thresholds are read where sleep crosses half the supply, and the hysteresis on the 10 us ramp is larger (0.74 V to 0.83 V) than on the 200 us ramp, because the trigger's own delay adds to it. The power-down, wake, enable, range-change and overload figures are described in the datasheet, section 4.6. One THD run at tt takes 3 min 44 s with the extraction of the five cells (`signoff sim`, 222 s of CPU time). `.ci/run` on a clean clone with an empty HOME took 17 min 56 s of wall time on 8 cores, within the 30-minute aim, with 161 unit tests passed and SIGNOFF PASS from all seven configurations, the macro's among them. The supply, temperature and process crossings that the corners do not reach are recorded in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside CI).
+The string current through the 10 ohm source of vref accounts for about 0.11 % of the gain-8 error, by calculation. The noise figure is a `.noise` estimate with the sampler held in track, because ngspice has no periodic noise analysis. A start-up time of 0 us means that the core current is within 2 % of its static value by the time the supply passes 2.7 V. The offset sigma of 300 mismatch samples of the extracted driver with every cell drawn is 0.86 mV (`signoff sim signoff/turvel.toml offset --samples 300` on 55e44b2), and the 30 samples of the row read 0.84 mV. The mismatch rows run at tt alone. The nominal dc gain error is 0.016 % at gain 2 and 0.111 % at gain 8 at tt (`signoff sim --samples 0` of the dcgain bench, on fa496e2), and the signed error's mean ± three sigma over the string's mismatch spans -0.081 % to +0.063 % at gain 2 and -0.301 % to +0.076 % at gain 8 (datasheet, section 4.7). The enable input's thresholds are read where sleep crosses half the supply, and the hysteresis on the 10 us ramp is larger (0.74 V to 0.83 V) than on the 200 us ramp, because the trigger's own delay adds to it. The power-down, wake, enable, range-change and overload figures are described in the datasheet, section 4.6. One THD run at tt took 3 min 44 s with the extraction of the five cells (`signoff sim` on 228a1bd, 222 s of CPU time). `.ci/run` on a clean clone with an empty HOME took 17 min 56 s of wall time on 8 cores, within the 30-minute aim, with 161 unit tests passed and SIGNOFF PASS from all seven configurations, the macro's among them. The supply, temperature and process crossings that the corners do not reach are recorded in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside CI).
 
 The spectrum of the held samples at gain 8 and the loop gain in both ranges are shown below, both from `signoff sim` at tt (`make plots`). The datasheet has the step at res and the noise density as well. The drawn core follows, made by `layout/plot.py`: the Miller capacitor at the top, stage 2 below it, then the PMOS mirror and cascodes, the NMOS cascodes and sinks, the common-centroid input pair and its tail at the bottom.
 
@@ -129,7 +133,7 @@ The spectrum of the held samples at gain 8 and the loop gain in both ranges are 
 
 <img src="doc/opamp_layout.png" alt="Drawn op-amp core" height="600">
 
-The four leaf cells follow at one scale, bias_ref, feedback, the reservoir and the sampler from left to right. bias_ref has its resistor bars at the bottom, then the core NMOS row, the PMOS rows and the enable trigger at the top. The string's 18 bars stand in one row, with the mid links below and Clead and the range switches above. The reservoir is a 2 x 2 MIM array with Riso at its left, and the sampler's switch rows sit below its hold capacitor.
+The four leaf cells follow at one scale, bias_ref, feedback, the reservoir and the sampler from left to right. bias_ref has its resistor bars at the bottom, then the core NMOS row, the PMOS rows and the enable trigger at the top. The string's 18 bars stand in one row, with the mid links below and Clead and the range switches above. The reservoir is a 2 x 2 MIM array with Riso (6.5 kohm) at its left, and the sampler's switch rows sit below its hold capacitor.
 
 ![Drawn leaf cells](doc/leaves_layout.png)
 
@@ -149,7 +153,7 @@ A user of Turvel gets the views below. The schematic and the model's source are 
 | extracted netlist, with wire resistance | `build/signoff/macro/netlists/turvel.spice`, written by `signoff run signoff/macro.toml` |
 | Verilog-A model of the op-amp core | `model/opamp.va`, compiled to `build/model/opamp.osdi` |
 
-The macro's pins sit on Metal2 and Metal3 at its edge, on the routing pitch, and its supply pins are the rings (datasheet, section 5.3). `make access` places the macro in an empty die and lets OpenROAD's detailed router reach each signal pin from a die pin, outside CI. It found an access point on every pin and routed the five nets with no violation.
+The macro's pins sit on Metal2 and Metal3 at its edge, on the routing pitch, and its supply pins are the rings (datasheet, section 5.3). `make access` places the macro in an empty die and lets OpenROAD's detailed router reach each signal pin from a die pin, outside CI. Its run on 181d299 found an access point on every pin and routed the five nets with no violation.
 
 The project needs these tools on the machine:
 - `signoff`, the sign-off command, which judges the benches against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off.
