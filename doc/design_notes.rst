@@ -762,7 +762,7 @@ at the 5 ns falling input edge. The fast corner still ran, and the same deck
 with the old string ran at every corner. The input edges of the slew deck now
 take 20 ns, which is still far shorter than the slew of about 0.3 us. The
 fitted slew rates at fast stayed within 0.1 % (7.77 V/us and 17.98 V/us), and
-model_agreement reads 0.20 dB, 0.54 dB and 0.04 dB at tt, slow and fast in the last CI run.
+model_agreement reads 0.20 dB, 0.54 dB and 0.04 dB at tt, slow and fast in the CI run of 18c27f0.
 
 4.7 Transfer sweep began at an unsettled operating point
 --------------------------------------------------------

@@ -250,7 +250,8 @@ The work beyond the specification (gain accuracy over mismatch, power-down,
 range change and overload, and the drawn driver) was read against the current
 circuits and benches before it was built. R25 is the project's own entry,
 found while the mismatch rows were written. Figures come from the ``signoff
-run`` of ``signoff/turvel.toml`` on this revision, with every cell extracted.
+run`` of ``signoff/turvel.toml`` on 58dbaca, when these entries were written,
+with every cell extracted.
 
 .. list-table::
    :header-rows: 1
@@ -422,7 +423,7 @@ ripple added (R32). The plan for what the converter holds, for what a chip
 meets and for a second gain bit was then read against the current circuits,
 benches and layout scripts. Findings that a later part of the plan covers are
 marked open, with that part named. Figures come from the ``signoff run`` of
-``signoff/turvel.toml`` on this revision, with every cell extracted.
+``signoff/turvel.toml`` on @REV@, with every cell extracted.
 
 .. list-table::
    :header-rows: 1
@@ -436,8 +437,9 @@ marked open, with that part named. Figures come from the ``signoff run`` of
    * - R31
      - The noise row integrates res to 10 kHz, but the 4 pF capacitor holds
        every band that reaches it, and sampling folds it all below 50 kHz.
-       At tt and gain 8 the held node carried 228 uVrms (253 uVrms at 85 C),
-       twice the quantisation noise of a 12-bit converter over 1.5 V.
+       On 866e3c9, at tt and gain 8, the held node carried 228 uVrms
+       (253 uVrms at 85 C), twice the quantisation noise of a 12-bit
+       converter over 1.5 V.
      - high
      - Riso raised from 2 kohm to 6.5 kohm, so that the reservoir's corner
        (1.0 MHz) lies below the gain-8 loop's crossover and sets the noise

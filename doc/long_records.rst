@@ -182,7 +182,7 @@ extraction. It gave the figures below.
 
 Its held-sample THD at gain 8 was within 0.2 dB of the model bench's
 128-sample records of its revision at tt and fast. The held-sample THD of
-this revision is 0.8 dB to 2.0 dB lower at gain 8.
+the sign-off run of baef33a was 0.8 dB to 2.0 dB lower at gain 8.
 
 1.3 First run
 -------------

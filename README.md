@@ -123,7 +123,9 @@ The model rows come from the model bench, which fits the Verilog-A macromodel `m
 
 The model agrees with the transistors on the held samples, whose distortion the sampler sets. It does not reproduce the distortion of res, which is 13.9 dB to 15.0 dB lower in the model and mostly in quadrature in the transistors, so it comes from memory that the model leaves out (design notes, section 4.5). The model saves less CPU time than its size suggests, because bias_ref, feedback and the sampler stay transistors in both runs.
 
-The string current through the 10 ohm source of vref accounts for about 0.11 % of the gain-8 error, by calculation. The noise figure is a `.noise` estimate with the sampler held in track, because ngspice has no periodic noise analysis. A start-up time of 0 us means that the core current is within 2 % of its static value by the time the supply passes 2.7 V. The offset sigma of 300 mismatch samples of the extracted driver with every cell drawn is 0.86 mV (`signoff sim signoff/turvel.toml offset --samples 300` on 55e44b2), and the 30 samples of the row read 0.84 mV. The mismatch rows run at tt alone. The nominal dc gain error is 0.016 % at gain 2 and 0.111 % at gain 8 at tt (`signoff sim --samples 0` of the dcgain bench, on fa496e2), and the signed error's mean ± three sigma over the string's mismatch spans -0.081 % to +0.063 % at gain 2 and -0.301 % to +0.076 % at gain 8 (datasheet, section 4.7). The enable input's thresholds are read where sleep crosses half the supply, and the hysteresis on the 10 us ramp is larger (0.74 V to 0.83 V) than on the 200 us ramp, because the trigger's own delay adds to it. The power-down, wake, enable, range-change and overload figures are described in the datasheet, section 4.6. One THD run at tt took 3 min 44 s with the extraction of the five cells (`signoff sim` on 228a1bd, 222 s of CPU time). `.ci/run` on a clean clone with an empty HOME took 17 min 56 s of wall time on 8 cores, within the 30-minute aim, with 161 unit tests passed and SIGNOFF PASS from all seven configurations, the macro's among them. The supply, temperature and process crossings that the corners do not reach are recorded in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside CI).
+The held noise is what the ADC's 4 pF capacitor holds of every band, all of which sampling at 100 kS/s folds into the first Nyquist zone. At gain 8 and tt the driver holds 176.8 uVrms, 1.7 times the 106 uVrms quantisation noise of a 12-bit converter over 0.45 V to 1.95 V, so the converter would see an SNR of @SNRQ@ for the 1.6 Vpp sine, against 74.0 dB from its quantisation alone (`make thd` figures, from the same run; datasheet, section 4.8). The folded figure is the input-referred noise that falls in a 10 kHz band once the noise above fs/2 is folded in.
+
+The string current through the 10 ohm source of vref accounts for about 0.11 % of the gain-8 error, by calculation. The noise figure is a `.noise` estimate with the sampler held in track, because ngspice has no periodic noise analysis. A start-up time of 0 us means that the core current is within 2 % of its static value by the time the supply passes 2.7 V. The offset sigma of 300 mismatch samples of the extracted driver with every cell drawn is 0.86 mV (`signoff sim signoff/turvel.toml offset --samples 300` on 55e44b2), and the 30 samples of the row read 0.84 mV. The mismatch rows run at tt alone. The nominal dc gain error is 0.016 % at gain 2 and 0.111 % at gain 8 at tt (`signoff sim --samples 0` of the dcgain bench, on fa496e2), and the signed error's mean ± three sigma over the string's mismatch spans -0.081 % to +0.063 % at gain 2 and -0.301 % to +0.076 % at gain 8 (datasheet, section 4.7). The enable input's thresholds are read where sleep crosses half the supply, and the hysteresis on the 10 us ramp is larger (0.74 V to 0.83 V) than on the 200 us ramp, because the trigger's own delay adds to it. The power-down, wake, enable, range-change and overload figures are described in the datasheet, section 4.6. One THD run at tt took 3 min 44 s with the extraction of the five cells (`signoff sim` on 228a1bd, 222 s of CPU time). `.ci/run` on a clean clone with an empty HOME took 17 min 56 s of wall time on 8 cores, within the 30-minute aim, with 161 unit tests passed and SIGNOFF PASS from all seven configurations, the macro's among them. The supply, temperature and process crossings that the corners do not reach are recorded in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside CI, on @XREV@), where one working criterion of the sampler block bench is missed and listed in `signoff/pending`.
 
 The spectrum of the held samples at gain 8 and the loop gain in both ranges are shown below, both from `signoff sim` at tt (`make plots`). The datasheet has the step at res and the noise density as well. The drawn core follows, made by `layout/plot.py`: the Miller capacitor at the top, stage 2 below it, then the PMOS mirror and cascodes, the NMOS cascodes and sinks, the common-centroid input pair and its tail at the bottom.
 
@@ -195,4 +197,4 @@ The repository is laid out as follows.
 
 ## 5 Status
 
-Every part of the specification is built. Every cell is drawn, every bench simulates the extracted cells, and each cell is judged alone by its own configuration. The Verilog-A model is fitted and compared at every corner. Beyond the specification the driver has a power-down mode with its wake-up, an enable input with one threshold and hysteresis that trips once on a rippled edge, range change while running and overload recovery, each held by a project row at every corner, and its gain error is held over the string's mismatch. The noise that the converter's capacitor holds, and the noise that sampling folds into a 10 kHz band, are held by project rows in both ranges. The delivered cells are joined into the turvel macro, with its pins at the edge and its LEF abstract, and the macro is judged by its own configuration. The datasheet is [doc/datasheet.rst](doc/datasheet.rst). Anything that is not met is listed in `signoff/pending`, which CI prints. It holds two 'tool:' rows, because the kit's DRC deck that `signoff` runs checks LU.b and the spacing beside wide lines more loosely than their rules, and `layout/rules.py` stands in for both in every drawn cell's configuration.
+Every part of the specification is built. Every cell is drawn, every bench simulates the extracted cells, and each cell is judged alone by its own configuration. The Verilog-A model is fitted and compared at every corner. Beyond the specification the driver has a power-down mode with its wake-up, an enable input with one threshold and hysteresis that trips once on a rippled edge, range change while running and overload recovery, each held by a project row at every corner, and its gain error is held over the string's mismatch. The noise that the converter's capacitor holds, and the noise that sampling folds into a 10 kHz band, are held by project rows in both ranges. The delivered cells are joined into the turvel macro, with its pins at the edge and its LEF abstract, and the macro is judged by its own configuration. The datasheet is [doc/datasheet.rst](doc/datasheet.rst). Anything that is not met is listed in `signoff/pending`, which CI prints. It holds two 'tool:' rows, because the kit's DRC deck that `signoff` runs checks LU.b and the spacing beside wide lines more loosely than their rules, and `layout/rules.py` stands in for both in every drawn cell's configuration. It also holds one unmet working criterion of the crossings: the sampler block bench's tracking time, which the slower reservoir now misses, because the reservoir's time constant sets both that time and the held noise (design notes, section 1.13).
