@@ -1627,19 +1627,25 @@ corners do not reach. Five crossings are run outside CI by ``make
 crossings``, which is ``signoff run bench/crossings/crossings.toml``: ss at
 2.7 V and 85 C, ff at 2.7 V and 85 C, ff at 3.6 V and -40 C, ss with bcs
 passives and ff with wcs passives. At each of them the block benches of
-bias_ref, the op-amp, feedback and the sampler and the loop, step, power-down
-and wake decks run with every cell extracted, except that the op-amp block
-bench places both stages from their schematics so that its device probes
-reach them. Each bench's working criteria are rows of that configuration with
-absolute limits. The last run, on this revision, gave SIGNOFF PASS: every
-judged figure met its limit and no run failed. The lowest phase margin was
-72.3 deg (ss with bcs passives, gain 2), the longest settling 0.94 us (ff with
-wcs passives), the largest power-down current 1.04 nA (ff at 3.6 V and
--40 C) and the longest wake 1.27 us (ss at 2.7 V and 85 C). The gain-2
-feedback response at 20 MHz reached +0.43 dB at ff with wcs passives and
--0.40 dB at ss with bcs passives, against ±0.5 dB, once the lead capacitor
-was set for the drawn string (design notes, section 1.10). The full tables
-are in ``doc/crossings.rst``.
+bias_ref, the op-amp, feedback and the sampler and the loop, step,
+power-down, wake, held_noise and enable_ramp decks run with every cell
+extracted, except that the op-amp block bench places both stages from their
+schematics so that its device probes reach them. Each bench's working
+criteria are rows of that configuration with absolute limits. The last run,
+on cecbdcc, gave SIGNOFF OPEN: every judged figure met its limit and no run
+failed, except the sampler block bench's tracking time, which missed its
+working criterion of 1250 ns at every crossing but ss with bcs passives
+(1526 ns at tt, 1861.5 ns at ff with wcs passives) and is listed in
+``signoff/pending`` (design notes, section 1.13). The lowest phase margin was
+77.7 deg (ss with bcs passives, gain 2), the longest settling 1.37 us (ff
+with wcs passives), the largest power-down current 2.0 nA (ff with wcs
+passives), the longest wake 1.84 us (ff with wcs passives) and the largest
+held noise 203.7 uVrms (ss at 2.7 V and 85 C, gain 8). Every enable ramp,
+plain and rippled, started the core exactly once. The gain-2 feedback
+response at 20 MHz reached +0.43 dB at ff with wcs passives and -0.40 dB at
+ss with bcs passives, against ±0.5 dB, once the lead capacitor was set for
+the drawn string (design notes, section 1.10). The full tables are in
+``doc/crossings.rst``.
 
 Two cases were found at the crossings and mended before that run. At ff,
 3.6 V and -40 C the reference's start-up kick stayed on once the core ran, so
@@ -1741,7 +1747,7 @@ threshold, and both devices were widened by half. The two gates add about
 15 fF to 22 fF at inn.
 
 The block bench of the string and reservoir gives the figures below at tt,
-from the tt corner of the last ``make crossings`` run, with both cells
+from the tt corner of the ``make crossings`` run on cecbdcc, with both cells
 extracted.
 
 .. list-table::
@@ -1773,10 +1779,10 @@ extracted.
      - +1.94
      - dB
    * - Reservoir time constant
-     - 48.6
+     - 156
      - ns
    * - Reservoir settling to 0.1 % after a 1.6 V step at amp
-     - 336
+     - 1070
      - ns
 
 The lead capacitor follows the MIM corners while the gate load at inn does
@@ -1936,8 +1942,9 @@ commit d81dbf0, schematic, corners of section 4.1).
      - -40
      - ps
 
-On the extracted sampler at tt, from the last ``make crossings`` run, the same
-bench reads 601 ohm, 479 ns, pedestals of +0.062 mV, +0.093 mV and +0.011 mV
+On the extracted sampler at tt, from the ``make crossings`` run on cecbdcc,
+the same bench reads 601 ohm, 1526 ns (through the 6.5 kohm reservoir, design
+notes, section 1.13), pedestals of +0.062 mV, +0.093 mV and +0.011 mV
 at 0.4 V, 1.2 V and 2.0 V, a droop of 0.58 mV (design notes, section 3.5) and
 a gate skew of -20 ps.
 
