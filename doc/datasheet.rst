@@ -27,14 +27,19 @@ line off while res rests at vref.
 
 The driver has the following features:
 
-- gain of 2 or 8 with a gain error of at most 0.15 %, and at most 0.33 %
+- gain of 2 or 8 with a gain error of at most 0.14 %, and at most 0.31 %
   (mean plus three sigma) over the string's mismatch
-- power-down to about 1 nA, with res held at vref, and wake-up in 1.5 us
+- power-down to about 1 nA, with res held at vref, and wake-up in 2.1 us
+  or less
 - range change and overload recovery within one 2.5 us track window
 - THD of -83 dBc or better for 1.6 Vpp held samples at gain 8
-- settling of a 1.6 V step to 0.1 % in 1.1 us or less
-- 10.7 uVrms input noise from 1 Hz to 10 kHz at 85 C
-- 287 uA supply current at 3.3 V
+- settling of a 1.6 V step to 0.1 % in 1.4 us or less
+- 10.6 uVrms input noise from 1 Hz to 10 kHz at 85 C, and at most
+  203 uVrms of noise held at the sampling capacitor over every band
+  (an SNR of 68.9 dB or better for 1.6 Vpp at gain 8)
+- an enable input that starts the core exactly once on a slow or rippled
+  edge
+- 291 uA supply current at 3.3 V
 - op-amp core of 20,647 um² in its drawn layout
 - hard macro of 252.00 um x 336.00 um (84,672 um²) with its LEF abstract
 
@@ -49,7 +54,7 @@ The block diagram below shows the cells of the driver and the sampling load.
            enable           │              │
                        ┌────▼─────┐   ┌────▼─────┐ amp    ┌───────────┐  res  ┌──────────┐
      vin ─[1 kohm]────►│+ stage1  │   │ stage2   ├───┬───►│ reservoir ├──────►│ sampler  ├──► held
-                       │  folded  ├──►│ CS, Cc,  │   │    │ 2 k, 20 p │       │ TG, 4 pF │
+                       │  folded  ├──►│ CS, Cc,  │   │    │6.5 k, 20 p│       │ TG, 4 pF │
                   ┌───►│- cascode │out1 Rz      │   │    └───────────┘       └────▲─────┘
                   │    └──────────┘   └──────────┘   │                             │
                   │ inn  ┌──────────────────────┐    │                           sample
@@ -240,7 +245,7 @@ ranges that the corners do not reach are summarized in section 8.
 ----------
 
 The table below gives the driver's figures from the ``signoff run`` of
-``signoff/turvel.toml`` on @REV@, every bench at each corner. Typ is the tt corner.
+``signoff/turvel.toml`` on db2cb7e, every bench at each corner. Typ is the tt corner.
 Min and max are the extremes over the three corners and over the conditions
 that a row names, with the corner in parentheses. Every bench simulates the
 drawn cells, extracted with their wiring capacitance (section 5). The source column names the part
@@ -589,7 +594,7 @@ the driver's benches and carries the long records of section 4.5. The model
 bench fits it to the extracted core with its real bias at each corner and
 compares the two on the THD record. The table below gives the fitted figures
 and the comparison from the model bench in the ``signoff run
-signoff/turvel.toml`` on @REV@, with every cell extracted. The source of
+signoff/turvel.toml`` on db2cb7e, with every cell extracted. The source of
 the fitted figures is the extracted core, and the THD pairs name the model
 first.
 
@@ -618,14 +623,14 @@ first.
      - 17.0
      - MHz
    * - Slew rate, rising
-     - 5.3
+     - 5.8
      - 3.5
-     - 7.8
+     - 9.7
      - V/us
    * - Slew rate, falling
-     - 12.2
-     - 7.9
-     - 18.2
+     - 12.0
+     - 7.8
+     - 17.9
      - V/us
    * - Output swing, open loop
      - 0.009 to 3.28
@@ -643,8 +648,8 @@ first.
      - -0.045, 0.115
      - 1/V, 1/V²
    * - Output resistance at 100 kHz
-     - 845
-     - 935
+     - 844
+     - 926
      - 786
      - ohm
    * - Largest static transfer departure, 0.4 V to 2.0 V, input-referred
@@ -653,34 +658,37 @@ first.
      - 0.09
      - uV
    * - THD of the held samples, model and transistors
-     - -88.8, -89.2
-     - -86.8, -87.4
+     - -88.7, -89.1
+     - -86.6, -87.2
      - -83.9, -84.0
      - dBc
    * - Model against transistor THD (limit ≤ 3 dB)
-     - 0.35
-     - 0.64
-     - 0.06
+     - 0.39
+     - 0.59
+     - 0.05
      - dB
    * - THD of res at the sampling instants, model and transistors
-     - -119.1, -104.1
-     - -119.4, -105.5
-     - -116.9, -102.1
+     - -116.3, -105.0
+     - -118.1, -106.5
+     - -115.3, -102.7
      - dBc
    * - CPU time of the record, model and transistors
-     - 113, 235
-     - 149, 255
-     - 119, 223
+     - 225, 391
+     - 314, 528
+     - 244, 448
      - s
 
 The model meets the specification's 3 dB agreement on the held samples at
 every corner. Their distortion is set by the sampler, which stays
-transistors in both runs. The distortion of res is 13.9 dB to 15.0 dB lower in
+transistors in both runs. The distortion of res is 11.2 dB to 12.6 dB lower in
 the model. Its harmonics are mostly in quadrature in the transistors, so they
 come from memory (most likely the level-dependent recovery from the sampling
 capacitor's kick), which the model does not have. The fitted open-loop gain is
-held to 80 dB by a project row of its own. The model saves a factor of about
-2 in CPU time, because bias_ref, feedback and the sampler stay transistors.
+held to 80 dB by a project row of its own, read from the model_fit bench,
+which runs the same characterisation of the transistors without the records.
+The model saves a factor of 1.7
+to 1.8 in CPU time, because bias_ref, feedback and the sampler stay
+transistors.
 The CPU times were taken while the rest of the sign-off run shared the
 machine's cores. An unloaded run on the earlier revision, whose leaves were
 schematics (c710c59), gave 39 s and 108 s at tt.
@@ -769,7 +777,7 @@ range drives amp to a rail, and the driver recovers within one track window
 once the input returns.
 
 The table below gives the figures at each corner from the ``signoff run`` of
-``signoff/turvel.toml`` on @REV@ (powerdown, wake, enable_ramp, range and overload
+``signoff/turvel.toml`` on db2cb7e (powerdown, wake, enable_ramp, range and overload
 benches), with every cell extracted. Every time is to res within 1.6 mV
 (0.1 % of 1.6 V) of its final value.
 
@@ -1005,7 +1013,7 @@ from saturation.
 The gain is set by the ratio of the string units, whose own mismatch is the
 largest part of the gain error's spread. The table below gives the dc gain
 error of 30 mismatch samples at tt from the ``signoff run`` of
-``signoff/turvel.toml`` on @REV@, beside the nominal figure from ``signoff sim``
+``signoff/turvel.toml`` on db2cb7e, beside the nominal figure from ``signoff sim``
 of the dcgain bench without mismatch (``--samples 0``) on fa496e2, both with every cell extracted. Every sample draws
 the mismatch of the MOS devices, the rppd units and the MIM capacitors. The
 signed error is negative, because the string current through the 10 ohm
@@ -1061,7 +1069,7 @@ the input, which spreads the noise above fs/2 evenly over the first zone and
 keeps the fifth of it that falls in a 10 kHz band. Each figure is a
 ``.noise`` estimate of the continuous-time driver, because ngspice has no
 periodic noise analysis, from the ``signoff run`` of ``signoff/turvel.toml``
-on @REV@ with every cell extracted.
+on db2cb7e with every cell extracted.
 
 .. list-table::
    :header-rows: 1
@@ -1114,10 +1122,15 @@ The rows ``held_noise`` and ``folded_noise`` hold these figures at every
 corner, and ``held_noise_hot`` and ``folded_noise_hot`` at tt and 85 C. The
 limit of the held noise is twice the quantisation noise of a 12-bit
 converter over 0.45 V to 1.95 V (106 uVrms). At gain 8 and tt the driver
-holds 1.7 times that quantisation noise, so the converter would see an SNR of
-68.8 dB (11.1 bits) for the 1.6 Vpp sine, and 68.2 dB (11.0 bits) for a sine
-over its whole 1.5 V span, where the converter alone would give 74.0 dB. At
-fast these are 67.9 dB and 67.3 dB. The folded noise is below the 25 uVrms of
+holds 1.7 times that quantisation noise. By calculation, the converter would
+see an SNR of 68.8 dB (11.1 bits) for the 1.6 Vpp sine, and 68.2 dB
+(11.0 bits) for a sine over its whole 1.5 V span, where the converter alone
+would give 74.0 dB; at fast these are 67.9 dB and 67.3 dB. The converter
+step of ``make thd`` (``python3 -m turvel.converter``), run on the THD
+records and held noise of the same run (gain 8, distortion included), prints a
+SINAD of 70.0 dB (11.3 bits) with the held noise and 68.7 dB (11.1 bits) with
+the quantisation noise as well at tt, 71.5 dB and 69.7 dB (11.3 bits) at slow
+and 68.8 dB and 67.7 dB (11.0 bits) at fast. The folded noise is below the 25 uVrms of
 the specification's noise row in both ranges, although it is 1.4 to 1.8 times
 the row's own 1 Hz to 10 kHz figure.
 
@@ -1131,7 +1144,8 @@ it. ``make held_shares CORNER=fast`` prints each device group's share over
 the whole band and above fs/2.
 
 The ``thd`` bench's SINAD and ENOB come from a noiseless transient record
-and are distortion alone (83.9 dB and 13.7 bits at fast). ``make thd`` adds
+and are distortion alone (84.0 dB and 13.7 bits at fast, 89.1 dB and 14.5 bits
+at tt). ``make thd`` adds
 the held noise of the same corner and prints the SINAD and ENOB that the
 converter would see, with and without its own quantisation noise.
 
@@ -1148,7 +1162,7 @@ rules that the project measures itself (LU.b and the wide-line spacing) and
 one row on the cell alone. The table below gives the area and the extracted
 wiring of each cell (the capacitors, and for feedback the resistors, of the
 netlist that its configuration extracts), from the ``signoff run`` of each
-configuration on @REV@.
+configuration on db2cb7e.
 
 .. list-table::
    :header-rows: 1
@@ -1414,7 +1428,8 @@ check.
 =====================
 
 The plots below are made by ``doc/plots.py`` (``make plots``) from ``signoff
-sim`` runs at tt with every cell extracted. The step and noise plots come from
+sim`` runs at tt with every cell extracted, on the cells and decks of
+db2cb7e. The step and noise plots come from
 copies of the run decks that also write the waveform and the density, and
 each copy must print the figures of its run.
 

@@ -559,6 +559,26 @@ string, Riso and the reference resistor were missing from every earlier
 table of shares. At 1 kHz the string adds about 11 nV/rtHz to an input
 density of 88 nV/rtHz, so the earlier flicker shares hardly change.
 
+2.14 CI beyond its 30-minute aim
+--------------------------------
+
+``.ci/run`` on a clean clone of db2cb7e took 37 min 45 s on 8 cores, against
+the aim of 30 minutes: 1,496 s for the rows of ``signoff/turvel.toml`` and
+644 s for its three planted faults. The fault bias_leg_narrow is judged by
+the fitted open-loop gain, which the model bench printed only after both of
+its THD records, so the fault ran the whole model bench again at every
+corner. The bench now also runs as ``model_fit`` (``model.py --fit``), which
+characterises the transistors and prints the same fitted figures without the
+records, and the row model_open_loop_gain reads it: at fast it reads
+106.6 dB, and 61.7 dB with the fault planted (``signoff sim`` of model_fit on
+a patched copy). The three records of the same sine in the driver, thd and
+sfdr benches stay separate, because the specification's locked rows name
+each bench. The wall time of each run also moved from run to run: the same
+rows took 1,176 s and the faults 553 s in a ``make test`` of 35fd25f on the
+same machine, and one ``signoff sim`` of the THD bench at tt took 273 s on
+db2cb7e against 298 s on 866e3c9, so the circuit changes did not slow the
+records.
+
 3 Layout
 ========
 

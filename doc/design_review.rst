@@ -423,7 +423,7 @@ ripple added (R32). The plan for what the converter holds, for what a chip
 meets and for a second gain bit was then read against the current circuits,
 benches and layout scripts. Findings that a later part of the plan covers are
 marked open, with that part named. Figures come from the ``signoff run`` of
-``signoff/turvel.toml`` on @REV@, with every cell extracted.
+``signoff/turvel.toml`` on db2cb7e, with every cell extracted.
 
 .. list-table::
    :header-rows: 1

@@ -174,10 +174,49 @@ def record_figures(folder):
 
 # ---- bench -------------------------------------------------------------------
 
+def fit_figures(figures):
+    """The figures of the transistors' characterisation alone."""
+    transfer, response = figures["transfer"], figures["response"]
+    return {
+        "a0_db":              20 * math.log10(response.gain),
+        "pole_hz":            response.pole_hz,
+        "gbw_mhz":            response.gbw_hz / 1e6,
+        "unity_mhz":          response.unity_hz / 1e6,
+        "slew_rise_v_per_us": figures["rising"] / 1e6,
+        "slew_fall_v_per_us": figures["falling"] / 1e6,
+        "swing_low_v":        transfer.low_v,
+        "swing_high_v":       transfer.high_v,
+        "offset_uv":          transfer.offset_v * 1e6,
+        "fit_a0_db":          20 * math.log10(transfer.gain),
+        "quadratic_per_v":    transfer.quadratic_per_v,
+        "cubic_per_v2":       transfer.cubic_per_v2,
+        "fit_error_uv":       transfer.fit_error_v * 1e6,
+        "rout_ohm":           figures["impedance"],
+    }
+
+
+def fit_only(folder, header, netlist):
+    """Characterise the transistors and print their figures, with no record.
+
+    The open-loop gain row reads this, so that a fault in the op-amp's bias
+    is judged without the two THD records of the comparison.
+    """
+    transistors = folder / "transistor"
+    prepare(transistors, header, netlist, spiceinit())
+    figures = characterise(transistors)
+    for name, value in fit_figures(figures).items():
+        print(f"{name} = {value:.6g}")
+
+
 def main():
     folder = environment("SIGNOFF_DIR")
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST").read_text()
+    if sys.argv[1:] == ["--fit"]:
+        fit_only(folder, header, netlist)
+        return
+    if sys.argv[1:]:
+        raise BenchError(f"unknown arguments {' '.join(sys.argv[1:])}; the only option is --fit")
     if not OSDI.is_file():
         raise BenchError(f"{OSDI.relative_to(ROOT)} is missing; build it with make model")
 
@@ -215,22 +254,8 @@ def main():
     transistor_held, transistor_res = record_figures(transistors)
     model_held, model_res = record_figures(macro)
 
-    transfer, response = figures["transfer"], figures["response"]
-    results = {
-        "a0_db":                  20 * math.log10(response.gain),
-        "pole_hz":                response.pole_hz,
-        "gbw_mhz":                response.gbw_hz / 1e6,
-        "unity_mhz":              response.unity_hz / 1e6,
-        "slew_rise_v_per_us":     figures["rising"] / 1e6,
-        "slew_fall_v_per_us":     figures["falling"] / 1e6,
-        "swing_low_v":            transfer.low_v,
-        "swing_high_v":           transfer.high_v,
-        "offset_uv":              transfer.offset_v * 1e6,
-        "fit_a0_db":              20 * math.log10(transfer.gain),
-        "quadratic_per_v":        transfer.quadratic_per_v,
-        "cubic_per_v2":           transfer.cubic_per_v2,
-        "fit_error_uv":           transfer.fit_error_v * 1e6,
-        "rout_ohm":               parameters.rout,
+    results = fit_figures(figures)
+    results.update({
         "model_gbw_mhz":          fitted["response"].gbw_hz / 1e6,
         "model_slew_rise_v_per_us": fitted["rising"] / 1e6,
         "model_slew_fall_v_per_us": fitted["falling"] / 1e6,
@@ -244,7 +269,7 @@ def main():
         "model_cpu_s":            model_cpu,
         "transistor_cpu_s":       transistor_cpu,
         "cpu_ratio":              transistor_cpu / model_cpu,
-    }
+    })
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
 

@@ -42,7 +42,7 @@ With enable low, bias_ref pulls every bias line to the rail that turns its devic
 
 ## 2 Results
 
-The table gives each row's figure at each corner from the `signoff run` of `signoff/turvel.toml` on revision @REV@, the run of `.ci/run` below. Every bench simulates the drawn cells (the op-amp core, bias_ref, feedback, reservoir and sampler), each extracted with its wiring capacitance by `signoff`. The corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives).
+The table gives each row's figure at each corner from the `signoff run` of `signoff/turvel.toml` on revision db2cb7e, from a `.ci/run` on a clean clone (the model_fit row from the later run below). Every bench simulates the drawn cells (the op-amp core, bias_ref, feedback, reservoir and sampler), each extracted with its wiring capacitance by `signoff`. The corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives).
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -65,8 +65,8 @@ The table gives each row's figure at each corner from the `signoff run` of `sign
 | droop of a held sample as res falls 1.6 V (hold, own row) | ≤ 2 mV | 0.58 mV | 0.53 mV | 0.64 mV | extracted |
 | reference line regulation, -40 C and 85 C (bias, own row) | ≤ 10 %/V | 5.9 %/V | 5.9 %/V | 5.8 %/V | extracted |
 | range switch resistance, -40 C and 85 C (switch, own row) | ≤ 2000 ohm | 747 ohm | 1551 ohm | 573 ohm | extracted |
-| model against transistor THD, held samples (model) | ≤ 3 dB | @AGR@ | model and extracted |
-| open-loop gain fitted for the model, with bias_ref (model, own row) | ≥ 80 dB | 112.0 dB | 113.0 dB | 106.6 dB | extracted |
+| model against transistor THD, held samples (model) | ≤ 3 dB | 0.39 dB | 0.59 dB | 0.05 dB | model and extracted |
+| open-loop gain fitted for the model, with bias_ref (model_fit, own row) | ≥ 80 dB | 112.0 dB | 113.0 dB | 106.6 dB | extracted |
 | dc gain error over mismatch, worst of 30 samples, gain 2 and gain 8 (dcgain, own row) | ≤ 0.5 % | 0.071 %, 0.286 % | | | extracted, mismatch |
 | dc gain error over mismatch, mean plus 3 sigma of magnitudes, gain 2 and gain 8 (dcgain, own row) | ≤ 0.5 % | 0.068 %, 0.296 % | | | extracted, mismatch |
 | signed dc gain error over mismatch, mean ± 3 sigma, gain 8 (dcgain, own row) | ±0.5 % | -0.301 % to +0.076 % | | | extracted, mismatch |
@@ -114,20 +114,20 @@ The model rows come from the model bench, which fits the Verilog-A macromodel `m
 |---|---|---|---|
 | open-loop gain (dB) and dominant pole (Hz) | 112.0, 35.5 | 113.0, 26.7 | 106.6, 79.8 |
 | gain-bandwidth product at 100 kHz (MHz) | 14.1 | 11.9 | 17.0 |
-| slew rate, rising and falling (V/us) | 5.3, 12.2 | 3.5, 7.9 | 7.8, 18.2 |
+| slew rate, rising and falling (V/us) | 5.8, 12.0 | 3.5, 7.8 | 9.7, 17.9 |
 | input offset, systematic (uV) | 121 | 69 | 167 |
-| THD of the held samples, model and transistors (dBc) | -88.8, -89.2 | -86.8, -87.4 | -83.9, -84.0 |
-| THD of res at the sampling instants, model and transistors (dBc) | -119.1, -104.1 | -119.4, -105.5 | -116.9, -102.1 |
+| THD of the held samples, model and transistors (dBc) | -88.7, -89.1 | -86.6, -87.2 | -83.9, -84.0 |
+| THD of res at the sampling instants, model and transistors (dBc) | -116.3, -105.0 | -118.1, -106.5 | -115.3, -102.7 |
 | largest static transfer departure, 0.4 V to 2.0 V, input-referred (uV) | 0.04 | 0.03 | 0.09 |
-| CPU time of the record, model and transistors, with the rest of the run sharing the cores (s) | 113, 235 | 149, 255 | 119, 223 |
+| CPU time of the record, model and transistors, with the rest of the run sharing the cores (s) | 225, 391 | 314, 528 | 244, 448 |
 
-The model agrees with the transistors on the held samples, whose distortion the sampler sets. It does not reproduce the distortion of res, which is 13.9 dB to 15.0 dB lower in the model and mostly in quadrature in the transistors, so it comes from memory that the model leaves out (design notes, section 4.5). The model saves less CPU time than its size suggests, because bias_ref, feedback and the sampler stay transistors in both runs.
+The model agrees with the transistors on the held samples, whose distortion the sampler sets. It does not reproduce the distortion of res, which is 11.2 dB to 12.6 dB lower in the model and mostly in quadrature in the transistors, so it comes from memory that the model leaves out (design notes, section 4.5). The model saves less CPU time than its size suggests, because bias_ref, feedback and the sampler stay transistors in both runs.
 
-The held noise is what the ADC's 4 pF capacitor holds of every band, all of which sampling at 100 kS/s folds into the first Nyquist zone. At gain 8 and tt the driver holds 176.8 uVrms, 1.7 times the 106 uVrms quantisation noise of a 12-bit converter over 0.45 V to 1.95 V, so the converter would see an SNR of @SNRQ@ for the 1.6 Vpp sine, against 74.0 dB from its quantisation alone (`make thd` figures, from the same run; datasheet, section 4.8). The folded figure is the input-referred noise that falls in a 10 kHz band once the noise above fs/2 is folded in.
+The held noise is what the ADC's 4 pF capacitor holds of every band, all of which sampling at 100 kS/s folds into the first Nyquist zone. At gain 8 and tt the driver holds 176.8 uVrms, 1.7 times the 106 uVrms quantisation noise of a 12-bit converter over 0.45 V to 1.95 V, so the converter would see a SINAD of 68.7 dB (11.1 bits) at tt and 67.7 dB (11.0 bits) at fast for the 1.6 Vpp sine, distortion included, against 74.0 dB from its quantisation alone (the converter step of `make thd`, run on the THD records and held noise of the same run; datasheet, section 4.8). The folded figure is the input-referred noise that falls in a 10 kHz band once the noise above fs/2 is folded in.
 
-The string current through the 10 ohm source of vref accounts for about 0.11 % of the gain-8 error, by calculation. The noise figure is a `.noise` estimate with the sampler held in track, because ngspice has no periodic noise analysis. A start-up time of 0 us means that the core current is within 2 % of its static value by the time the supply passes 2.7 V. The offset sigma of 300 mismatch samples of the extracted driver with every cell drawn is 0.86 mV (`signoff sim signoff/turvel.toml offset --samples 300` on 55e44b2), and the 30 samples of the row read 0.84 mV. The mismatch rows run at tt alone. The nominal dc gain error is 0.016 % at gain 2 and 0.111 % at gain 8 at tt (`signoff sim --samples 0` of the dcgain bench, on fa496e2), and the signed error's mean ± three sigma over the string's mismatch spans -0.081 % to +0.063 % at gain 2 and -0.301 % to +0.076 % at gain 8 (datasheet, section 4.7). The enable input's thresholds are read where sleep crosses half the supply, and the hysteresis on the 10 us ramp is larger (0.74 V to 0.83 V) than on the 200 us ramp, because the trigger's own delay adds to it. The power-down, wake, enable, range-change and overload figures are described in the datasheet, section 4.6. One THD run at tt took 3 min 44 s with the extraction of the five cells (`signoff sim` on 228a1bd, 222 s of CPU time). `.ci/run` on a clean clone with an empty HOME took 17 min 56 s of wall time on 8 cores, within the 30-minute aim, with 161 unit tests passed and SIGNOFF PASS from all seven configurations, the macro's among them. The supply, temperature and process crossings that the corners do not reach are recorded in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside CI, on cecbdcc), where one working criterion of the sampler block bench is missed and listed in `signoff/pending`.
+The string current through the 10 ohm source of vref accounts for about 0.11 % of the gain-8 error, by calculation. The noise figure is a `.noise` estimate with the sampler held in track, because ngspice has no periodic noise analysis. A start-up time of 0 us means that the core current is within 2 % of its static value by the time the supply passes 2.7 V. The offset sigma of 300 mismatch samples of the extracted driver with every cell drawn is 0.86 mV (`signoff sim signoff/turvel.toml offset --samples 300` on 55e44b2), and the 30 samples of the row read 0.84 mV. The mismatch rows run at tt alone. The nominal dc gain error is 0.016 % at gain 2 and 0.111 % at gain 8 at tt (`signoff sim --samples 0` of the dcgain bench, on fa496e2), and the signed error's mean ± three sigma over the string's mismatch spans -0.081 % to +0.063 % at gain 2 and -0.301 % to +0.076 % at gain 8 (datasheet, section 4.7). The enable input's thresholds are read where sleep crosses half the supply, and the hysteresis on the 10 us ramp is larger (0.74 V to 0.83 V) than on the 200 us ramp, because the trigger's own delay adds to it. The power-down, wake, enable, range-change and overload figures are described in the datasheet, section 4.6. One THD run at tt took 3 min 44 s with the extraction of the five cells (`signoff sim` on 228a1bd, 222 s of CPU time). @CI@ The supply, temperature and process crossings that the corners do not reach are recorded in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside CI, on cecbdcc), where one working criterion of the sampler block bench is missed and listed in `signoff/pending`.
 
-The spectrum of the held samples at gain 8 and the loop gain in both ranges are shown below, both from `signoff sim` at tt (`make plots`). The datasheet has the step at res and the noise density as well. The drawn core follows, made by `layout/plot.py`: the Miller capacitor at the top, stage 2 below it, then the PMOS mirror and cascodes, the NMOS cascodes and sinks, the common-centroid input pair and its tail at the bottom.
+The spectrum of the held samples at gain 8 and the loop gain in both ranges are shown below, both from `signoff sim` at tt (`make plots` on the cells and decks of db2cb7e). The datasheet has the step at res and the noise density as well. The drawn core follows, made by `layout/plot.py`: the Miller capacitor at the top, stage 2 below it, then the PMOS mirror and cascodes, the NMOS cascodes and sinks, the common-centroid input pair and its tail at the bottom.
 
 ![Spectrum of the held samples at gain 8](doc/thd_spectrum.png)
 
