@@ -9,8 +9,9 @@
 * ----------------------------------------------------------------------------
 
 * Riso sets the noise bandwidth that the sampling capacitor holds. Its corner
-* with Cres and Cs, 1.0 MHz, lies below the gain-8 loop's crossover, while the
-* kick still recovers well inside the 2.5 us track window.
+* with Cres and Cs, 1.0 MHz, lies below the gain-8 loop's crossover, while
+* res still recovers from the sample kick within 1.55 us at slow, inside the
+* 2.5 us track window.
 xriso  amp  res  vss  rppd  w=1.23u  l=30.7u   ; 6.5 kohm, 0.2 mA/um at the 0.25 mA step peak
 
 * ----------------------------------------------------------------------------

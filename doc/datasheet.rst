@@ -1066,7 +1066,11 @@ to 1 GHz (N1G). The held noise is N1G. The SNR is that of the range's
 full-scale sine (1.6 Vpp at gain 8, 1.2 Vpp at gain 2) against it. The folded
 noise is sqrt(N10k² + (N1G² - N50k²) x 2 x 10 kHz / 100 kHz) / G, referred to
 the input, which spreads the noise above fs/2 evenly over the first zone and
-keeps the fifth of it that falls in a 10 kHz band. Each figure is a
+keeps the fifth of it that falls in a 10 kHz band, where G is the gain from
+vin to held at 1 kHz that the same run measures. The rows
+``held_noise_gain`` and ``held_noise_gain_hot`` hold that gain within 1 % of
+the range's gain (-0.01 % to -0.12 % in every run), so that a driver that has
+lost its gain cannot pass on the small noise of a dead output. Each figure is a
 ``.noise`` estimate of the continuous-time driver, because ngspice has no
 periodic noise analysis, from the ``signoff run`` of ``signoff/turvel.toml``
 on db2cb7e with every cell extracted.

@@ -579,6 +579,19 @@ same machine, and one ``signoff sim`` of the THD bench at tt took 273 s on
 db2cb7e against 298 s on 866e3c9, so the circuit changes did not slow the
 records.
 
+2.15 Held-noise rows blind to a dead driver
+-------------------------------------------
+
+The held_noise and folded_noise rows are upper limits, and a driver whose
+op-amp has stopped holds little noise at held, so both rows would have
+passed on a dead output, and the folded figure was referred to the input by
+the nominal gain rather than the one the run had. The bench now runs an ac
+point at 1 kHz before the noise, refers the folded figure to the input by
+that measured gain, and prints its error against the range's gain, which the
+rows held_noise_gain and held_noise_gain_hot hold within 1 %. ``signoff sim``
+of the bench at every corner read -0.01 % to -0.12 %, and the folded figures
+moved by about 0.1 %.
+
 3 Layout
 ========
 

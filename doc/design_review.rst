@@ -446,7 +446,8 @@ marked open, with that part named. Figures come from the ``signoff run`` of
        bandwidth (design notes, section 1.11).
      - Rows ``held_noise``, ``held_noise_hot``, ``folded_noise`` and
        ``folded_noise_hot`` of the held_noise bench, gains 2 and 8, every
-       corner and tt at 85 C.
+       corner and tt at 85 C, with ``held_noise_gain`` and
+       ``held_noise_gain_hot`` holding the same runs' gain within 1 %.
    * - R32
      - Sleep was the Schmitt trigger's own output and crept to within about
        0.1 V of half the supply before the trip, so the NMOS pulls conducted

@@ -57,6 +57,7 @@ The table gives each row's figure at each corner from the `signoff run` of `sign
 | noise held at the sampling capacitor at 85 C, gain 2 and gain 8 (held_noise, own row) | ≤ 212 uVrms | 72.6, 197.8 uVrms (75.3, 69.1 dB) | | | extracted, .noise estimate |
 | input-referred noise in 10 kHz with the band above fs/2 folded in, gain 2 and gain 8 (held_noise, own row) | ≤ 25 uVrms | 16.7, 12.8 uVrms | 14.2, 10.9 uVrms | 19.0, 14.4 uVrms | extracted, .noise estimate |
 | the same folded noise at 85 C, gain 2 and gain 8 (held_noise, own row) | ≤ 25 uVrms | 18.7, 14.4 uVrms | | | extracted, .noise estimate |
+| gain from vin to held at 1 kHz in the held-noise runs, gain 2 and gain 8, 27 C and 85 C (held_noise, own row) | ±1 % | -0.02 %, -0.11 % at both | -0.01 %, -0.10 % | -0.02 %, -0.12 % | extracted, ac |
 | input offset sigma, 30 samples (offset) | ≤ 2 mV | 0.84 mV | | | extracted, mismatch |
 | start-up after 2.7 V, 10 us and 1 ms ramps (startup) | ≤ 20 us | 0 us | 0 us | 0 us | extracted |
 | supply current (supply) | ≤ 360 uA | 291 uA | | | extracted |
