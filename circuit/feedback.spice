@@ -30,7 +30,7 @@ xunit1b  mid1  vref  vss  rppd  w=4u  l=61.64u  ; matched half
 * Lead capacitor
 * The bottom plate goes on amp, which the op-amp output drives at low
 * impedance. Its parasitic would load the gain-2 tap if it were on tap4.
-xlead   tap4  amp   cap_cmim  w=21.4u  l=21.4u   ; 0.69 pF, matches the drawn tap4 load so the gain-2 divider stays flat
+xlead   tap4  amp   cap_cmim  w=22.8u  l=22.8u   ; 0.78 pF, matches the drawn tap4 load so the gain-2 divider stays flat
 
 * ----------------------------------------------------------------------------
 * Range buffer

@@ -9,10 +9,10 @@
 * ----------------------------------------------------------------------------
 
 * Riso sets the noise bandwidth that the sampling capacitor holds. Its corner
-* with Cres and Cs, 1.0 MHz, lies below the gain-8 loop's crossover, while
-* res still recovers from the sample kick within 1.55 us at slow, inside the
-* 2.5 us track window.
-xriso  amp  res  vss  rppd  w=1.23u  l=30.7u   ; 6.5 kohm, 0.2 mA/um at the 0.25 mA step peak
+* with Cres and Cs, 1.6 MHz, lies near the gain-8 loop's crossover, and the
+* held sample tracks a 1.6 V step to 0.1 mV within 1.21 us at ff_wcs, under
+* half the 2.5 us track window. The quieter op-amp pays for the wider band.
+xriso  amp  res  vss  rppd  w=1.23u  l=19.8u   ; 4.2 kohm, 0.2 mA/um at the 0.25 mA step peak
 
 * ----------------------------------------------------------------------------
 * Reservoir capacitor

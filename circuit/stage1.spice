@@ -4,38 +4,47 @@
 
 .subckt stage1 vdd vss inp inn out1 vbp vbpc vbnc vbn
 
-* ---- tail, 40 uA -----------------------------------------------------------
-xmtail tail vbp vdd vdd sg13_hv_pmos w=64u l=2u as=25.6p ad=25.6p ps=128.8u pd=128.8u ; 16 bias units
+* ---- tail, 47.5 uA ---------------------------------------------------------
+xmtail tail vbp vdd vdd sg13_hv_pmos w=76u l=2u as=30.4p ad=30.4p ps=152.8u pd=152.8u ; 19 bias units
 
-* ---- input pair, four units a side -----------------------------------------
-* Each unit is its own instance so that each takes its own mismatch draw.
-xmna1 fold1 inn tail tail sg13_hv_pmos w=50u l=0.8u as=20p ad=20p ps=100.8u pd=100.8u ; 160 um2 a side
-xmna2 fold1 inn tail tail sg13_hv_pmos w=50u l=0.8u as=20p ad=20p ps=100.8u pd=100.8u ; matched unit
-xmna3 fold1 inn tail tail sg13_hv_pmos w=50u l=0.8u as=20p ad=20p ps=100.8u pd=100.8u ; matched unit
-xmna4 fold1 inn tail tail sg13_hv_pmos w=50u l=0.8u as=20p ad=20p ps=100.8u pd=100.8u ; matched unit
-xmpa1 fold2 inp tail tail sg13_hv_pmos w=50u l=0.8u as=20p ad=20p ps=100.8u pd=100.8u ; matched unit
-xmpa2 fold2 inp tail tail sg13_hv_pmos w=50u l=0.8u as=20p ad=20p ps=100.8u pd=100.8u ; matched unit
-xmpa3 fold2 inp tail tail sg13_hv_pmos w=50u l=0.8u as=20p ad=20p ps=100.8u pd=100.8u ; matched unit
-xmpa4 fold2 inp tail tail sg13_hv_pmos w=50u l=0.8u as=20p ad=20p ps=100.8u pd=100.8u ; matched unit
+* ---- input pair, six units a side -----------------------------------------
+* Each unit is its own instance so that each takes its own mismatch draw. The
+* pair is wide and short, so that it runs near weak inversion and gm1 grows
+* faster than the tail current; its gate capacitance stays near the old
+* pair's.
+xmna1 fold1 inn tail tail sg13_hv_pmos w=72u l=0.5u as=28.8p ad=28.8p ps=144.8u pd=144.8u ; 216 um2 a side, gm1 0.47 mS at fast
+xmna2 fold1 inn tail tail sg13_hv_pmos w=72u l=0.5u as=28.8p ad=28.8p ps=144.8u pd=144.8u ; matched unit
+xmna3 fold1 inn tail tail sg13_hv_pmos w=72u l=0.5u as=28.8p ad=28.8p ps=144.8u pd=144.8u ; matched unit
+xmna4 fold1 inn tail tail sg13_hv_pmos w=72u l=0.5u as=28.8p ad=28.8p ps=144.8u pd=144.8u ; matched unit
+xmna5 fold1 inn tail tail sg13_hv_pmos w=72u l=0.5u as=28.8p ad=28.8p ps=144.8u pd=144.8u ; matched unit
+xmna6 fold1 inn tail tail sg13_hv_pmos w=72u l=0.5u as=28.8p ad=28.8p ps=144.8u pd=144.8u ; matched unit
+xmpa1 fold2 inp tail tail sg13_hv_pmos w=72u l=0.5u as=28.8p ad=28.8p ps=144.8u pd=144.8u ; matched unit
+xmpa2 fold2 inp tail tail sg13_hv_pmos w=72u l=0.5u as=28.8p ad=28.8p ps=144.8u pd=144.8u ; matched unit
+xmpa3 fold2 inp tail tail sg13_hv_pmos w=72u l=0.5u as=28.8p ad=28.8p ps=144.8u pd=144.8u ; matched unit
+xmpa4 fold2 inp tail tail sg13_hv_pmos w=72u l=0.5u as=28.8p ad=28.8p ps=144.8u pd=144.8u ; matched unit
+xmpa5 fold2 inp tail tail sg13_hv_pmos w=72u l=0.5u as=28.8p ad=28.8p ps=144.8u pd=144.8u ; matched unit
+xmpa6 fold2 inp tail tail sg13_hv_pmos w=72u l=0.5u as=28.8p ad=28.8p ps=144.8u pd=144.8u ; matched unit
 
 * ---- pair dummies, one at each row end, all on the pair's well ------------
-xmpd1 tail tail tail tail sg13_hv_pmos w=50u l=0.8u as=20p ad=20p ps=100.8u pd=100.8u ; lower row end
-xmpd2 tail tail tail tail sg13_hv_pmos w=50u l=0.8u as=20p ad=20p ps=100.8u pd=100.8u ; lower row end
-xmpd3 tail tail tail tail sg13_hv_pmos w=50u l=0.8u as=20p ad=20p ps=100.8u pd=100.8u ; upper row end
-xmpd4 tail tail tail tail sg13_hv_pmos w=50u l=0.8u as=20p ad=20p ps=100.8u pd=100.8u ; upper row end
+xmpd1 tail tail tail tail sg13_hv_pmos w=72u l=0.5u as=28.8p ad=28.8p ps=144.8u pd=144.8u ; lower row end
+xmpd2 tail tail tail tail sg13_hv_pmos w=72u l=0.5u as=28.8p ad=28.8p ps=144.8u pd=144.8u ; lower row end
+xmpd3 tail tail tail tail sg13_hv_pmos w=72u l=0.5u as=28.8p ad=28.8p ps=144.8u pd=144.8u ; upper row end
+xmpd4 tail tail tail tail sg13_hv_pmos w=72u l=0.5u as=28.8p ad=28.8p ps=144.8u pd=144.8u ; upper row end
 
-* ---- sinks, 50 uA each -----------------------------------------------------
-xmsk1 fold1 vbn vss vss sg13_hv_nmos w=60u l=4u as=24p ad=24p ps=120.8u pd=120.8u ; 0.28 V overdrive keeps gm near the pair's
-xmsk2 fold2 vbn vss vss sg13_hv_nmos w=60u l=4u as=24p ad=24p ps=120.8u pd=120.8u ; 20 bias units, 240 um2 for flicker and offset
+* ---- sinks, 62.5 uA each ---------------------------------------------------
+* 1.32 times the tail, so that each still carries 1.25 times the tail at the
+* fast corner's cold end, where the tail's longer drain lifts it.
+xmsk1 fold1 vbn vss vss sg13_hv_nmos w=75u l=4u as=30p ad=30p ps=150.8u pd=150.8u ; 0.28 V overdrive, the fold stack has no room for more
+xmsk2 fold2 vbn vss vss sg13_hv_nmos w=75u l=4u as=30p ad=30p ps=150.8u pd=150.8u ; 25 bias units, 300 um2 for flicker and offset
 
-* ---- NMOS cascodes, 30 uA --------------------------------------------------
-xmnc1 mirror vbnc fold1 vss sg13_hv_nmos w=24u l=1u as=9.6p ad=9.6p ps=48.8u pd=48.8u ; 12 cascode units
-xmnc2 out1   vbnc fold2 vss sg13_hv_nmos w=24u l=1u as=9.6p ad=9.6p ps=48.8u pd=48.8u ; matched to xmnc1
+* ---- NMOS cascodes, 38.75 uA -----------------------------------------------
+xmnc1 mirror vbnc fold1 vss sg13_hv_nmos w=40u l=1u as=16p ad=16p ps=80.8u pd=80.8u ; below bias-unit density, lifts the fold nodes for the sinks at slow
+xmnc2 out1   vbnc fold2 vss sg13_hv_nmos w=40u l=1u as=16p ad=16p ps=80.8u pd=80.8u ; matched to xmnc1
 
 * ---- wide-swing PMOS cascode mirror ----------------------------------------
-xmpm1 top1   mirror vdd  vdd sg13_hv_pmos w=48u l=4u as=19.2p ad=19.2p ps=96.8u pd=96.8u ; 0.4 V overdrive, low gm for flicker
-xmpm2 top2   mirror vdd  vdd sg13_hv_pmos w=48u l=4u as=19.2p ad=19.2p ps=96.8u pd=96.8u ; matched to xmpm1
-xmpc1 mirror vbpc   top1 vdd sg13_hv_pmos w=24u l=1u as=9.6p  ad=9.6p  ps=48.8u pd=48.8u ; 12 cascode units
-xmpc2 out1   vbpc   top2 vdd sg13_hv_pmos w=24u l=1u as=9.6p  ad=9.6p  ps=48.8u pd=48.8u ; matched to xmpc1
+xmpm1 top1   mirror vdd  vdd sg13_hv_pmos w=62u l=4u as=24.8p ad=24.8p ps=124.8u pd=124.8u ; 0.4 V overdrive, low gm for flicker
+xmpm2 top2   mirror vdd  vdd sg13_hv_pmos w=62u l=4u as=24.8p ad=24.8p ps=124.8u pd=124.8u ; matched to xmpm1
+xmpc1 mirror vbpc   top1 vdd sg13_hv_pmos w=31u l=1u as=12.4p ad=12.4p ps=62.8u  pd=62.8u  ; bias-unit density
+xmpc2 out1   vbpc   top2 vdd sg13_hv_pmos w=31u l=1u as=12.4p ad=12.4p ps=62.8u  pd=62.8u  ; matched to xmpc1
 
 .ends stage1

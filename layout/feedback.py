@@ -243,11 +243,11 @@ def switches(canvas, top_y, tap1_y, tap4_y):
 # Above units 8 to 5 on the left, clear of the bars. The bottom plate
 # (Metal5) is amp, the top plate (TopMetal1) is tap4.
 
-LEAD_W = 21.4
+LEAD_W = 22.8
 LEAD_X = 10.0
 LEAD_Y = 65.2
 LEAD_TAB = 3.0       # tab height above the plate's lower edge
-TAP4_VIA_X = 34.0
+TAP4_VIA_X = 35.4
 
 
 # ----------------------------------------------------------------------------

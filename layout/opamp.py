@@ -25,20 +25,20 @@ class Group:
     units: int
 
 
-PAIR     = Group(w=50.0,  l=0.8,  fingers=2,  units=4)
-TAIL     = Group(w=64.0,  l=2.0,  fingers=4,  units=1)
-SINK     = Group(w=30.0,  l=4.0,  fingers=1,  units=2)
-NCASCODE = Group(w=12.0,  l=1.0,  fingers=1,  units=2)
-MIRROR   = Group(w=24.0,  l=4.0,  fingers=1,  units=2)
-PCASCODE = Group(w=12.0,  l=1.0,  fingers=1,  units=2)
+PAIR     = Group(w=72.0,  l=0.5,  fingers=3,  units=6)
+TAIL     = Group(w=76.0,  l=2.0,  fingers=4,  units=1)
+SINK     = Group(w=37.5,  l=4.0,  fingers=2,  units=2)
+NCASCODE = Group(w=20.0,  l=1.0,  fingers=2,  units=2)
+MIRROR   = Group(w=31.0,  l=4.0,  fingers=2,  units=2)
+PCASCODE = Group(w=15.5,  l=1.0,  fingers=1,  units=2)
 SOURCE   = Group(w=240.0, l=2.0,  fingers=8,  units=1)
 DRIVER   = Group(w=96.0,  l=1.5,  fingers=4,  units=1)
 CLAMP    = Group(w=1.0,   l=0.45, fingers=1,  units=1)
 
 RZ_W = 2.0
 RZ_L = 7.5
-CC_W = 51.6
-CC_L = 51.6
+CC_W = 62.0
+CC_L = 62.0
 
 
 # ----------------------------------------------------------------------------
@@ -61,6 +61,12 @@ TRUNK_PITCH = 1.2
 LEFT  = [["fold1"], ["inn", "mirror"], ["vbn", "vbnc", "top1", "amp"], ["vss"]]
 RIGHT = [["fold2", "sleep"], ["inp", "out1"], ["vbpc", "top2", "zero"], ["vbp"], ["vdd"]]
 PORTS = ["vdd", "vss", "inp", "inn", "amp", "vbp", "vbpc", "vbnc", "vbn", "sleep"]
+
+
+# Straps and row edges are snapped to the kit's 5 nm drawing grid, which a
+# quarter of an odd finger width or half a row misses.
+def on_grid(value, grid=0.005):
+    return round(value / grid) * grid
 
 
 # ----------------------------------------------------------------------------
@@ -124,7 +130,7 @@ class Row:
         self.body_tie = self.finger + TIE_GAP
 
     def strap_y(self, net):
-        return self.finger * (self.straps.index(net) + 0.5) / len(self.straps)
+        return on_grid(self.finger * (self.straps.index(net) + 0.5) / len(self.straps))
 
     def gate_y(self, net):
         return -(GATE_FIRST + GATE_PITCH * self.gates.index(net))
@@ -142,7 +148,7 @@ class Row:
 
         strips = [box.center().x * dbu for box in canvas.shapes(self.cell, METAL1)]
         fingers = [(box.left * dbu, box.right * dbu) for box in canvas.shapes(self.cell, POLY)]
-        left = -self.width / 2
+        left = on_grid(-self.width / 2)
 
         for index, letter in enumerate(self.pattern):
             gate, drain, source = self.roles[letter]
@@ -301,7 +307,9 @@ def draw():
     clamp.draw(router, clamp_x, row_origin + driver.finger - clamp.finger, False)
 
     # ---- Cc on top --------------------------------------------------------------
-    # The top plate (TopMetal1) is zero, the bottom plate (Metal5) is amp.
+    # The top plate (TopMetal1) is zero, the bottom plate (Metal5) is amp. The
+    # PCell's top plate stops short of the MIM edge, so the zero bar reaches
+    # 1 um over it.
     cc_y = y
     cc_x = -CC_W / 2
     canvas.place(capacitor, db.DTrans(cc_x, cc_y))
@@ -309,7 +317,7 @@ def draw():
     bottom_x, top_x = trunks["amp"], trunks["zero"]
     canvas.box(METAL5, min(bottom_x - 1.0, cc_x), tap_y - 1.0, max(bottom_x + 1.0, cc_x), tap_y + 1.0)
     canvas.via("Metal3", "Metal5", bottom_x, tap_y, columns=3, rows=3)
-    canvas.box(TOPMETAL1, min(top_x - 1.05, cc_x + CC_W), tap_y - 1.1, max(top_x + 1.05, cc_x + CC_W), tap_y + 1.1)
+    canvas.box(TOPMETAL1, min(top_x - 1.05, cc_x + CC_W - 1.0), tap_y - 1.1, max(top_x + 1.05, cc_x + CC_W), tap_y + 1.1)
     canvas.via("Metal3", "TopMetal1", top_x, tap_y, columns=3, rows=3, vt1_columns=2, vt1_rows=2)
 
     router.finish(reach={"amp": [tap_y], "zero": [tap_y]})

@@ -10,7 +10,7 @@ from canvas import METAL1, METAL3, METAL5, TOPMETAL1, Canvas, db, um
 # ----------------------------------------------------------------------------
 
 RISO_W = 1.23
-RISO_L = 30.7
+RISO_L = 19.8
 CRES_W = 57.7
 CRES_L = 57.7
 

@@ -44,12 +44,12 @@ VSS_W        = 2.0     # channel vss, which carries the core's return
 SPINE_W      = 4.0     # amp on Metal5
 SPINE_GAP    = 2.0     # last track to the spine, spine to the core
 CORE_RIGHT   = 2.0     # core edge to the inner ring
-CC_BAR       = (270.0, 310.0)   # amp bar onto the Cc bottom plate, core y
+CC_BAR       = (252.0, 300.0)   # amp bar onto the Cc bottom plate, core y
 
 # Core heights (its own y) of the links that do not follow a cell's port.
-VSS_HOPS = [96.0, 130.0, 170.0, 200.0, 240.0]
+VSS_HOPS = [96.0, 130.0, 170.0, 204.0, 240.0]
 AMP_HOPS = [218.0, 230.0]
-VDD_HOPS = [8.0, 100.0, 160.0, 222.0]
+VDD_HOPS = [8.0, 100.0, 160.0, 206.0]
 VIN_Y    = 60.0
 
 # Reservoir tie rows (its own y) that join the channel vss, clear of the

@@ -45,7 +45,7 @@ itest    0              inn    dc 0  ac 0
 xfeedback   vdd  0  amp  vref  inn  range  feedback
 xreservoir  amp  res  0  reservoir
 
-cinn     inn  0  0.4p                            ; op-amp input gate
+cinn     inn  0  0.49p                           ; op-amp input gate
 xsample  res  0  cap_cmim  w=51.6u  l=51.6u      ; 4 pF sampling capacitor
 
 * ----------------------------------------------------------------------------

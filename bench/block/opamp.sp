@@ -36,7 +36,7 @@ cdc     inn vref 1
 
 * ---- load: string, reservoir and the sampling capacitor ---------------------
 rstring amp  vref 64k
-riso    amp  res  6.5k
+riso    amp  res  4.2k
 cres    res  0    20p
 rswitch res  held 1k
 chold   held 0    4p
@@ -51,7 +51,7 @@ let tail_ua       = @n.xstage1.xmtail.nsg13_hv_pmos[ids] * 1e6
 let sink_ua       = @n.xstage1.xmsk2.nsg13_hv_nmos[ids] * 1e6
 let stage2_ua     = @n.xstage2.xmdrv.nsg13_hv_nmos[ids] * 1e6
 let sink_to_tail  = sink_ua / tail_ua
-let gm1_ms        = 4 * @n.xstage1.xmpa1.nsg13_hv_pmos[gm] * 1e3
+let gm1_ms        = 6 * @n.xstage1.xmpa1.nsg13_hv_pmos[gm] * 1e3
 let gm2_ms        = @n.xstage2.xmdrv.nsg13_hv_nmos[gm] * 1e3
 print out1_v sink_vds_v cascode_vds_v tail_vsd_v tail_ua sink_ua stage2_ua sink_to_tail gm1_ms gm2_ms
 
@@ -71,7 +71,8 @@ let pcascode2_sat_mv = @n.xstage1.xmpc2.nsg13_hv_pmos[vsat] * 1e3
 let driver_sat_mv    = @n.xstage2.xmdrv.nsg13_hv_nmos[vsat] * 1e3
 let source_sat_mv    = @n.xstage2.xmsrc.nsg13_hv_pmos[vsat] * 1e3
 print tail_sat_mv pair_inn_sat_mv pair_inp_sat_mv sink1_sat_mv sink2_sat_mv
-print ncascode1_sat_mv ncascode2_sat_mv mirror1_sat_mv mirror2_sat_mv
+let stack_margin_mv  = sink2_sat_mv + ncascode2_sat_mv
+print ncascode1_sat_mv ncascode2_sat_mv stack_margin_mv mirror1_sat_mv mirror2_sat_mv
 print pcascode1_sat_mv pcascode2_sat_mv driver_sat_mv source_sat_mv
 
 * ---- open-loop response -----------------------------------------------------
