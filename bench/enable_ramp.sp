@@ -37,6 +37,11 @@ bripple ramped 0 v = 0.09 * sin(2 * pi * {ripple} * (time - {rise}))
 xdut    vdd 0 vin vref range enable res turvel
 xadc    vddadc 0 res sample held sampler
 
+* A charge tolerance ten times below ngspice's default carries the run past
+* the wake at ff, 3.6 V and -40 C on the 200 us ramp, where the default
+* stopped with 'timestep too small' 0.37 us after the trip. Elsewhere the
+* figures move by under 0.02 us and the run takes the same time.
+.option chgtol=1e-15
 .tran 5n {stop} 0 20n
 
 .control

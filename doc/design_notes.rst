@@ -428,6 +428,189 @@ at res reaches 0.1 % of 1.6 V within 1.37 us at worst over the crossings
 (ff_wcs), and res comes within 0.2 mV after a sample kick within 1.55 us at
 worst over the corners (slow).
 
+1.14 Quieter op-amp for a faster reservoir
+------------------------------------------
+
+The 6.5 kohm Riso of section 1.11 slowed every transient behind the
+reservoir and left the sampler's tracking criterion missed (section 1.13).
+Before any change, ``make held_shares CORNER=fast`` on the schematic of
+eeca916 read 204.7 uVrms at gain 8, with the shares of its power given in
+the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Share at eeca916 (%)
+     - Share at 1d94a7a (%)
+   * - Input pair
+     - 26.7
+     - 23.9
+   * - NMOS sinks
+     - 25.8
+     - 18.7
+   * - String and range switch
+     - 25.8
+     - 36.2
+   * - PMOS mirror
+     - 9.9
+     - 7.5
+   * - bias_ref
+     - 4.9
+     - 5.0
+   * - 1 kohm source
+     - 3.7
+     - 5.2
+   * - Sampler kT/C
+     - 2.6
+     - 2.8
+   * - Riso
+     - 0.5
+     - 0.5
+
+Referred to the op-amp's input, the pair's noise power goes as 1/gm1 and
+that of each sink and of the mirror as its own gm over gm1 squared, so the
+op-amp's 62 % was taken down through gm1. The pair ran near an inversion
+coefficient of 1, where current alone buys less than its ratio of gm1, so
+it was widened with its current. The points tried are given in the table
+below, each run on the schematic (``signoff sim --schematic`` of the benches
+of eeca916 on a copy with the stage sizes changed). Stage 2 stayed at
+150 uA, the NMOS cascodes and the PMOS mirror were scaled with their
+current, and Cc with the expected gm1. Riso is 4.2 kohm at every point but
+the first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Tail, sinks (uA)
+     - Pair, a side (um)
+     - Cc (pF)
+     - Held, fast, gain 8 (uVrms)
+     - Step, slow, rise and fall (us)
+     - Phase margin, fast, gain 2 (deg)
+     - Supply, tt (uA)
+   * - eeca916, Riso 6.5 kohm
+     - 40, 50
+     - 4 x 50/0.8
+     - 4.0
+     - 204.7
+     - 1.28, 1.36
+     - 76.8
+     - 284.8
+   * - eeca916 op-amp
+     - 40, 50
+     - 4 x 50/0.8
+     - 4.0
+     - 228.0
+     - 1.28, 0.90
+     - 76.0
+     - 284.8
+   * - A
+     - 47.5, 62.5
+     - 5 x 50/0.8
+     - 4.8
+     - 216.8
+     - 1.30, 0.91
+     - 74.7
+     - 310.6
+   * - B
+     - 47.5, 62.5
+     - 6 x 50/0.8
+     - 5.1
+     - 210.6
+     - 1.30, 0.92
+     - 73.4
+     - 310.6
+   * - C
+     - 47.5, 62.5
+     - 5 x 60/0.6
+     - 5.6
+     - 205.4
+     - 1.31, 0.95
+     - 76.2
+     - 310.6
+   * - D
+     - 50, 65
+     - 6 x 50/0.8
+     - 5.2
+     - 208.9
+     - 1.30, 0.91
+     - 73.3
+     - 315.8
+   * - E
+     - 47.5, 62.5
+     - 6 x 60/0.6
+     - 6.0
+     - 199.8
+     - 1.32, 0.97
+     - 75.1
+     - 310.6
+   * - F
+     - 47.5, 62.5
+     - 5 x 80/0.5
+     - 6.2
+     - 197.2
+     - 1.32, 0.97
+     - 75.3
+     - 310.6
+   * - G
+     - 47.5, 62.5
+     - 6 x 70/0.5
+     - 6.4
+     - 195.2
+     - 1.32, 0.99
+     - 75.2
+     - 310.6
+   * - H
+     - 47.5, 62.5
+     - 6 x 70/0.5
+     - 5.8
+     - 198.2
+     - 1.29, 0.94
+     - 74.1
+     - 310.8
+
+gm1 at ff_wcs (the op-amp block bench) rose from 0.320 mS to 0.384 mS at A
+and 0.465 mS at G, so the short, wide pair gains most: at 0.5 um it runs
+close to weak inversion, and its gate capacitance is hardly larger than the
+old pair's (0.34 pF against 0.25 pF differential at 5.5 MHz, from an ac deck
+of the two stages at tt). Its area of 216 um² a side is above the old
+160 um², so offset and flicker noise do not grow. D shows that 5 uA more of
+tail buys less than the same pair made short. The larger Cc of G lowers the
+held noise further, but it narrows GBW, so H keeps G's pair with Cc sized
+from gm1 at fast: the open-loop unity frequency with the driver's load then
+reads 9.0 MHz at ff_wcs against 8.9 MHz at eeca916. The pair's units became
+72 um wide in the drawn core, because 70 um does not split into three
+fingers on the kit's 5 nm grid.
+
+The sinks were first set at 1.25 times the tail, as before. The tail's
+drain sits about 1.7 V below vdd at the fast corner, against 0.8 V for its
+bias unit, so channel-length modulation lifts it, and the ratio read only
+1.19 at ff_3v6_cold. Sinks of 25 bias units over a tail of 19 (1.32) read
+1.25 there and 1.28 to 1.34 at the other crossings. With the NMOS cascodes
+at bias-unit density the sinks stood 96 mV above Vdsat at ss_bcs. Cascodes
+of 40 um, below that density, lower their gate-source drop and lift the fold
+nodes, so the sinks keep 110 mV at ss_bcs while the cascodes keep 135 mV at
+ff_wcs, the other end of the stack. Both margins, and their sum against
+out1, are now held at 0.1 V at every crossing.
+
+The larger input capacitance moved the gain-2 divider's deviation at 20 MHz
+of the feedback block bench (its inn load raised from 0.40 pF to 0.49 pF) to
+-0.74 dB at ss_bcs on the schematic. Clead went from 0.69 pF to 0.78 pF,
+the measured rise in input capacitance, and the extracted cell then reads
+-0.41 dB at ss_bcs and +0.44 dB at ff_wcs, as centred as before.
+
+On the extracted cells of 1d94a7a (``signoff sim`` of the benches of
+``signoff/turvel.toml``), the held noise at gain 8 reads 195.6 uVrms at fast
+and 189.6 uVrms at tt, 85 C, the step settles within 1.24 us at slow, the
+phase margin at gain 2 is 77.9 deg at fast, and the supply is 317.3 uA at
+tt. Overload recovers within 1.34 us, wake takes 1.72 us, the range change
+0.77 us and the kick recovery 1.07 us, all at slow, against 1.69 us,
+2.05 us, 1.16 us and 1.55 us before. The shares at fast on the schematic of
+1d94a7a (197.0 uVrms) are in the first table: the op-amp's part fell to
+50 %, and the string is now the largest single group.
+
 2 Benches
 =========
 
@@ -718,6 +901,46 @@ at the edge on Metal4. The rings now stand side by side, vss outside and vdd
 reaches the edge on TopMetal1 tabs across the vss ring. The LEF leaves
 Metal4, Metal5 and TopMetal1 unobstructed over both rings. The macro grew from
 248.64 x 332.64 um to 252.00 x 336.00 um.
+
+3.12 Miller capacitor's top plate short of its bar
+---------------------------------------------------
+
+The redrawn core with a 62 um Cc failed LVS with zero split in two, Rz's
+head on one net and the capacitor's top plate on another. The TopMetal1 bar
+from the zero trunk ended at the MIM's edge, while the PCell's TopMetal1
+plate stops 0.13 um inside it at this size, so the two never touched. At
+51.6 um the plate had reached the edge. The bar now runs 1 um over the
+plate.
+
+3.13 Fingers off the drawing grid
+---------------------------------
+
+The first redraw failed DRC on the kit's 5 nm grid at thousands of shapes.
+A 70 um pair unit in three fingers gives 23.33 um fingers, and the straps of
+a row lie at quarters of its finger width, which misses the grid for the
+18.75 um fingers of the sinks. The pair units are 72 um, in fingers of
+24 um, and layout/opamp.py snaps each strap and row edge to the grid.
+
+3.14 Larger lead capacitor on the tap4 via stack
+-------------------------------------------------
+
+Clead's growth from 21.4 um to 22.8 um a side brought its Metal5 bottom
+plate (amp) onto the Metal5 pad of tap4's via stack beside it, and LVS found
+tap4 shorted to amp with the capacitor missing. The via stack moved 1.4 um
+to the right, and the cell grew by 1.4 um in height.
+
+3.15 Macro links fixed to the old core's heights
+------------------------------------------------
+
+layout/turvel.py joins the channel to the core at fixed heights of the
+core's own frame. With the new core (75.80 x 308.85 um against
+65.40 x 315.70 um), a vss link at 200 um put its Via3 array onto that of a
+reservoir tie, and the merged cut failed V3.a. The vdd link at 222 um lay
+above the new vdd trunk, which ends at 211 um, so it joined the ring alone
+and no check flagged it. The links now stand at 204 um and 206 um, the bar
+onto the Miller capacitor's bottom plate spans 252 um to 300 um of the
+62 um plate, and every link height was checked against the span of its
+trunk. The macro is 262.08 x 329.28 um (86,298 um²).
 
 4 Model
 =======
