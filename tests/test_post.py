@@ -2,6 +2,7 @@
 # test_post.py    Signoff post script on good and refused records
 # ----------------------------------------------------------------------------
 
+import math
 import os
 import re
 import subprocess
@@ -16,7 +17,7 @@ TONE_FIGURES = [
     "thd_dbc", "sinad_distortion_db", "sfdr_db", "enob_distortion", "hd2_dbc", "hd3_dbc",
     "hd2_inphase_v", "hd3_inphase_v", "amplitude_v",
 ]
-DRIVER_FIGURES = ["gain_error_pct", "gain", "amplitude_v", "offset_v", "thd_dbc"]
+DRIVER_FIGURES = ["gain_error_pct", "gain", "amplitude_v", "offset_v", "thd_dbc", "sfdr_db"]
 LINE = re.compile(r"^([a-z0-9_]+) = (-?\d+(\.\d*)?([eE][-+]?\d+)?)$")
 
 
@@ -58,6 +59,7 @@ def test_tone_bench_prints_its_figures(cases, bench):
     ("driver_gain2", 2, 0.1),
     ("driver_gain8", 8, 0.2),
     ("driver_doubled", 2, 100.0),
+    ("driver_spurs", 2, 0.0),
 ])
 def test_driver_bench_prints_gain_error(cases, case, gain, error_pct):
     run = run_post("driver", cases / case, gain)
@@ -67,6 +69,23 @@ def test_driver_bench_prints_gain_error(cases, case, gain, error_pct):
     assert list(printed) == DRIVER_FIGURES
     assert printed["gain_error_pct"] == pytest.approx(error_pct, abs=0.02)
     assert printed["offset_v"] == pytest.approx(1.2, abs=1e-3)
+
+
+# Levels as the cases are written. The gain-2 record's 20 uV harmonic lies
+# close to its noise, so it is held more loosely. In driver_spurs the largest
+# spur (HD2) carries only part of the distortion, so SFDR and THD must differ.
+@pytest.mark.parametrize("case, gain, thd_dbc, sfdr_db, tolerance_db", [
+    ("driver_gain8", 8, 20 * math.log10(2e-4 / 0.7984), -20 * math.log10(2e-4 / 0.7984), 0.2),
+    ("driver_gain2", 2, 20 * math.log10(2e-5 / 0.1998), -20 * math.log10(2e-5 / 0.1998), 0.5),
+    ("driver_spurs", 2, 10 * math.log10(10 ** -6.6 + 10 ** -7.2), 66.0, 0.2),
+])
+def test_driver_bench_prints_distortion(cases, case, gain, thd_dbc, sfdr_db, tolerance_db):
+    run = run_post("driver", cases / case, gain)
+
+    assert run.returncode == 0, run.stderr
+    printed = figures(run.stdout)
+    assert printed["thd_dbc"] == pytest.approx(thd_dbc, abs=tolerance_db)
+    assert printed["sfdr_db"] == pytest.approx(sfdr_db, abs=tolerance_db)
 
 
 def test_folder_falls_back_to_current(cases):

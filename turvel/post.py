@@ -24,6 +24,7 @@ def driver_figures(folder, cycles, length, gain):
         "amplitude_v":    held.amplitude_v,
         "offset_v":       held.offset_v,
         "thd_dbc":        held.thd_dbc,
+        "sfdr_db":        held.sfdr_db,
     }
 
 

@@ -20,6 +20,12 @@ SEED    = 1241
 # The third harmonic (in-phase, quadrature) lies exactly -70 dBc below FULL.
 HD3 = (-2.4e-4, 8e-5)
 
+# Gain-2 record whose largest spur (HD2) is not its whole distortion, so SFDR
+# and THD differ by a known amount
+SPURS_SOURCE_V = 0.3
+SPURS_HD2_DBC  = -66.0
+SPURS_HD3_DBC  = -72.0
+
 TONES = [
     # name        amplitude  order  level   tolerance
     ("hd2_60",    0.8,       2,     -60.0,  0.2),
@@ -68,6 +74,18 @@ def records():
     gain8 = tone(8 * 0.998 * 0.1, phase=PHASE - 0.05, harmonics={3: (-2e-4, 0.0)},
                  noise=NOISE_V, seed=3)
     doubled = tone(2 * 2 * 0.1, phase=PHASE - 0.05, noise=NOISE_V, seed=4)
+    spurs_source = tone(SPURS_SOURCE_V)
+    spurs_amplitude = 2 * SPURS_SOURCE_V
+    spurs = tone(spurs_amplitude, phase=PHASE - 0.05,
+                 harmonics={2: (spurs_amplitude * 10 ** (SPURS_HD2_DBC / 20), 0.0),
+                            3: (0.0, spurs_amplitude * 10 ** (SPURS_HD3_DBC / 20))},
+                 noise=NOISE_V, seed=5)
+    spurs_about = [
+        "# Written by make_cases.py",
+        f"Gain-2 driver record of a {SPURS_SOURCE_V} V source, no gain error, "
+        f"HD2 at {SPURS_HD2_DBC} dBc and HD3 at {SPURS_HD3_DBC} dBc, "
+        f"{NOISE_V * 1e6:.0f} uVrms of noise",
+    ]
 
     garbled = wrdata_lines(clean)
     garbled[40] = "no such vector held"
@@ -84,6 +102,9 @@ def records():
         "driver_gain8/held.txt":    wrdata_lines(gain8),
         "driver_doubled/input.txt": wrdata_lines(source),
         "driver_doubled/held.txt":  wrdata_lines(doubled),
+        "driver_spurs/input.txt":   wrdata_lines(spurs_source),
+        "driver_spurs/held.txt":    wrdata_lines(spurs),
+        "driver_spurs/about.txt":   spurs_about,
         "noncoprime/held.txt":      wrdata_lines(tone(FULL, cycles=8)),
         "offbin/held.txt":          wrdata_lines(tone(FULL, cycles=7.05)),
         "empty/held.txt":           [],
