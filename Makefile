@@ -4,7 +4,7 @@
 
 CONFIG  ?= signoff/turvel.toml
 CORNER  ?= tt
-BENCH   ?= thd
+BENCH   ?= driver
 PYTHON  ?= python3
 RUNS    ?= build/runs
 JOBS    ?= 2
@@ -19,12 +19,12 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
 # ---- main job ---------------------------------------------------------------
-# The thd record is noiseless, so the held noise of the same corner is added
-# to its SINAD and ENOB afterwards.
+# The driver's gain-8 record is noiseless, so the held noise of the same
+# corner is added to its SINAD and ENOB afterwards.
 thd: setup layout
-	signoff sim $(CONFIG) thd --corner $(CORNER) --out $(RUNS)/thd
+	signoff sim $(CONFIG) driver --corner $(CORNER) --at gain=8 --out $(RUNS)/driver
 	signoff sim $(CONFIG) held_noise --corner $(CORNER) --at gain=8 --out $(RUNS)/held_noise
-	$(PYTHON) -m turvel.converter $(RUNS)/thd/spec/thd/$(CORNER) $(RUNS)/held_noise/spec/held_noise/$(CORNER)_gain_8.0
+	$(PYTHON) -m turvel.converter $(RUNS)/driver/spec/driver/$(CORNER)_gain_8.0 $(RUNS)/held_noise/spec/held_noise/$(CORNER)_gain_8.0
 
 sim: setup layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -121,7 +121,7 @@ histogram: fits
 # ---- datasheet plots -----------------------------------------------------------
 plots: setup layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	signoff sim $(CONFIG) thd --corner tt --out build/plots_thd
+	signoff sim $(CONFIG) driver --corner tt --at gain=8 --out build/plots_driver
 	signoff sim $(CONFIG) loop --corner tt --out build/plots_loop
 	signoff sim $(CONFIG) step --corner tt --out build/plots_step
 	signoff sim $(CONFIG) noise --corner tt --out build/plots_noise

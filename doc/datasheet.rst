@@ -1147,11 +1147,11 @@ bandwidth. kT/C of the 4 pF sampling capacitor (32 uV) is a small part of
 it. ``make held_shares CORNER=fast`` prints each device group's share over
 the whole band and above fs/2.
 
-The ``thd`` bench's SINAD and ENOB come from a noiseless transient record
-and are distortion alone (84.0 dB and 13.7 bits at fast, 89.1 dB and 14.5 bits
-at tt). ``make thd`` adds
-the held noise of the same corner and prints the SINAD and ENOB that the
-converter would see, with and without its own quantisation noise.
+The SINAD and ENOB of the gain-8 sine record come from a noiseless transient
+record and are distortion alone (84.0 dB and 13.7 bits at fast, 89.1 dB and
+14.5 bits at tt). ``make thd`` adds the held noise of the same corner and
+prints the SINAD and ENOB that the converter would see, with and without its
+own quantisation noise.
 
 5 Layout
 ========
@@ -1467,10 +1467,11 @@ each copy must print the figures of its run.
 7.1 Sine records
 ----------------
 
-The driver, thd and sfdr benches record the held samples of a coherent sine.
-The input carries J = 7 cycles in M = 128 samples at fs = 100 kS/s, so the
-tone is at 5.469 kHz. The record starts after 20 clock periods, and each
-sample is read 5 us after the sampler opens. The input amplitude is 0.1 V at
+The driver bench records the held samples of a coherent sine in each range,
+and the THD and SFDR rows read its gain-8 and gain-2 records. The input
+carries J = 7 cycles in M = 128 samples at fs = 100 kS/s, so the tone is at
+5.469 kHz. The record starts after 20 clock periods, and each sample is read
+5 us after the sampler opens. The input amplitude is 0.1 V at
 gain 8 (1.6 Vpp at res) and 0.3 V at gain 2 (1.2 Vpp at res).
 
 The fundamental comes from the three-parameter least-squares sine fit at the

@@ -4,8 +4,9 @@
 # ----------------------------------------------------------------------------
 """Writes the typical performance plots of the datasheet into doc/.
 
-`make plots` first runs the thd, loop, step and noise benches at tt with
-`signoff sim ... --out build/plots_BENCH`, then this script.
+`make plots` first runs the driver bench at gain 8 and the loop, step and
+noise benches at tt with `signoff sim ... --out build/plots_BENCH`, then this
+script.
 """
 
 import os
@@ -31,7 +32,7 @@ from turvel import measure, read_record  # noqa: E402
 # ----------------------------------------------------------------------------
 
 BUILD      = ROOT / "build"
-THD_RUN    = BUILD / "plots_thd" / "spec" / "thd" / "tt"
+THD_RUN    = BUILD / "plots_driver" / "spec" / "driver" / "tt_gain_8.0"
 LOOP_RUNS  = {gain: BUILD / "plots_loop" / "spec" / "loop" / f"tt_gain_{gain}" for gain in (2, 8)}
 STEP_RUN   = BUILD / "plots_step" / "spec" / "step" / "tt"
 NOISE_RUNS = {temp: BUILD / "plots_noise" / "spec" / "noise" / f"tt_temp_{temp}" for temp in (27, 85)}

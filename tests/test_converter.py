@@ -52,15 +52,15 @@ def test_bad_amplitude_or_noise_fails(amplitude, noise):
 # ---- run folders --------------------------------------------------------------
 
 def write_runs(tmp_path, noise_line="held_uvrms = 2.0320e+02\n"):
-    thd = tmp_path / "thd"
+    record = tmp_path / "driver"
     noise = tmp_path / "noise"
-    thd.mkdir()
+    record.mkdir()
     noise.mkdir()
     theta = 2 * np.pi * CYCLES * np.arange(LENGTH) / LENGTH
     samples = 1.2 + AMPLITUDE_V * np.cos(theta) + AMPLITUDE_V * 10 ** (-80 / 20) * np.cos(3 * theta)
-    (thd / "held.txt").write_text("".join(f"{value:.12e}\n" for value in samples))
+    (record / "held.txt").write_text("".join(f"{value:.12e}\n" for value in samples))
     (noise / "run.log").write_text("Circuit: held noise\n" + noise_line + "snr_db = 6.889e+01\n")
-    return thd, noise
+    return record, noise
 
 
 def test_figures_from_run_folders(tmp_path):

@@ -13,15 +13,11 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 
-TONE_FIGURES = [
-    "thd_dbc", "sinad_distortion_db", "sfdr_db", "enob_distortion", "hd2_dbc", "hd3_dbc",
-    "hd2_inphase_v", "hd3_inphase_v", "amplitude_v",
-]
 DRIVER_FIGURES = ["gain_error_pct", "gain", "amplitude_v", "offset_v", "thd_dbc", "sfdr_db"]
 LINE = re.compile(r"^([a-z0-9_]+) = (-?\d+(\.\d*)?([eE][-+]?\d+)?)$")
 
 
-def run_post(bench, folder=None, gain=None, cwd=ROOT, options=()):
+def run_post(folder=None, gain=None, cwd=ROOT, options=()):
     env = {key: value for key, value in os.environ.items()
            if key not in ("SIGNOFF_DIR", "SIGNOFF_GAIN")}
     env["PYTHONPATH"] = str(ROOT)
@@ -30,7 +26,7 @@ def run_post(bench, folder=None, gain=None, cwd=ROOT, options=()):
     if gain is not None:
         env["SIGNOFF_GAIN"] = str(gain)
     return subprocess.run(
-        [sys.executable, "-m", "turvel.post", bench, *options],
+        [sys.executable, "-m", "turvel.post", *options],
         cwd=cwd, env=env, capture_output=True, text=True, check=False,
     )
 
@@ -44,17 +40,6 @@ def figures(stdout):
     return parsed
 
 
-@pytest.mark.parametrize("bench", ["thd", "sfdr"])
-def test_tone_bench_prints_its_figures(cases, bench):
-    run = run_post(bench, cases / "hd3_noisy")
-
-    assert run.returncode == 0, run.stderr
-    printed = figures(run.stdout)
-    assert list(printed) == TONE_FIGURES
-    assert printed["thd_dbc"] == pytest.approx(-70.0, abs=0.2)
-    assert printed["hd3_inphase_v"] < 0
-
-
 @pytest.mark.parametrize("case, gain, error_pct", [
     ("driver_gain2", 2, 0.1),
     ("driver_gain8", 8, 0.2),
@@ -62,7 +47,7 @@ def test_tone_bench_prints_its_figures(cases, bench):
     ("driver_spurs", 2, 0.0),
 ])
 def test_driver_bench_prints_gain_error(cases, case, gain, error_pct):
-    run = run_post("driver", cases / case, gain)
+    run = run_post(cases / case, gain)
 
     assert run.returncode == 0, run.stderr
     printed = figures(run.stdout)
@@ -80,7 +65,7 @@ def test_driver_bench_prints_gain_error(cases, case, gain, error_pct):
     ("driver_spurs", 2, 10 * math.log10(10 ** -6.6 + 10 ** -7.2), 66.0, 0.2),
 ])
 def test_driver_bench_prints_distortion(cases, case, gain, thd_dbc, sfdr_db, tolerance_db):
-    run = run_post("driver", cases / case, gain)
+    run = run_post(cases / case, gain)
 
     assert run.returncode == 0, run.stderr
     printed = figures(run.stdout)
@@ -89,15 +74,15 @@ def test_driver_bench_prints_distortion(cases, case, gain, thd_dbc, sfdr_db, tol
 
 
 def test_folder_falls_back_to_current(cases):
-    run = run_post("thd", cwd=cases / "hd3_clean")
+    run = run_post(gain=8, cwd=cases / "driver_gain8")
 
     assert run.returncode == 0, run.stderr
-    assert figures(run.stdout)["thd_dbc"] == pytest.approx(-70.0, abs=0.2)
+    assert figures(run.stdout)["gain_error_pct"] == pytest.approx(0.2, abs=0.02)
 
 
 @pytest.mark.parametrize("case", ["garbled", "nan", "empty", "short", "offbin"])
 def test_refused_record_exits_non_zero(cases, case):
-    run = run_post("thd", cases / case)
+    run = run_post(cases / case, 8)
 
     assert run.returncode != 0
     assert run.stdout == ""
@@ -105,14 +90,21 @@ def test_refused_record_exits_non_zero(cases, case):
 
 
 def test_cycles_option_reaches_coherence_check(cases):
-    run = run_post("sfdr", cases / "noncoprime", options=["--cycles", "8"])
+    run = run_post(cases / "noncoprime", 2, options=["--cycles", "8"])
 
     assert run.returncode != 0
     assert "share the factor 8" in run.stderr
 
 
 def test_driver_needs_a_gain(cases):
-    run = run_post("driver", cases / "driver_gain2")
+    run = run_post(cases / "driver_gain2")
 
     assert run.returncode != 0
     assert "SIGNOFF_GAIN" in run.stderr
+
+
+def test_driver_needs_its_input_record(cases):
+    run = run_post(cases / "hd3_clean", 8)
+
+    assert run.returncode != 0
+    assert "input.txt" in run.stderr

@@ -55,8 +55,8 @@ def read_figure(path, name):
     return value
 
 
-def figures(thd_folder, noise_folder, cycles=CYCLES, length=LENGTH):
-    held = measure(read_record(Path(thd_folder) / "held.txt"), cycles, length)
+def figures(record_folder, noise_folder, cycles=CYCLES, length=LENGTH):
+    held = measure(read_record(Path(record_folder) / "held.txt"), cycles, length)
     noise_vrms = read_figure(Path(noise_folder) / "run.log", "held_uvrms") * 1e-6
     driver = with_noise(held.sinad_db, held.amplitude_v, noise_vrms)
     converted = with_noise(held.sinad_db, held.amplitude_v, math.hypot(noise_vrms, quantisation_vrms()))
@@ -74,13 +74,13 @@ def figures(thd_folder, noise_folder, cycles=CYCLES, length=LENGTH):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m turvel.converter",
-        description="SINAD and ENOB of a thd run with the held noise of a held_noise run added.",
+        description="SINAD and ENOB of a gain-8 driver run with the held noise of a held_noise run added.",
     )
-    parser.add_argument("thd_folder", help="run folder of the thd bench, with held.txt")
+    parser.add_argument("record_folder", help="run folder of the driver bench at gain 8, with held.txt")
     parser.add_argument("noise_folder", help="run folder of the held_noise bench at the same corner and gain")
     args = parser.parse_args(argv)
     try:
-        values = figures(args.thd_folder, args.noise_folder)
+        values = figures(args.record_folder, args.noise_folder)
     except RecordError as error:
         print(f"converter: {error}", file=sys.stderr)
         return 1

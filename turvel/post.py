@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# post.py    Signoff post script for the held-sample benches
+# post.py    Signoff post script of the driver bench
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -28,24 +28,6 @@ def driver_figures(folder, cycles, length, gain):
     }
 
 
-# The transient record is noiseless, so its SINAD and ENOB are distortion
-# alone. turvel.converter adds the held noise.
-def tone_figures(folder, cycles, length):
-    held = measure(read_record(folder / "held.txt"), cycles, length)
-    second, third = held.harmonics[2], held.harmonics[3]
-    return {
-        "thd_dbc":             held.thd_dbc,
-        "sinad_distortion_db": held.sinad_db,
-        "sfdr_db":             held.sfdr_db,
-        "enob_distortion":     held.enob,
-        "hd2_dbc":             second.level_dbc,
-        "hd3_dbc":             third.level_dbc,
-        "hd2_inphase_v":       second.inphase_v,
-        "hd3_inphase_v":       third.inphase_v,
-        "amplitude_v":         held.amplitude_v,
-    }
-
-
 def signoff_folder(parser):
     # An empty SIGNOFF_DIR is refused rather than read as the current folder,
     # because it points to a broken signoff environment.
@@ -71,21 +53,18 @@ def signoff_gain(parser):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m turvel.post",
-        description="Print the figures of a signoff bench from its held samples.",
+        description="Print the driver bench's figures from its held and input samples.",
     )
-    parser.add_argument("bench", choices=("driver", "thd", "sfdr"))
     parser.add_argument("--cycles", type=int, default=CYCLES, help="J, cycles per record")
     parser.add_argument("--length", type=int, default=LENGTH, help="M, samples per record")
     args = parser.parse_args(argv)
 
     folder = signoff_folder(parser)
+    gain = signoff_gain(parser)
     try:
-        if args.bench == "driver":
-            figures = driver_figures(folder, args.cycles, args.length, signoff_gain(parser))
-        else:
-            figures = tone_figures(folder, args.cycles, args.length)
+        figures = driver_figures(folder, args.cycles, args.length, gain)
     except RecordError as error:
-        print(f"turvel.post {args.bench}: {error}", file=sys.stderr)
+        print(f"turvel.post: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures.items():
