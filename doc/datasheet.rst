@@ -1470,7 +1470,7 @@ each copy must print the figures of its run.
 The driver bench records the held samples of a coherent sine in each range,
 and the THD and SFDR rows read its gain-8 and gain-2 records. The input
 carries J = 7 cycles in M = 128 samples at fs = 100 kS/s, so the tone is at
-5.469 kHz. The record starts after 20 clock periods, and each sample is read
+5.469 kHz. The record starts after 5 clock periods, and each sample is read
 5 us after the sampler opens. The input amplitude is 0.1 V at
 gain 8 (1.6 Vpp at res) and 0.3 V at gain 2 (1.2 Vpp at res).
 
