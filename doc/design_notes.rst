@@ -592,6 +592,133 @@ rows held_noise_gain and held_noise_gain_hot hold within 1 %. ``signoff sim``
 of the bench at every corner read -0.01 % to -0.12 %, and the folded figures
 moved by about 0.1 %.
 
+2.16 Sine records repeated and warmed up too long
+--------------------------------------------------
+
+The driver, thd and sfdr benches ran one sine deck, so the THD and SFDR rows
+repeated the gain-8 and gain-2 records of the function rows at every corner,
+six of the eighteen sine records of a CI run. The specification's THD row now
+reads thd_dbc of the driver bench at gain 8 and its SFDR row reads sfdr_db at
+gain 2. The driver bench's post script prints SFDR as well, and the thd and
+sfdr benches have been removed. ``make thd`` and ``make plots`` run the
+driver bench at gain 8 alone.
+
+Each record also waited 20 clock periods (200 us) before its 1.28 ms of
+samples, although the driver starts from its operating point with the sampler
+tracking and settles from a full step in about 2 us. The record now starts
+after 5 periods (50 us), which also covers the 20 us that the bias may take to
+start should an operating point fall back to a transient one. The simulated
+time falls from 1.4875 ms to 1.3375 ms, and the samples are still read 5 us
+after the sampler opens.
+
+The table below compares the two warm-ups. Each was run twice with
+``signoff sim signoff/turvel.toml driver --corner tt,slow,fast -j 3``, the
+200 us records on 7c6850c and the 50 us records on 7c6850c with the deck of
+810c36e. The figures come from the extracted layout, because every bench of
+``signoff/turvel.toml`` simulates the drawn cells with their wiring
+capacitance. The two runs of each warm-up gave identical figures. The CPU
+time is the user and system time of each ngspice process, read from /proc
+every 0.2 s while it ran, because ``signoff sim`` records no times. Both runs
+are given, the first before the slash.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 6 10 10 10 10 10 10 13 13
+
+   * - Corner
+     - Gain
+     - THD, 200 us (dBc)
+     - THD, 50 us (dBc)
+     - SFDR, 200 us (dB)
+     - SFDR, 50 us (dB)
+     - Gain error, 200 us (%)
+     - Gain error, 50 us (%)
+     - CPU, 200 us (s)
+     - CPU, 50 us (s)
+   * - tt
+     - 8
+     - -89.13
+     - -89.12
+     - 93.10
+     - 93.09
+     - 0.1181
+     - 0.1181
+     - 171 / 165
+     - 142 / 144
+   * - tt
+     - 2
+     - -87.34
+     - -87.35
+     - 89.17
+     - 89.17
+     - 0.0255
+     - 0.0255
+     - 177 / 166
+     - 141 / 140
+   * - slow
+     - 8
+     - -87.20
+     - -87.22
+     - 88.35
+     - 88.37
+     - 0.1036
+     - 0.1036
+     - 211 / 190
+     - 198 / 185
+   * - slow
+     - 2
+     - -88.12
+     - -88.13
+     - 88.54
+     - 88.56
+     - 0.0146
+     - 0.0146
+     - 221 / 202
+     - 182 / 175
+   * - fast
+     - 8
+     - -83.99
+     - -83.98
+     - 86.17
+     - 86.15
+     - 0.1387
+     - 0.1387
+     - 184 / 174
+     - 172 / 164
+   * - fast
+     - 2
+     - -82.67
+     - -82.67
+     - 83.94
+     - 83.94
+     - 0.0368
+     - 0.0368
+     - 191 / 170
+     - 180 / 164
+   * - total
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - 1154 / 1066
+     - 1014 / 972
+
+THD moved by at most 0.015 dB, SFDR by at most 0.021 dB and the gain error by
+at most 0.00001 %, well inside the 0.1 dB and 0.002 % taken as unchanged.
+Other jobs shared the 8-core machine, so the CPU time of the same record
+differed by up to 12 % between its two runs. On average the six records took
+993 s with the 50 us warm-up against 1110 s, 10.5 % less, close to the
+10.1 % of simulated time saved.
+
+The model bench's records (``bench/model/record.sp``) and the long records
+(``bench/model/long.sp``) include the same deck and take the same warm-up.
+Neither has been run with it, so their figures in the datasheet (sections 4.4
+and 4.5) and in Turvel long records and linearity still stand on the 200 us
+warm-up.
+
 3 Layout
 ========
 
