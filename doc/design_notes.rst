@@ -572,10 +572,10 @@ the first.
      - 310.8
 
 gm1 at ff_wcs (the op-amp block bench) rose from 0.320 mS to 0.384 mS at A
-and 0.465 mS at G, so the short, wide pair gains most: at 0.5 um it runs
-close to weak inversion, and its gate capacitance is hardly larger than the
-old pair's (0.34 pF against 0.25 pF differential at 5.5 MHz, from an ac deck
-of the two stages at tt). Its area of 216 um² a side is above the old
+and 0.465 mS at G, so the short, wide pair gains most: at 0.5 um its gm/Id
+at tt rises from 17 to 21 per volt (extracted op-amp block bench), and its
+gate capacitance is hardly larger than the old pair's (0.34 pF against
+0.25 pF differential at 5.5 MHz, from an ac deck of the two stages at tt). Its area of 216 um² a side is above the old
 160 um², so offset and flicker noise do not grow. D shows that 5 uA more of
 tail buys less than the same pair made short. The larger Cc of G lowers the
 held noise further, but it narrows GBW, so H keeps G's pair with Cc sized

@@ -414,7 +414,7 @@ extracted cells unless a row says otherwise.
      - ``signoff/opamp.toml`` and ``bench/crossings/crossings.toml`` list
        every cell with ``build/gds/{cell}.gds`` and capacitance extraction.
 
-5 Review of what the converter and the chip see
+6 Review of what the converter and the chip see
 ================================================
 
 Two findings came from runs of the signed-off driver at 866e3c9: a ``.noise``
@@ -520,3 +520,93 @@ marked open, with that part named. Figures come from the ``signoff run`` of
      - Open, for the Turvel architecture, section 12.3: an antenna diode on each such
        pin and antenna areas on every LEF pin.
      - Not built yet.
+
+7 Review of the quieter op-amp
+==============================
+
+Two findings came from the review of eeca916: its clean-clone CI run, the
+Riso sweep of the design notes and a run of the held-noise shares at fast on
+its schematic (R41, R42). R43 to R47 came from a review of the plan's fix by
+hand calculation, against the specification, the whole plan and the current
+circuits, benches and design notes. Figures come from the
+``signoff run`` of ``signoff/turvel.toml`` in the clean-clone CI run named in
+the README, with every cell extracted, unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R41
+     - The held noise was bought with every transient margin. With Riso at
+       6.5 kohm the step at slow settled in 1.37 us, overload recovered in
+       1.69 us of 2 us, wake took 2.05 us and a sample kick 1.55 us of the
+       2.5 us track window, and the sampler's tracking criterion of 1250 ns
+       was missed at tt (1526 ns) and ff_wcs (1861.5 ns).
+     - high
+     - A quieter op-amp: the pair widened and shortened with its current
+       (six units of 72/0.5 um a side on a 47.5 uA tail), sinks of 62.5 uA,
+       Cc scaled with gm1 at fast, and Riso down to 4.2 kohm (design notes,
+       section 1.14).
+     - Rows held_noise, held_noise_hot, settling, overload_recovery, wake,
+       range_change and kick_settle of the reservoir's configuration, and
+       the sampler's tracking criterion at every crossing (``make
+       crossings``).
+   * - R42
+     - The driver, thd and sfdr benches ran the same sine deck, so six of
+       the eighteen records of a CI run repeated the function rows' records,
+       and CI took 31 min 1 s on eeca916.
+     - medium
+     - The locked THD and SFDR rows read driver.thd_dbc at gain 8 and
+       driver.sfdr_db at gain 2. The driver bench's post prints sfdr_db, and
+       the thd and sfdr benches are gone.
+     - Rows thd and sfdr, the known-answer tests of the driver post
+       (``tests/test_post.py``), and the CI time in the README.
+   * - R43
+     - Sinks at a larger overdrive leave the fold stack at fast: about
+       0.58 V of overdrive there with the NMOS cascode's 0.22 V comes to
+       0.80 V against out1 at 0.79 V.
+     - high
+     - The sinks stay at 0.28 V of overdrive (bias-unit density), the noise
+       is taken from the pair, and the NMOS cascodes run below bias-unit
+       density so that the sinks keep 0.1 V at ss_bcs.
+     - The op-amp block bench's sink, NMOS cascode and stack margins, held
+       at 100 mV or more at every crossing (``make crossings``).
+   * - R44
+     - The pair ran near an inversion coefficient of 1, so 1.5 times the
+       tail current alone buys about 1.33 times gm1.
+     - high
+     - The pair grew from 4 x 50/0.8 um to 6 x 72/0.5 um a side, which
+       raises its gm/Id at tt from 17 to 21 per volt, with Clead centred
+       again for the larger input capacitance (0.69 pF to 0.78 pF).
+     - gm1 at every crossing (op-amp block bench), the phase margin rows,
+       and the feedback block bench's gain-2 deviation at the crossings.
+   * - R45
+     - Riso of 4.4 kohm still misses the tracking criterion, which reads
+       9.75 time constants of the reservoir at ff_wcs, about 1261 ns.
+     - medium
+     - Riso is 4.2 kohm.
+     - The sampler's tracking criterion at every crossing (``make
+       crossings``).
+   * - R46
+     - Sinks equal to the tail let the side that takes the whole tail in a
+       slew lose its cascode current, because at fast the tail sits 2 % to
+       4 % above the sinks by channel-length modulation.
+     - medium
+     - The sinks carry 25 bias units against the tail's 19 (1.32), so each
+       carries at least 1.25 times the tail at every crossing.
+     - The op-amp block bench's sink-to-tail ratio, held at 1.2 or more at
+       every crossing (``make crossings``).
+   * - R47
+     - The six records saved are about 26 CPU minutes, while sections 12.3
+       and 12.4 of the Turvel architecture add about 40.
+     - medium
+     - Each sine record's warm-up is cut from 200 us to 50 us, which moved
+       no THD, SFDR or gain error at any corner (design notes, section
+       2.16), and the README's CPU table counts every bench of the CI run.
+     - The README's CPU table. The benches of sections 12.3 and 12.4 are not
+       built yet.
