@@ -19,7 +19,7 @@ The op-amp is a PMOS-input folded-cascode stage followed by a class-A
 common-source stage with Miller compensation. An rppd string from the op-amp
 output to vref sets the gain, and the range switch sits in the tap that feeds
 the inverting input, so it carries gate current alone. The output reaches res
-through a 6.5 kohm and 20 pF reservoir outside the loop, which supplies the
+through a 4.2 kohm and 20 pF reservoir outside the loop, which supplies the
 charge that the sampling capacitor takes when the ADC's switch closes. A
 beta-multiplier reference with its own start-up biases both stages. The
 enable pin powers the driver down, and the reference then turns every bias
@@ -54,7 +54,7 @@ The block diagram below shows the cells of the driver and the sampling load.
            enable           │              │
                        ┌────▼─────┐   ┌────▼─────┐ amp    ┌───────────┐  res  ┌──────────┐
      vin ─[1 kohm]────►│+ stage1  │   │ stage2   ├───┬───►│ reservoir ├──────►│ sampler  ├──► held
-                       │  folded  ├──►│ CS, Cc,  │   │    │6.5 k, 20 p│       │ TG, 4 pF │
+                       │  folded  ├──►│ CS, Cc,  │   │    │4.2 k, 20 p│       │ TG, 4 pF │
                   ┌───►│- cascode │out1 Rz      │   │    └───────────┘       └────▲─────┘
                   │    └──────────┘   └──────────┘   │                             │
                   │ inn  ┌──────────────────────┐    │                           sample
@@ -585,6 +585,85 @@ cells are judged in the same way by their own configurations (section 5).
      -
      - reported
      - fF
+
+The op-amp core contains the devices below, from ``circuit/stage1.spice``
+and ``circuit/stage2.spice``, where the reason for each size stands beside
+the device. Every MOS is sg13_hv, and a bias unit is the 2.5 uA of one
+bias_ref leg.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 22 14 32
+
+   * - Device
+     - Type
+     - Size
+     - Current
+     - Purpose
+   * - xmtail
+     - PMOS
+     - 76 um / 2 um
+     - 47.5 uA
+     - tail, 19 bias units
+   * - xmna1 to xmna6, xmpa1 to xmpa6
+     - PMOS
+     - 6 x 72 um / 0.5 um a side
+     - 23.75 uA a side
+     - input pair, wide and short for gm1, in two common-centroid rows
+   * - xmpd1 to xmpd4
+     - PMOS
+     - 72 um / 0.5 um
+     -
+     - pair dummies at the row ends, on tail
+   * - xmsk1, xmsk2
+     - NMOS
+     - 75 um / 4 um
+     - 62.5 uA
+     - sinks, 25 bias units, 1.32 times the tail, 0.28 V of overdrive
+   * - xmnc1, xmnc2
+     - NMOS
+     - 40 um / 1 um
+     - 38.75 uA
+     - NMOS cascodes, below bias-unit density for the sinks' room at slow
+   * - xmpm1, xmpm2
+     - PMOS
+     - 62 um / 4 um
+     - 38.75 uA
+     - mirror, 0.4 V of overdrive for low gm and flicker noise
+   * - xmpc1, xmpc2
+     - PMOS
+     - 31 um / 1 um
+     - 38.75 uA
+     - wide-swing PMOS cascodes, bias-unit density
+   * - xmdrv
+     - NMOS
+     - 96 um / 1.5 um
+     - 150 uA
+     - stage-2 driver
+   * - xmsrc
+     - PMOS
+     - 240 um / 2 um
+     - 150 uA
+     - stage-2 source, 60 bias units, sets the rising slew
+   * - xrz
+     - rppd
+     - 2 um x 7.5 um
+     - about 1 kohm
+     - Miller zero resistor, above 1/gm2
+   * - xcc
+     - cap_cmim
+     - 62 um x 62 um
+     - 5.8 pF
+     - Miller capacitor, scaled with gm1 so that the GBW stays near 13 MHz at
+       fast
+   * - xmclamp
+     - NMOS
+     - 1 um / 0.45 um
+     -
+     - holds out1 at vss in power-down
+
+The drawn core adds one dummy at each end of the sink, NMOS cascode, mirror
+and PMOS cascode rows (``circuit/opamp.spice``).
 
 4.4 Op-amp model
 ----------------
@@ -1139,11 +1218,12 @@ the specification's noise row in both ranges, although it is 1.4 to 1.8 times
 the row's own 1 Hz to 10 kHz figure.
 
 Nearly all of the held noise lies above 50 kHz. It is the driver's white
-noise (the string seen from the tap, the input pair, the sinks and the PMOS
-mirror in about equal parts at gain 8) over the noise bandwidth of the loop
-and the reservoir in cascade. Riso (6.5 kohm) puts the reservoir's corner at
-1.0 MHz, below the gain-8 loop's crossover, so the reservoir sets that
-bandwidth. kT/C of the 4 pF sampling capacitor (32 uV) is a small part of
+noise over the noise bandwidth of the loop and the reservoir in cascade. At
+fast and gain 8 the string seen from the tap holds 36 % of its power, the
+input pair 24 %, the sinks 19 % and the PMOS mirror 8 % (``make held_shares
+CORNER=fast`` on 1d94a7a, schematic). Riso (4.2 kohm) puts the reservoir's
+corner at 1.6 MHz, near the gain-8 loop's crossover, so the loop and the
+reservoir set that bandwidth together. kT/C of the 4 pF sampling capacitor (32 uV) is a small part of
 it. ``make held_shares CORNER=fast`` prints each device group's share over
 the whole band and above fs/2.
 
@@ -1259,7 +1339,7 @@ from the core, with the buffer's PMOS beside the start-up devices.
 
 The reservoir is a 2 x 2 array of the four 5 pF cap_cmim with res on the top
 plates, joined on TopMetal1, and vss on a Metal5 sheet under the bottom
-plates. Riso (1.23 um x 30.7 um) lies beside the array. At the 0.25 mA peak
+plates. Riso (1.23 um x 19.8 um) lies beside the array. At the 0.25 mA peak
 of a full-scale step it carries 0.2 mA per um of width, and each of its heads
 has contacts and via arrays rated above that current.
 
@@ -1693,7 +1773,7 @@ The units are 4 um by 123.28 um, four times the area that their ratio needs,
 so that the string's own mismatch keeps the gain error within 0.5 % over
 mismatch (section 4.7).
 
-A 0.69 pF lead capacitor across the top four units cancels the pole that the
+A 0.78 pF lead capacitor across the top four units cancels the pole that the
 capacitance at inn forms with the resistance behind the gain-2 tap, which
 would otherwise sit at about 16 MHz (schematic, before the string was drawn).
 The capacitor matches the gate and the switches, wires and string at inn
@@ -1723,8 +1803,8 @@ at res_typ and 27 C, every rppd bulk is on vss, and every MOS is sg13_hv.
      - string units, each as two series halves about the row's centre
    * - xlead
      - cap_cmim
-     - 21.4 um x 21.4 um
-     - 0.69 pF
+     - 22.8 um x 22.8 um
+     - 0.78 pF
      - lead capacitor, bottom plate on amp
    * - xgain2n, xgain8n
      - NMOS
@@ -1748,8 +1828,8 @@ at res_typ and 27 C, every rppd bulk is on vss, and every MOS is sg13_hv.
      - range buffer
    * - xriso
      - rppd
-     - 1.23 um x 30.7 um
-     - 6.5 kohm
+     - 1.23 um x 19.8 um
+     - 4.2 kohm
      - Riso, sets the noise bandwidth at held, 0.2 mA per um at the 0.25 mA step peak
    * - xcres1 to xcres4
      - cap_cmim
