@@ -32,7 +32,7 @@ xmpd3 tail tail tail tail sg13_hv_pmos w=72u l=0.5u as=28.8p ad=28.8p ps=144.8u 
 xmpd4 tail tail tail tail sg13_hv_pmos w=72u l=0.5u as=28.8p ad=28.8p ps=144.8u pd=144.8u ; upper row end
 
 * ---- sinks, 62.5 uA each ---------------------------------------------------
-* 1.32 times the tail, so that each still carries 1.25 times the tail at the
+* 1.32 times the tail, so that each still carries 1.2 times the tail at the
 * fast corner's cold end, where the tail's longer drain lifts it.
 xmsk1 fold1 vbn vss vss sg13_hv_nmos w=75u l=4u as=30p ad=30p ps=150.8u pd=150.8u ; 0.28 V overdrive, the fold stack has no room for more
 xmsk2 fold2 vbn vss vss sg13_hv_nmos w=75u l=4u as=30p ad=30p ps=150.8u pd=150.8u ; 25 bias units, 300 um2 for flicker and offset

@@ -1732,19 +1732,22 @@ power-down, wake, held_noise and enable_ramp decks run with every cell
 extracted, except that the op-amp block bench places both stages from their
 schematics so that its device probes reach them. Each bench's working
 criteria are rows of that configuration with absolute limits. The last run,
-on cecbdcc, gave SIGNOFF OPEN: every judged figure met its limit and no run
-failed, except the sampler block bench's tracking time, which missed its
-working criterion of 1250 ns at every crossing but ss with bcs passives
-(1526 ns at tt, 1861.5 ns at ff with wcs passives) and is listed in
-``signoff/pending`` (design notes, section 1.13). The lowest phase margin was
-77.7 deg (ss with bcs passives, gain 2), the longest settling 1.37 us (ff
-with wcs passives), the largest power-down current 2.0 nA (ff with wcs
-passives), the longest wake 1.84 us (ff with wcs passives) and the largest
-held noise 203.7 uVrms (ss at 2.7 V and 85 C, gain 8). Every enable ramp,
-plain and rippled, started the core exactly once. The gain-2 feedback
-response at 20 MHz reached +0.43 dB at ff with wcs passives and -0.40 dB at
-ss with bcs passives, against ±0.5 dB, once the lead capacitor was set for
-the drawn string (design notes, section 1.10). The full tables are in
+on bde9c0b, gave SIGNOFF PASS: every judged figure met its limit and no run
+failed. The sampler block bench's tracking time, which had missed its
+working criterion of 1250 ns through the slower reservoir of the earlier
+revisions (design notes, section 1.13), read 1208.9 ns at worst (ff with wcs
+passives). The lowest phase margin was 77.8 deg (ss with bcs passives,
+gain 2), the longest settling 1.11 us (ff with wcs passives), the largest
+power-down current 1.2 nA (ff at 3.6 V and -40 C), the longest wake 1.49 us
+(ff with wcs passives) and the largest held noise 194.8 uVrms (ss at 2.7 V
+and 85 C, gain 8). The op-amp's sinks carried at least 1.24 times the tail
+and kept at least 115 mV above Vdsat, and its NMOS cascodes at least 133 mV
+(design notes, section 1.14). Every enable ramp, plain and rippled, started
+the core exactly once. The gain-2 feedback response at 20 MHz reached
++0.44 dB at ff with wcs passives and -0.41 dB at ss with bcs passives,
+against ±0.5 dB, once the lead capacitor was set for the larger input pair
+and the drawn string (design notes, sections 1.10 and 1.14). The full
+tables are in
 ``doc/crossings.rst``.
 
 Two cases were found at the crossings and mended before that run. At ff,
@@ -1847,7 +1850,7 @@ threshold, and both devices were widened by half. The two gates add about
 15 fF to 22 fF at inn.
 
 The block bench of the string and reservoir gives the figures below at tt,
-from the tt corner of the ``make crossings`` run on cecbdcc, with both cells
+from the tt corner of the ``make crossings`` run on bde9c0b, with both cells
 extracted.
 
 .. list-table::
@@ -1873,21 +1876,21 @@ extracted.
      - 596
      - ohm
    * - Gain-2 feedback deviation at 20 MHz
-     - +0.05
+     - +0.06
      - dB
    * - Gain-8 feedback deviation at 20 MHz
-     - +1.94
+     - +2.03
      - dB
    * - Reservoir time constant
-     - 156
+     - 101
      - ns
    * - Reservoir settling to 0.1 % after a 1.6 V step at amp
-     - 1070
+     - 700
      - ns
 
 The lead capacitor follows the MIM corners while the gate load at inn does
 not. At the crossings of section 8 the gain-2 feedback response at 20 MHz
-ranged from -0.40 dB (ss with bcs passives) to +0.43 dB (ff with wcs
+ranged from -0.41 dB (ss with bcs passives) to +0.44 dB (ff with wcs
 passives).
 
 9.2 Output reservoir
@@ -1898,10 +1901,11 @@ devices, because the kit allows at most 8 pF a device. When the ADC's switch
 closes, Cres supplies the charge that the 4 pF sampling capacitor takes, and
 Riso keeps that capacitive load off the op-amp output. Riso and the two
 capacitors also set the bandwidth of the noise that the ADC holds, with a
-corner at 1.0 MHz, below the gain-8 loop's crossover, and res follows amp
-with a time constant of 156 ns at tt (189 ns at slow), which the kick, the
-step and the recoveries include. The reservoir is outside the loop, so res
-must carry no DC load. A DC current of 1 uA would move res by 6.5 mV.
+corner at 1.6 MHz, near the gain-8 loop's crossover, and res follows amp
+with a time constant of 101 ns at tt (124 ns with wcs passives, ``make
+crossings`` on bde9c0b), which the kick, the step and the recoveries
+include. The reservoir is outside the loop, so res must carry no DC load. A
+DC current of 1 uA would move res by 4.2 mV.
 
 During the 1.6 V steps the rppd model of Riso warns that the voltage across it
 exceeds its vmax.
@@ -2042,11 +2046,12 @@ commit d81dbf0, schematic, corners of section 4.1).
      - -40
      - ps
 
-On the extracted sampler at tt, from the ``make crossings`` run on cecbdcc,
-the same bench reads 601 ohm, 1526 ns (through the 6.5 kohm reservoir, design
-notes, section 1.13), pedestals of +0.062 mV, +0.093 mV and +0.011 mV
-at 0.4 V, 1.2 V and 2.0 V, a droop of 0.58 mV (design notes, section 3.5) and
-a gate skew of -20 ps.
+On the extracted sampler at tt, from the ``make crossings`` run on bde9c0b,
+the same bench reads 601 ohm, 992 ns (through the 4.2 kohm reservoir, while
+the table's tracking times were taken through the 2 kohm Riso of d81dbf0;
+design notes, sections 1.13 and 1.14), pedestals of +0.062 mV, +0.091 mV and
++0.013 mV at 0.4 V, 1.2 V and 2.0 V, a droop of 0.58 mV (design notes,
+section 3.5) and a gate skew of -20 ps.
 
 The dummies cancel well only while about half of each channel's charge leaves
 toward held, which holds with the sub-ns gate edges of this buffer. Much

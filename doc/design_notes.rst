@@ -428,6 +428,12 @@ at res reaches 0.1 % of 1.6 V within 1.37 us at worst over the crossings
 (ff_wcs), and res comes within 0.2 mV after a sample kick within 1.55 us at
 worst over the corners (slow).
 
+The quieter op-amp of section 1.14 let Riso come down to 4.2 kohm at the
+same held noise. The reservoir's time constant is then 101 ns at tt and
+124 ns at ff_wcs, and the criterion reads 1208.9 ns at ff_wcs and 801 ns to
+1007 ns at the other crossings, on the extracted cells (``make crossings``
+on bde9c0b). Its row has left signoff/pending.
+
 1.14 Quieter op-amp for a faster reservoir
 ------------------------------------------
 
@@ -588,12 +594,13 @@ The sinks were first set at 1.25 times the tail, as before. The tail's
 drain sits about 1.7 V below vdd at the fast corner, against 0.8 V for its
 bias unit, so channel-length modulation lifts it, and the ratio read only
 1.19 at ff_3v6_cold. Sinks of 25 bias units over a tail of 19 (1.32) read
-1.25 there and 1.28 to 1.34 at the other crossings. With the NMOS cascodes
-at bias-unit density the sinks stood 96 mV above Vdsat at ss_bcs. Cascodes
-of 40 um, below that density, lower their gate-source drop and lift the fold
-nodes, so the sinks keep 110 mV at ss_bcs while the cascodes keep 135 mV at
-ff_wcs, the other end of the stack. Both margins, and their sum against
-out1, are now held at 0.1 V at every crossing.
+1.24 there and 1.28 to 1.33 at the other crossings (``make crossings`` on
+bde9c0b). With the NMOS cascodes at bias-unit density the sinks stood 96 mV
+above Vdsat at ss_bcs. Cascodes of 40 um, below that density, lower their
+gate-source drop and lift the fold nodes, so the sinks keep 115 mV at ss_bcs
+while the cascodes keep 133 mV at ff_wcs, the other end of the stack (the
+same run). Both margins, and their sum against out1, are now held at 0.1 V
+at every crossing.
 
 The larger input capacitance moved the gain-2 divider's deviation at 20 MHz
 of the feedback block bench (its inn load raised from 0.40 pF to 0.49 pF) to
@@ -755,8 +762,9 @@ characterises the transistors and prints the same fitted figures without the
 records, and the row model_open_loop_gain reads it: at fast it reads
 106.6 dB, and 61.7 dB with the fault planted (``signoff sim`` of model_fit on
 a patched copy). The three records of the same sine in the driver, thd and
-sfdr benches stay separate, because the specification's locked rows name
-each bench. The wall time of each run also moved from run to run: the same
+sfdr benches stayed separate then, because the specification's locked rows
+named each bench; those rows have since moved to the driver bench and the
+two benches are gone (section 2.16). The wall time of each run also moved from run to run: the same
 rows took 1,176 s and the faults 553 s in a ``make test`` of 35fd25f on the
 same machine, and one ``signoff sim`` of the THD bench at tt took 273 s on
 db2cb7e against 298 s on 866e3c9, so the circuit changes did not slow the

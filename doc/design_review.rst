@@ -598,7 +598,8 @@ the README, with every cell extracted, unless a run is named.
        4 % above the sinks by channel-length modulation.
      - medium
      - The sinks carry 25 bias units against the tail's 19 (1.32), so each
-       carries at least 1.25 times the tail at every crossing.
+       carries at least 1.23 times the tail at every crossing (1.236 at
+       ff_3v6_cold, ``make crossings`` on bde9c0b).
      - The op-amp block bench's sink-to-tail ratio, held at 1.2 or more at
        every crossing (``make crossings``).
    * - R47

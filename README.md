@@ -14,7 +14,7 @@ A PMOS-input folded-cascode stage and a class-A common-source stage with Miller 
        enable           │              │
                    ┌────▼─────┐   ┌────▼─────┐ amp    ┌───────────┐  res  ┌──────────┐
  vin ─[1 kohm]────►│+ stage1  │   │ stage2   ├───┬───►│ reservoir ├──────►│ sampler  ├──► held
-                   │  folded  ├──►│ CS, Cc,  │   │    │6.5 k, 20 p│       │ TG, 4 pF │
+                   │  folded  ├──►│ CS, Cc,  │   │    │4.2 k, 20 p│       │ TG, 4 pF │
               ┌───►│- cascode │out1 Rz      │   │    └───────────┘       └────▲─────┘
               │    └──────────┘   └──────────┘   │                             │
               │ inn  ┌──────────────────────┐    │                           sample
@@ -51,7 +51,7 @@ The table gives each row's figure at each corner from the `signoff run` of `sign
 | phase margin, gain 2 (loop) | ≥ 55 deg | 81.0 deg | 83.4 deg | 77.5 deg | extracted |
 | phase margin, gain 8 (loop) | ≥ 55 deg | 85.9 deg | 86.7 deg | 84.8 deg | extracted |
 | settling of a 1.6 V step to 0.1 % (step) | ≤ 2 us | 1.12 us | 1.37 us | 0.91 us | extracted |
-| THD, gain 8, 1.6 Vpp (thd) | ≤ -66 dBc | -89.1 dBc | -87.2 dBc | -84.0 dBc | extracted |
+| THD, gain 8, 1.6 Vpp (driver) | ≤ -66 dBc | -89.1 dBc | -87.2 dBc | -84.0 dBc | extracted |
 | input noise, 1 Hz to 10 kHz (noise) | ≤ 25 uVrms | 9.3 uVrms at 27 C, 10.6 uVrms at 85 C | | | extracted, .noise estimate |
 | noise held at the sampling capacitor, 1 Hz to 1 GHz, gain 2 and gain 8, with the SNR of the range's full-scale sine (held_noise, own row) | ≤ 212 uVrms | 65.3, 176.8 uVrms (76.3, 70.1 dB) | 54.9, 149.1 uVrms (77.8, 71.6 dB) | 75.2, 203.2 uVrms (75.0, 68.9 dB) | extracted, .noise estimate |
 | noise held at the sampling capacitor at 85 C, gain 2 and gain 8 (held_noise, own row) | ≤ 212 uVrms | 72.6, 197.8 uVrms (75.3, 69.1 dB) | | | extracted, .noise estimate |
@@ -61,7 +61,7 @@ The table gives each row's figure at each corner from the `signoff run` of `sign
 | input offset sigma, 30 samples (offset) | ≤ 2 mV | 0.84 mV | | | extracted, mismatch |
 | start-up after 2.7 V, 10 us and 1 ms ramps (startup) | ≤ 20 us | 0 us | 0 us | 0 us | extracted |
 | supply current (supply) | ≤ 360 uA | 291 uA | | | extracted |
-| SFDR, gain 2, 1.2 Vpp (sfdr, stretch) | ≥ 76 dB | 89.2 dB | 88.5 dB | 83.9 dB | extracted |
+| SFDR, gain 2, 1.2 Vpp (driver, stretch) | ≥ 76 dB | 89.2 dB | 88.5 dB | 83.9 dB | extracted |
 | PSRR at 1 kHz, gain 8 (psrr, stretch) | ≥ 60 dB | 83.6 dB | 83.0 dB | 80.4 dB | extracted |
 | droop of a held sample as res falls 1.6 V (hold, own row) | ≤ 2 mV | 0.58 mV | 0.53 mV | 0.64 mV | extracted |
 | reference line regulation, -40 C and 85 C (bias, own row) | ≤ 10 %/V | 5.9 %/V | 5.9 %/V | 5.8 %/V | extracted |
@@ -136,7 +136,7 @@ The spectrum of the held samples at gain 8 and the loop gain in both ranges are 
 
 <img src="doc/opamp_layout.png" alt="Drawn op-amp core" height="600">
 
-The four leaf cells follow at one scale, bias_ref, feedback, the reservoir and the sampler from left to right. bias_ref has its resistor bars at the bottom, then the core NMOS row, the PMOS rows and the enable trigger at the top. The string's 18 bars stand in one row, with the mid links below and Clead and the range switches above. The reservoir is a 2 x 2 MIM array with Riso (6.5 kohm) at its left, and the sampler's switch rows sit below its hold capacitor.
+The four leaf cells follow at one scale, bias_ref, feedback, the reservoir and the sampler from left to right. bias_ref has its resistor bars at the bottom, then the core NMOS row, the PMOS rows and the enable trigger at the top. The string's 18 bars stand in one row, with the mid links below and Clead and the range switches above. The reservoir is a 2 x 2 MIM array with Riso (4.2 kohm) at its left, and the sampler's switch rows sit below its hold capacitor.
 
 ![Drawn leaf cells](doc/leaves_layout.png)
 
@@ -166,7 +166,7 @@ The project needs these tools on the machine:
 - KLayout's Python module, for the layout scripts and the kit's PCells. `make layout` runs every script with `$PYTHON_EXE` (by default `/opt/eda/bin/python3`).
 - OpenROAD and the ihp-sg13g2 platform of OpenROAD-flow-scripts under `$FLOW_HOME`, for `make access` only.
 
-The main job runs the THD bench at the typical corner and prints THD, SFDR and the SINAD and ENOB of the noiseless transient record, which are distortion alone. It then runs the held_noise bench at the same corner and prints the SINAD and ENOB with the held noise added, and with the quantisation noise of a 12-bit converter over 1.5 V added as well, which is what the converter would see:
+The main job runs the driver bench at gain 8 and the typical corner and prints THD, SFDR and the SINAD and ENOB of the noiseless transient record, which are distortion alone. It then runs the held_noise bench at the same corner and prints the SINAD and ENOB with the held noise added, and with the quantisation noise of a 12-bit converter over 1.5 V added as well, which is what the converter would see:
 
     make thd
 
