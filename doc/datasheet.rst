@@ -1513,15 +1513,15 @@ check.
 
 The plots below are made by ``doc/plots.py`` (``make plots``) from ``signoff
 sim`` runs at tt with every cell extracted, on the cells and decks of
-db2cb7e. The step and noise plots come from
-copies of the run decks that also write the waveform and the density, and
-each copy must print the figures of its run.
+be587af. The step and noise plots come from copies of the run decks that also
+write the waveform and the density, and each copy must print the figures of
+its run.
 
 .. figure:: thd_spectrum.png
    :alt: Spectrum of the held samples at gain 8
 
-   Spectrum of the held samples at gain 8, 1.6 Vpp at 5.469 kHz. Bench thd,
-   corner tt, extracted cells.
+   Spectrum of the held samples at gain 8, 1.6 Vpp at 5.469 kHz. Bench
+   driver at gain 8, corner tt, extracted cells.
 
 .. figure:: loop_gain.png
    :alt: Loop gain at gain 2 and gain 8

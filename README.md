@@ -128,7 +128,7 @@ The held noise is what the ADC's 4 pF capacitor holds of every band, all of whic
 
 The string current through the 10 ohm source of vref accounts for about 0.11 % of the gain-8 error, by calculation. The noise figure is a `.noise` estimate with the sampler held in track, because ngspice has no periodic noise analysis. A start-up time of 0 us means that the core current is within 2 % of its static value by the time the supply passes 2.7 V. The offset sigma of 300 mismatch samples of the extracted driver with every cell drawn is 0.86 mV (`signoff sim signoff/turvel.toml offset --samples 300` on 55e44b2), and the 30 samples of the row read 0.84 mV. The mismatch rows run at tt alone. The nominal dc gain error is 0.016 % at gain 2 and 0.111 % at gain 8 at tt (`signoff sim --samples 0` of the dcgain bench, on fa496e2), and the signed error's mean ± three sigma over the string's mismatch spans -0.081 % to +0.063 % at gain 2 and -0.301 % to +0.076 % at gain 8 (datasheet, section 4.7). The enable input's thresholds are read where sleep crosses half the supply, and the hysteresis on the 10 us ramp is larger (0.74 V to 0.83 V) than on the 200 us ramp, because the trigger's own delay adds to it. The power-down, wake, enable, range-change and overload figures are described in the datasheet, section 4.6. One THD run at tt took 3 min 44 s with the extraction of the five cells (`signoff sim` on 228a1bd, 222 s of CPU time). `.ci/run` on a clean clone of f6848a7 with an empty HOME took 31 min 1 s of wall time on 8 cores, a minute over the 30-minute aim, with 174 unit tests passed and SIGNOFF PASS from all seven configurations, the macro's among them: 1,559 s for the rows of `signoff/turvel.toml` and 124 s for its planted faults. The same rows took 1,441 s in the run of 7fc2beb, which finished in 28 min 9 s, so the machine's speed moves the total across the aim. The run of db2cb7e took 37 min 45 s, until the open-loop gain row moved to the fit-only model_fit bench (design notes, section 2.14). The supply, temperature and process crossings that the corners do not reach are recorded in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside CI, on cecbdcc), where one working criterion of the sampler block bench is missed and listed in `signoff/pending`.
 
-The spectrum of the held samples at gain 8 and the loop gain in both ranges are shown below, both from `signoff sim` at tt (`make plots` on the cells and decks of db2cb7e). The datasheet has the step at res and the noise density as well. The drawn core follows, made by `layout/plot.py`: the Miller capacitor at the top, stage 2 below it, then the PMOS mirror and cascodes, the NMOS cascodes and sinks, the common-centroid input pair and its tail at the bottom.
+The spectrum of the held samples at gain 8 and the loop gain in both ranges are shown below, both from `signoff sim` at tt (`make plots` on the cells and decks of be587af). The datasheet has the step at res and the noise density as well. The drawn core follows, made by `layout/plot.py`: the Miller capacitor at the top, stage 2 below it, then the PMOS mirror and cascodes, the NMOS cascodes and sinks, the common-centroid input pair and its tail at the bottom.
 
 ![Spectrum of the held samples at gain 8](doc/thd_spectrum.png)
 
