@@ -609,8 +609,9 @@ the measured rise in input capacitance, and the extracted cell then reads
 -0.41 dB at ss_bcs and +0.44 dB at ff_wcs, as centred as before.
 
 On the extracted cells of 1d94a7a (``signoff sim`` of the benches of
-``signoff/turvel.toml``), the held noise at gain 8 reads 195.6 uVrms at fast
-and 189.6 uVrms at tt, 85 C, the step settles within 1.24 us at slow, the
+``signoff/turvel.toml``, and the same in the clean-clone CI run of 54f8503),
+the held noise at gain 8 reads 195.6 uVrms at fast and 189.6 uVrms at tt,
+85 C, the step settles within 1.24 us at slow, the
 phase margin at gain 2 is 77.9 deg at fast, and the supply is 317.3 uA at
 tt. Overload recovers within 1.34 us, wake takes 1.72 us, the range change
 0.77 us and the kick recovery 1.07 us, all at slow, against 1.69 us,
@@ -906,9 +907,23 @@ differed by up to 12 % between its two runs. On average the six records took
 
 The model bench's records (``bench/model/record.sp``) and the long records
 (``bench/model/long.sp``) include the same deck and take the same warm-up.
-Neither has been run with it, so their figures in the datasheet (sections 4.4
-and 4.5) and in Turvel long records and linearity still stand on the 200 us
-warm-up.
+The model bench ran with it in the clean-clone CI run of 54f8503, where its
+transistor record gives the driver bench's gain-8 THD to the last digit at
+every corner. The long records have not been run with it, so their figures
+in the datasheet (section 4.5) and in Turvel long records and linearity
+still stand on the 200 us warm-up.
+
+2.17 Enable ramp stopped after the trip
+---------------------------------------
+
+``make crossings`` on the quieter op-amp stopped the enable_ramp bench at
+ff, 3.6 V and -40 C on the 200 us ramp with "timestep too small", 0.37 us
+after the trip. Every other crossing and corner ran. The cause was traced
+no further than ngspice's step control: with the default charge tolerance of
+1e-14 C it could not pass that point, and with 1e-15 C it does. The deck now
+sets ``chgtol`` to 1e-15 C. At the corners the figures moved by under 0.02 us and the CPU
+time did not change. The next ``make crossings``, on bde9c0b, ran every
+enable ramp through.
 
 3 Layout
 ========

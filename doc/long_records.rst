@@ -24,9 +24,10 @@ once, one ngspice thread each.
     make long
 
 The records below were made before Riso was raised from 2 kohm to 6.5 kohm
-(design notes, section 1.11) and have not been made again since. The
-128-sample THD of the held samples did not move with that change (-84.0 dBc
-at fast in both).
+(design notes, section 1.11) and have not been made again since, nor after
+the quieter op-amp brought Riso down to 4.2 kohm (section 1.14). The
+128-sample THD of the held samples did not move with either change
+(-84.0 dBc at fast in all three).
 
 1.1 Results
 -----------
