@@ -589,7 +589,8 @@ the README, with every cell extracted, unless a run is named.
      - Riso of 4.4 kohm still misses the tracking criterion, which reads
        9.75 time constants of the reservoir at ff_wcs, about 1261 ns.
      - medium
-     - Riso is 4.2 kohm.
+     - Riso is 4.2 kohm, and the criterion reads 1208.9 ns at worst (ff_wcs,
+       ``make crossings`` on bde9c0b).
      - The sampler's tracking criterion at every crossing (``make
        crossings``).
    * - R46
