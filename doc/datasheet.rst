@@ -27,21 +27,21 @@ line off while res rests at vref.
 
 The driver has the following features:
 
-- gain of 2 or 8 with a gain error of at most 0.14 %, and at most 0.31 %
+- gain of 2 or 8 with a gain error of at most 0.14 %, and at most 0.37 %
   (mean plus three sigma) over the string's mismatch
-- power-down to about 1 nA, with res held at vref, and wake-up in 2.1 us
+- power-down to about 1 nA, with res held at vref, and wake-up in 1.8 us
   or less
 - range change and overload recovery within one 2.5 us track window
 - THD of -83 dBc or better for 1.6 Vpp held samples at gain 8
-- settling of a 1.6 V step to 0.1 % in 1.4 us or less
-- 10.6 uVrms input noise from 1 Hz to 10 kHz at 85 C, and at most
-  203 uVrms of noise held at the sampling capacitor over every band
-  (an SNR of 68.9 dB or better for 1.6 Vpp at gain 8)
+- settling of a 1.6 V step to 0.1 % in 1.3 us or less
+- 8.6 uVrms input noise from 1 Hz to 10 kHz at 85 C, and at most
+  196 uVrms of noise held at the sampling capacitor over every band
+  (an SNR of 69.2 dB or better for 1.6 Vpp at gain 8)
 - an enable input that starts the core exactly once on a slow or rippled
   edge
-- 291 uA supply current at 3.3 V
-- op-amp core of 20,647 um² in its drawn layout
-- hard macro of 252.00 um x 336.00 um (84,672 um²) with its LEF abstract
+- 317 uA supply current at 3.3 V
+- op-amp core of 23,411 um² in its drawn layout
+- hard macro of 262.08 um x 329.28 um (86,298 um²) with its LEF abstract
 
 The block diagram below shows the cells of the driver and the sampling load.
 
@@ -245,7 +245,8 @@ ranges that the corners do not reach are summarized in section 8.
 ----------
 
 The table below gives the driver's figures from the ``signoff run`` of
-``signoff/turvel.toml`` on db2cb7e, every bench at each corner. Typ is the tt corner.
+``signoff/turvel.toml`` in the CI run of 54f8503, every bench at each corner.
+Typ is the tt corner.
 Min and max are the extremes over the three corners and over the conditions
 that a row names, with the corner in parentheses. Every bench simulates the
 drawn cells, extracted with their wiring capacitance (section 5). The source column names the part
@@ -269,18 +270,18 @@ kept for cases found during design.
      - Bench
    * - Gain error, gain 2
      - 1.2 Vpp at res, 5.469 kHz
-     - 0.015 (slow)
-     - 0.026
-     - 0.037 (fast)
+     - 0.013 (slow)
+     - 0.025
+     - 0.036 (fast)
      - ≤ 0.5
      - \%
      - extracted
      - driver
    * - Gain error, gain 8
      - 1.6 Vpp at res, 5.469 kHz
-     - 0.104 (slow)
-     - 0.118
-     - 0.139 (fast)
+     - 0.102 (slow)
+     - 0.117
+     - 0.138 (fast)
      - ≤ 0.5
      - \%
      - extracted
@@ -297,7 +298,7 @@ kept for cases found during design.
    * - Gain error over mismatch, gain 8
      - dc, 30 samples at tt, worst sample
      -
-     - 0.286
+     - 0.334
      -
      - ≤ 0.5, project
      - \%
@@ -305,27 +306,27 @@ kept for cases found during design.
      - dcgain
    * - Phase margin, gain 2
      - full load, sampler tracking
-     - 77.5 (fast)
-     - 81.0
-     - 83.4 (slow)
+     - 77.9 (fast)
+     - 81.5
+     - 83.9 (slow)
      - ≥ 55
      - deg
      - extracted
      - loop
    * - Phase margin, gain 8
      - full load, sampler tracking
-     - 84.8 (fast)
-     - 85.9
-     - 86.7 (slow)
+     - 83.6 (fast)
+     - 84.9
+     - 85.6 (slow)
      - ≥ 55
      - deg
      - extracted
      - loop
    * - Settling time to 0.1 %
      - 1.6 V step at res, gain 8, worse of rising and falling
-     - 0.91 (fast)
-     - 1.12
-     - 1.37 (slow)
+     - 0.75 (fast)
+     - 0.94
+     - 1.24 (slow)
      - ≤ 2
      - us
      - extracted
@@ -338,11 +339,11 @@ kept for cases found during design.
      - ≤ -66
      - dBc
      - extracted
-     - thd
+     - driver
    * - Input noise, 1 Hz to 10 kHz
      - gain 8, 1 kohm source, tt, 27 C
      -
-     - 9.3
+     - 7.6
      -
      - ≤ 25
      - uVrms
@@ -351,7 +352,7 @@ kept for cases found during design.
    * - Input noise, 1 Hz to 10 kHz
      - gain 8, 1 kohm source, tt, 85 C
      -
-     - 10.6
+     - 8.6
      -
      - ≤ 25
      - uVrms
@@ -359,72 +360,72 @@ kept for cases found during design.
      - noise
    * - Held noise, 1 Hz to 1 GHz at held
      - gain 2, sampler tracking, 1 kohm source
-     - 54.9 (slow)
-     - 65.3
-     - 75.2 (fast)
+     - 57.3 (slow)
+     - 67.8
+     - 78.0 (fast)
      - ≤ 212, project
      - uVrms
      - extracted, .noise
      - held_noise
    * - Held noise, 1 Hz to 1 GHz at held
      - gain 8, sampler tracking, 1 kohm source
-     - 149.1 (slow)
-     - 176.8
-     - 203.2 (fast)
+     - 144.7 (slow)
+     - 170.6
+     - 195.6 (fast)
      - ≤ 212, project
      - uVrms
      - extracted, .noise
      - held_noise
    * - Held noise, 1 Hz to 1 GHz at held
      - gain 2 and gain 8, tt, 85 C
-     - 72.6 (gain 2)
+     - 75.1 (gain 2)
      -
-     - 197.8 (gain 8)
+     - 189.6 (gain 8)
      - ≤ 212, project
      - uVrms
      - extracted, .noise
      - held_noise
    * - SNR of the held samples
      - full-scale sine, 1.2 Vpp at gain 2, against the held noise
-     - 75.0 (fast)
-     - 76.3
-     - 77.8 (slow)
+     - 74.7 (fast)
+     - 75.9
+     - 77.4 (slow)
      -
      - dB
      - extracted, .noise
      - held_noise
    * - SNR of the held samples
      - full-scale sine, 1.6 Vpp at gain 8, against the held noise
-     - 68.9 (fast)
-     - 70.1
-     - 71.6 (slow)
+     - 69.2 (fast)
+     - 70.4
+     - 71.8 (slow)
      -
      - dB
      - extracted, .noise
      - held_noise
    * - Folded noise, input-referred, in 10 kHz
      - gain 2, band above fs/2 folded in
-     - 14.2 (slow)
-     - 16.7
-     - 19.0 (fast)
+     - 14.1 (slow)
+     - 16.5
+     - 18.8 (fast)
      - ≤ 25, project
      - uVrms
      - extracted, .noise
      - held_noise
    * - Folded noise, input-referred, in 10 kHz
      - gain 8, band above fs/2 folded in
-     - 10.9 (slow)
-     - 12.8
-     - 14.4 (fast)
+     - 10.0 (slow)
+     - 11.6
+     - 13.0 (fast)
      - ≤ 25, project
      - uVrms
      - extracted, .noise
      - held_noise
    * - Folded noise, input-referred, in 10 kHz
      - gain 2 and gain 8, tt, 85 C
-     - 14.4 (gain 8)
+     - 13.0 (gain 8)
      -
-     - 18.7 (gain 2)
+     - 18.4 (gain 2)
      - ≤ 25, project
      - uVrms
      - extracted, .noise
@@ -432,7 +433,7 @@ kept for cases found during design.
    * - Input offset, sigma
      - 30 mismatch samples, tt
      -
-     - 0.84
+     - 0.68
      -
      - ≤ 2
      - mV
@@ -450,7 +451,7 @@ kept for cases found during design.
    * - Supply current
      - tt, input at vref
      -
-     - 291
+     - 317
      -
      - ≤ 360
      - uA
@@ -464,12 +465,12 @@ kept for cases found during design.
      - ≥ 76, goal
      - dB
      - extracted
-     - sfdr
+     - driver
    * - PSRR, input-referred
      - 1 kHz, gain 8
-     - 80.4 (fast)
-     - 83.6
-     - 83.6 (tt)
+     - 80.6 (fast)
+     - 83.3
+     - 83.3 (tt)
      - ≥ 60, goal
      - dB
      - extracted
@@ -502,36 +503,46 @@ kept for cases found during design.
      - extracted
      - switch
 
-The string current through the 10 ohm source of vref accounts for about
-0.11 % of the gain-8 error, by calculation. A start-up time of 0 us means that
-the core current is within 2 % of its static value by the time the supply
-passes 2.7 V. The held sample droops by 0.5 mV to 0.6 mV, because the held and
-res wires of the drawn sampler couple by 1.5 fF (design notes, section 3.5).
-The offset sigma of 30 samples reads 0.84 mV. The estimate of a sigma from 30
-samples has a spread of about 13 %, and a run of 300 mismatch samples of the
+The string current through the 10 ohm source of vref accounts for about 0.11 %
+of the gain-8 error, by calculation. A start-up time of 0 us means that the
+core current is within 2 % of its static value by the time the supply passes
+2.7 V. The held sample droops by 0.53 mV to 0.64 mV, because the held and res
+wires of the drawn sampler couple by 1.5 fF (design notes, section 3.5). The
+offset sigma of 30 samples reads 0.68 mV, and the estimate of a sigma from 30
+samples has a spread of about 13 %. A run of 300 mismatch samples of the
 extracted driver with every cell drawn (``signoff sim signoff/turvel.toml
-offset --samples 300 -j 2`` on 55e44b2, 14 min of wall time) gave 0.86 mV, with a mean of
--0.18 mV and samples from -2.29 mV to +2.07 mV. In 10 of those samples
-ngspice's gmin stepping failed, and in 8 of them source stepping failed as
-well, so the operating point came from the transient fallback. The offset
-bench reads amp from 15 us to 20 us of its transient, so the operating point
-is only its starting state. In 3 of the 60
-mismatch samples of the dc gain bench ngspice reached the operating point only
-through its transient fallback. That bench reads res after 10 us of transient
-at each input level, so the operating point is only its starting state.
-One ``signoff sim`` of the THD bench at tt, with the extraction of the five
-cells, took 3 min 44 s of wall time and 222 s of CPU time on 228a1bd,
-against 132 s when only the core was drawn.
+offset --samples 300 -j 2`` on 55e44b2, 14 min of wall time) gave 0.86 mV,
+with a mean of -0.18 mV and samples from -2.29 mV to +2.07 mV, against 0.84 mV
+from the 30 samples of the offset row on that op-amp. That run was made on the
+earlier, smaller input pair and has not been repeated on the quieter op-amp.
+In 10 of its samples ngspice's gmin stepping failed, and in 8 of them source
+stepping failed as well, so the operating point came from the transient
+fallback. The offset bench reads amp from 15 us to 20 us of its transient, so
+the operating point is only its starting state.
+
+In the run of 54f8503 ngspice reached the operating point only through its
+transient fallback in one of the 60 mismatch samples of the dc gain bench
+(gain 2, sample 30) and in the tt, gain-2 runs of the driver, loop and
+held_noise benches, besides the power-down runs of section 4.6. Each of those
+transient operating points finished, per the logs, and the figures of those
+runs lie among those of the other corners and samples. The dc gain bench
+reads res after 10 us of transient at each input level, so the operating
+point is only its starting state. On 228a1bd, one ``signoff sim`` at tt of
+the gain-8 sine record, then a bench of its own with the 20-period warm-up of
+that revision, took 3 min 44 s of wall time and 222 s of CPU time with the
+five cells extracted, against 132 s when only the core was drawn.
 
 4.3 Op-amp core
 ---------------
 
 The drawn op-amp core is judged on its own by ``signoff run
-signoff/opamp.toml``, which gives the figures below. The open-loop gain is
-simulated on the extracted core at the three corners of section 4.1, with
-the extracted bias_ref, feedback, reservoir and sampler cells as its bias and
-load. The other figures are measured on the layout in the same run. The leaf
-cells are judged in the same way by their own configurations (section 5).
+signoff/opamp.toml``, which gave the figures below in the CI run of 54f8503.
+The open-loop gain is simulated on the extracted core at the three corners of
+section 4.1, with the extracted bias_ref, feedback, reservoir and sampler
+cells as its bias and load. At slow ngspice reached the operating point of
+that deck only through its transient fallback, which finished. The other
+figures are measured on the layout in the same run. The leaf cells are judged
+in the same way by their own configurations (section 5).
 
 .. list-table::
    :header-rows: 1
@@ -544,9 +555,9 @@ cells are judged in the same way by their own configurations (section 5).
      - Limit
      - Unit
    * - Open-loop gain at 1 Hz with the driver's load (opamp_gain)
-     - 106.6 (fast)
-     - 112.0
-     - 113.0 (slow)
+     - 107.0 (fast)
+     - 112.3
+     - 113.4 (slow)
      - ≥ 80
      - dB
    * - DRC with the kit's KLayout deck
@@ -557,13 +568,13 @@ cells are judged in the same way by their own configurations (section 5).
      -
    * - LVS against stage1, stage2 and their dummies
      -
-     - 34 devices and 10 ports match
+     - 38 devices and 10 ports match
      -
      - match
      -
    * - Largest distance from N+ outside a well to a substrate tie (LU.b, rules)
      -
-     - 16.7
+     - 13.7
      -
      - ≤ 20
      - um
@@ -573,15 +584,15 @@ cells are judged in the same way by their own configurations (section 5).
      -
      - 0
      -
-   * - Area, 65.4 um x 315.7 um
+   * - Area, 75.8 um x 308.9 um
      -
-     - 20,647
+     - 23,411
      -
      - reported
      - um²
    * - Wiring capacitance
      -
-     - 569
+     - 707
      -
      - reported
      - fF
@@ -673,9 +684,11 @@ the driver's benches and carries the long records of section 4.5. The model
 bench fits it to the extracted core with its real bias at each corner and
 compares the two on the THD record. The table below gives the fitted figures
 and the comparison from the model bench in the ``signoff run
-signoff/turvel.toml`` on db2cb7e, with every cell extracted. The source of
-the fitted figures is the extracted core, and the THD pairs name the model
-first.
+signoff/turvel.toml`` of 54f8503 (section 4.2), with every cell extracted.
+The source of the fitted figures is the extracted core, and the THD pairs name
+the model first. At slow the operating points of the transistors' open-loop
+decks, in the model and model_fit benches alike, were reached only through
+ngspice's transient fallback, and each finished.
 
 .. list-table::
    :header-rows: 1
@@ -687,29 +700,29 @@ first.
      - fast
      - Unit
    * - Open-loop gain at 0.1 Hz with the driver's load
-     - 112.0
-     - 113.0
-     - 106.6
+     - 112.3
+     - 113.4
+     - 107.0
      - dB
    * - Dominant pole
-     - 35.5
-     - 26.7
-     - 79.8
+     - 35.2
+     - 26.2
+     - 79.7
      - Hz
    * - Gain-bandwidth product, at 100 kHz
-     - 14.1
-     - 11.9
-     - 17.0
+     - 14.6
+     - 12.2
+     - 17.8
      - MHz
    * - Slew rate, rising
-     - 5.8
-     - 3.5
-     - 9.7
+     - 4.8
+     - 3.1
+     - 7.5
      - V/us
    * - Slew rate, falling
-     - 12.0
-     - 7.8
-     - 17.9
+     - 9.7
+     - 6.4
+     - 14.6
      - V/us
    * - Output swing, open loop
      - 0.009 to 3.28
@@ -717,58 +730,56 @@ first.
      - 0.013 to 3.57
      - V
    * - Systematic input offset
-     - 121
-     - 69
-     - 167
+     - 119
+     - 67
+     - 163
      - uV
    * - Quadratic and cubic terms, k2 and k3
-     - -0.060, 0.084
-     - -0.047, 0.070
-     - -0.045, 0.115
+     - -0.061, 0.085
+     - -0.047, 0.071
+     - -0.044, 0.115
      - 1/V, 1/V²
    * - Output resistance at 100 kHz
-     - 844
-     - 926
-     - 786
+     - 818
+     - 901
+     - 758
      - ohm
    * - Largest static transfer departure, 0.4 V to 2.0 V, input-referred
      - 0.04
      - 0.03
-     - 0.09
+     - 0.08
      - uV
    * - THD of the held samples, model and transistors
-     - -88.7, -89.1
-     - -86.6, -87.2
+     - -88.8, -89.1
+     - -86.7, -87.2
      - -83.9, -84.0
      - dBc
    * - Model against transistor THD (limit ≤ 3 dB)
-     - 0.39
-     - 0.59
-     - 0.05
+     - 0.33
+     - 0.56
+     - 0.06
      - dB
    * - THD of res at the sampling instants, model and transistors
-     - -116.3, -105.0
-     - -118.1, -106.5
-     - -115.3, -102.7
+     - -118.5, -105.5
+     - -119.9, -106.8
+     - -116.9, -103.5
      - dBc
    * - CPU time of the record, model and transistors
-     - 225, 391
-     - 314, 528
-     - 244, 448
+     - 97, 241
+     - 128, 313
+     - 91, 295
      - s
 
 The model meets the specification's 3 dB agreement on the held samples at
 every corner. Their distortion is set by the sampler, which stays
-transistors in both runs. The distortion of res is 11.2 dB to 12.6 dB lower in
+transistors in both runs. The distortion of res is 12.9 dB to 13.4 dB lower in
 the model. Its harmonics are mostly in quadrature in the transistors, so they
 come from memory (most likely the level-dependent recovery from the sampling
 capacitor's kick), which the model does not have. The fitted open-loop gain is
 held to 80 dB by a project row of its own, read from the model_fit bench,
 which runs the same characterisation of the transistors without the records.
-The model saves a factor of 1.7
-to 1.8 in CPU time, because bias_ref, feedback and the sampler stay
-transistors.
-The CPU times were taken while the rest of the sign-off run shared the
+The model saves a factor of 2.4 to 3.2 in CPU time, and no more, because
+bias_ref, feedback and the sampler stay transistors. The CPU times were taken while the rest of the sign-off run shared the
 machine's cores. An unloaded run on the earlier revision, whose leaves were
 schematics (c710c59), gave 39 s and 108 s at tt.
 
@@ -780,7 +791,12 @@ sampler, M = 4096 held samples of J = 127 cycles (3.101 kHz), outside CI
 (``make long``). The sine-wave histogram test runs a seeded 12-bit SAR over
 0.45 V to 1.95 V behind a static map of the driver taken from the model bench's
 records (``make histogram``, section 7.4). The table below gives the main
-figures from the runs of the revision that drew the macro. The long records
+figures from the runs of the revision that drew the macro, made with the
+2 kohm Riso and the earlier op-amp. They have not been made again since the
+larger Riso (design notes, section 1.11) or the quieter op-amp with its
+4.2 kohm Riso (section 1.14), and stay on that revision until the circuit
+stops changing; the 128-sample THD of the driver bench did not move by more
+than 0.1 dB at fast through either change. The long records
 and the histogram maps of the model come from the model with the extracted
 cells, the histogram maps of the transistors from the extracted cells. The
 full tables, the runs of the revision that added the model and its first,
@@ -856,9 +872,9 @@ range drives amp to a rail, and the driver recovers within one track window
 once the input returns.
 
 The table below gives the figures at each corner from the ``signoff run`` of
-``signoff/turvel.toml`` on db2cb7e (powerdown, wake, enable_ramp, range and overload
-benches), with every cell extracted. Every time is to res within 1.6 mV
-(0.1 % of 1.6 V) of its final value.
+``signoff/turvel.toml`` of 54f8503 (powerdown, wake, enable_ramp, range and
+overload benches), with every cell extracted. Every time is to res within
+1.6 mV (0.1 % of 1.6 V) of its final value.
 
 .. list-table::
    :header-rows: 1
@@ -873,44 +889,44 @@ benches), with every cell extracted. Every time is to res within 1.6 mV
      - Unit
    * - Supply current in power-down
      - enable low, mean over 20 us of a transient
+     - 1.07
+     - 0.87
      - 0.97
-     - 0.00008
-     - 0.91
      - ≤ 1000
      - nA
    * - Wake time, long power-down
      - gain 8, res at 2.0 V, sampler tracking
-     - 1.02
-     - 1.32
-     - 1.10
+     - 1.33
+     - 1.69
+     - 1.11
      - ≤ 10
      - us
    * - Wake time, long power-down
      - gain 8, res at 0.4 V, sampler tracking
-     - 1.63
-     - 2.05
-     - 1.32
+     - 1.34
+     - 1.72
+     - 1.09
      - ≤ 10
      - us
    * - Wake time, 200 ns power-down
      - gain 8, res at 2.0 V, sampler tracking
-     - 1.45
-     - 1.81
-     - 1.21
+     - 1.29
+     - 1.61
+     - 1.08
      - ≤ 10
      - us
    * - Wake time, 200 ns power-down
      - gain 8, res at 0.4 V, sampler tracking
-     - 1.52
-     - 1.90
-     - 1.25
+     - 1.28
+     - 1.60
+     - 1.07
      - ≤ 10
      - us
    * - res from its target at the end of a wake run
      - worst of the four cases above
-     - 1.85
-     - 1.37
-     - 2.32
+     - 1.83
+     - 1.35
+     - 2.28
      - ≤ 10
      - mV
    * - Kicks of the core
@@ -922,16 +938,16 @@ benches), with every cell extracted. Every time is to res within 1.6 mV
      - \-
    * - Wake time on an enable ramp
      - from sleep crossing half the supply, worse ramp
-     - 1.15
-     - 1.26
-     - 1.06
+     - 1.28
+     - 1.63
+     - 1.05
      - ≤ 10
      - us
    * - res from its target at the end of the on phase
      - either ramp
-     - 1.85
-     - 1.37
-     - 2.32
+     - 1.83
+     - 1.34
+     - 2.28
      - ≤ 10
      - mV
    * - Enable threshold VT+
@@ -957,7 +973,7 @@ benches), with every cell extracted. Every time is to res within 1.6 mV
      - V
    * - Enable hysteresis, VT+ minus VT-
      - 10 us ramp
-     - 0.78
+     - 0.79
      - 0.74
      - 0.83
      - ≥ 0.2
@@ -985,58 +1001,58 @@ benches), with every cell extracted. Every time is to res within 1.6 mV
      - mV
    * - Peak supply current on a rising ramp
      - either ramp
-     - 291
-     - 212
-     - 386
+     - 317
+     - 232
+     - 421
      -
      - uA
    * - Peak supply current on a falling ramp
      - either ramp, for about 20 ns at the trip
-     - 702
-     - 489
-     - 848
+     - 724
+     - 504
+     - 874
      -
      - uA
    * - Range change, gain 2 to 8
      - vin at vref + 0.1 V, res 1.4 V to 2.0 V
-     - 0.96
-     - 1.15
-     - 0.78
+     - 0.63
+     - 0.76
+     - 0.51
      - ≤ 2
      - us
    * - Range change, gain 8 to 2
      - vin at vref + 0.1 V, res 2.0 V to 1.4 V
-     - 0.96
-     - 1.16
-     - 0.78
+     - 0.63
+     - 0.77
+     - 0.51
      - ≤ 2
      - us
    * - Largest excursion of inn
      - either range change
+     - 224
      - 230
-     - 233
-     - 226
+     - 219
      -
      - mV
    * - Excursion of inn outside both taps
      - either range change
-     - 10.9
-     - 4.1
-     - 11.9
+     - 9.5
+     - 2.6
+     - 8.5
      -
      - mV
    * - Overload recovery from the upper rail
      - vin from vref + 0.35 V to vref + 0.1 V, gain 8
-     - 1.13
-     - 1.31
+     - 0.77
      - 0.92
+     - 0.60
      - ≤ 2
      - us
    * - Overload recovery from the lower rail
      - vin from vref - 0.35 V to vref - 0.1 V, gain 8
-     - 1.60
-     - 1.69
-     - 1.40
+     - 1.28
+     - 1.34
+     - 1.12
      - ≤ 2
      - us
    * - Distance of amp from its rail in overload
@@ -1049,16 +1065,20 @@ benches), with every cell extracted. Every time is to res within 1.6 mV
 
 The power-down current is leakage alone, about a thousandth of its limit. A
 long power-down starts the run from the power-down operating point, and the
-short one is a 200 ns low pulse on enable from a running driver. The two
-differ by up to 0.49 us (slow, res at 2.0 V). As the bias lines return, the loop overshoots
-before res settles. The power-down operating point of the powerdown, wake
-and enable_ramp benches converged only through ngspice's transient fallback,
-most likely because the inner nodes of the off core are held by leakage
-alone, so those runs start from the end of that pseudo-transient. The wake time is measured with the sampler
-tracking, because with the clock running the figure would follow the clock
-phase. A driver that wakes during a hold also meets a kick of about 133 mV at
-the next track edge (0.8 V from vref, shared by 20 pF and 4 pF), which that
-track window must absorb.
+short one is a 200 ns low pulse on enable from a running driver. The long one
+takes up to 0.12 us more (slow, res at 0.4 V). As the bias lines return, the
+loop overshoots before res settles. In the run of 54f8503 ngspice reached the
+power-down operating point only through its transient fallback in the
+powerdown and enable_ramp benches at tt and slow and in three of the six long
+power-down runs of the wake bench (both at slow, and tt with res at 2.0 V),
+while gmin stepping reached it at fast. The fallback is most likely needed
+because the inner nodes of the off core are held by leakage alone. Each of
+those transient operating points finished, per the logs, and each run starts
+from the end of its pseudo-transient. The wake time is measured with the
+sampler tracking, because with the clock running the figure would follow the
+clock phase. A driver that wakes during a hold also meets a kick of about
+133 mV at the next track edge (0.8 V from vref, shared by 20 pF and 4 pF), which
+that track window must absorb.
 
 The enable ramp bench drives enable from 0 to vdd through 1 kohm, holds it,
 ramps it back to 0 and holds it again, with the supply steady, the sampler
@@ -1081,7 +1101,7 @@ The range buffer breaks one switch device as it makes the other, so for a
 fraction of a nanosecond no switch conducts and inn floats on its
 capacitance. The second figure is how far inn leaves the span of the two tap
 voltages, which a float kicked by the switch gates would show and a loop
-transient alone would not. It reaches 11.9 mV at fast, and the range-change
+transient alone would not. It reaches 9.5 mV at tt, and the range-change
 times above include its effect on res. The overload figures show that amp
 reached within 27 mV of the rail it was driven to, so both recoveries start
 from saturation.
@@ -1092,11 +1112,15 @@ from saturation.
 The gain is set by the ratio of the string units, whose own mismatch is the
 largest part of the gain error's spread. The table below gives the dc gain
 error of 30 mismatch samples at tt from the ``signoff run`` of
-``signoff/turvel.toml`` on db2cb7e, beside the nominal figure from ``signoff sim``
-of the dcgain bench without mismatch (``--samples 0``) on fa496e2, both with every cell extracted. Every sample draws
-the mismatch of the MOS devices, the rppd units and the MIM capacitors. The
-signed error is negative, because the string current through the 10 ohm
-source of vref lowers the gain.
+``signoff/turvel.toml`` of 54f8503, beside the nominal figure from ``signoff
+sim`` of the dcgain bench without mismatch (``--samples 0``) on fa496e2, both
+with every cell extracted. The nominal figure comes from the earlier op-amp
+and has not been simulated again on the quieter one. The macro's own dc gain
+rows of 54f8503, extracted with wire resistance and without mismatch, read
+-0.0053 % and -0.110 % at tt (section 5.3). Every sample draws the mismatch
+of the MOS devices, the rppd units and the MIM capacitors. The mean signed
+error is negative, because the string current through the 10 ohm source of
+vref lowers the gain.
 
 .. list-table::
    :header-rows: 1
@@ -1111,17 +1135,17 @@ source of vref lowers the gain.
      - Limit
    * - Gain 2 (\%)
      - -0.016
-     - -0.009
-     - 0.024
+     - -0.012
+     - 0.025
      - 0.071
-     - 0.081
+     - 0.088
      - ≤ 0.5
    * - Gain 8 (\%)
      - -0.111
      - -0.113
-     - 0.063
-     - 0.286
-     - 0.301
+     - 0.084
+     - 0.334
+     - 0.366
      - ≤ 0.5
 
 The mean and the sigma are those of the signed error, and mean plus three
@@ -1152,7 +1176,7 @@ the range's gain (-0.01 % to -0.12 % in every run), so that a driver that has
 lost its gain cannot pass on the small noise of a dead output. Each figure is a
 ``.noise`` estimate of the continuous-time driver, because ngspice has no
 periodic noise analysis, from the ``signoff run`` of ``signoff/turvel.toml``
-on db2cb7e with every cell extracted.
+of 54f8503 with every cell extracted.
 
 .. list-table::
    :header-rows: 1
@@ -1166,33 +1190,33 @@ on db2cb7e with every cell extracted.
      - Gain 8, SNR (dB)
      - Gain 8, folded (uVrms)
    * - tt, 27 C
-     - 65.3
-     - 76.3
-     - 16.7
-     - 176.8
-     - 70.1
-     - 12.8
+     - 67.8
+     - 75.9
+     - 16.5
+     - 170.6
+     - 70.4
+     - 11.6
    * - tt, 85 C
-     - 72.6
-     - 75.3
-     - 18.7
-     - 197.8
-     - 69.1
-     - 14.4
-   * - slow
-     - 54.9
-     - 77.8
-     - 14.2
-     - 149.1
-     - 71.6
-     - 10.9
-   * - fast
-     - 75.2
+     - 75.1
      - 75.0
-     - 19.0
-     - 203.2
-     - 68.9
-     - 14.4
+     - 18.4
+     - 189.6
+     - 69.5
+     - 13.0
+   * - slow
+     - 57.3
+     - 77.4
+     - 14.1
+     - 144.7
+     - 71.8
+     - 10.0
+   * - fast
+     - 78.0
+     - 74.7
+     - 18.8
+     - 195.6
+     - 69.2
+     - 13.0
    * - Limit
      - ≤ 212
      -
@@ -1205,17 +1229,18 @@ The rows ``held_noise`` and ``folded_noise`` hold these figures at every
 corner, and ``held_noise_hot`` and ``folded_noise_hot`` at tt and 85 C. The
 limit of the held noise is twice the quantisation noise of a 12-bit
 converter over 0.45 V to 1.95 V (106 uVrms). At gain 8 and tt the driver
-holds 1.7 times that quantisation noise. By calculation, the converter would
-see an SNR of 68.8 dB (11.1 bits) for the 1.6 Vpp sine, and 68.2 dB
-(11.0 bits) for a sine over its whole 1.5 V span, where the converter alone
-would give 74.0 dB; at fast these are 67.9 dB and 67.3 dB. The converter
-step of ``make thd`` (``python3 -m turvel.converter``), run on the THD
-records and held noise of the same run (gain 8, distortion included), prints a
-SINAD of 70.0 dB (11.3 bits) with the held noise and 68.7 dB (11.1 bits) with
-the quantisation noise as well at tt, 71.5 dB and 69.7 dB (11.3 bits) at slow
-and 68.8 dB and 67.7 dB (11.0 bits) at fast. The folded noise is below the 25 uVrms of
-the specification's noise row in both ranges, although it is 1.4 to 1.8 times
-the row's own 1 Hz to 10 kHz figure.
+holds 1.6 times that quantisation noise. By calculation, the converter would
+see an SNR of 69.0 dB (11.2 bits) for the 1.6 Vpp sine, and 68.4 dB
+(11.1 bits) for a sine over its whole 1.5 V span, where the converter alone
+would give 74.0 dB. At fast these are 68.1 dB and 67.6 dB. The converter
+step of ``make thd`` (``python3 -m turvel.converter``), run on the gain-8
+records of the driver bench and the held noise of the same run (distortion
+included), prints a SINAD of 70.3 dB (11.4 bits) with the held noise and
+69.0 dB (11.2 bits) with the quantisation noise as well at tt, 71.7 dB
+(11.6 bits) and 69.9 dB (11.3 bits) at slow, and 69.1 dB (11.2 bits) and
+68.0 dB (11.0 bits) at fast. The folded noise is below the 25 uVrms of the
+specification's noise row in both ranges, although it is 1.5 to 2.2 times
+the row's own 1 Hz to 10 kHz figure at the same temperature.
 
 Nearly all of the held noise lies above 50 kHz. It is the driver's white
 noise over the noise bandwidth of the loop and the reservoir in cascade. At
@@ -1228,8 +1253,9 @@ it. ``make held_shares CORNER=fast`` prints each device group's share over
 the whole band and above fs/2.
 
 The SINAD and ENOB of the gain-8 sine record come from a noiseless transient
-record and are distortion alone (84.0 dB and 13.7 bits at fast, 89.1 dB and
-14.5 bits at tt). ``make thd`` adds the held noise of the same corner and
+record and are distortion alone (89.1 dB and 14.5 bits at tt, 14.2 bits at
+slow, 84.0 dB and 13.7 bits at fast, from the converter step on the run of
+54f8503). ``make thd`` adds the held noise of the same corner and
 prints the SINAD and ENOB that the converter would see, with and without its
 own quantisation noise.
 
@@ -1246,7 +1272,7 @@ rules that the project measures itself (LU.b and the wide-line spacing) and
 one row on the cell alone. The table below gives the area and the extracted
 wiring of each cell (the capacitors, and for feedback the resistors, of the
 netlist that its configuration extracts), from the ``signoff run`` of each
-configuration on db2cb7e.
+configuration in the CI run of 54f8503.
 
 .. list-table::
    :header-rows: 1
@@ -1258,9 +1284,9 @@ configuration on db2cb7e.
      - Wiring
      - Row on the cell alone
    * - opamp
-     - 65.40 x 315.70 um
-     - 20,647 um²
-     - 569 fF
+     - 75.80 x 308.85 um
+     - 23,411 um²
+     - 707 fF
      - open-loop gain with the driver's load
    * - bias_ref
      - 57.56 x 91.30 um
@@ -1268,14 +1294,14 @@ configuration on db2cb7e.
      - 353 fF
      - line regulation
    * - feedback
-     - 89.46 x 131.48 um
-     - 11,762 um²
-     - 621 fF, 648 resistors
+     - 89.46 x 132.88 um
+     - 11,887 um²
+     - 635 fF, 162 resistors
      - gain-8 ratio with wire resistance
    * - reservoir
      - 133.98 x 120.66 um
      - 16,166 um²
-     - 78 fF
+     - 76 fF
      - settling of res after a sample kick
    * - sampler
      - 54.83 x 81.03 um
@@ -1283,8 +1309,8 @@ configuration on db2cb7e.
      - 50 fF
      - hold droop as res falls
    * - turvel (macro)
-     - 252.00 x 336.00 um
-     - 84,672 um²
+     - 262.08 x 329.28 um
+     - 86,298 um²
      - with wire resistance
      - dc gain error in each range
 
@@ -1305,7 +1331,7 @@ Each row ends in a dummy unit, and substrate ties run along the long side of
 every NMOS row for LU.b. The nets run on Metal3 trunk tracks on both sides of
 the column, and nets that never overlap in height share a track. The fingers
 are few and wide, because every finger is a device of its own in the
-extracted netlist. The extracted core holds 66 devices with its dummies.
+extracted netlist. The extracted core holds 109 devices with its dummies.
 
 .. figure:: opamp_layout.png
    :height: 600px
@@ -1326,8 +1352,8 @@ along the bottom on 2 um Metal2 and Metal3 tracks, all of the same length.
 Clead stands above units 8 to 5, and the two transmission gates and the range
 buffer sit at the inn end, with inn rising on Metal4 between the gates, clear
 of range and the select lines. Extracted with its wire resistance, the string
-keeps the gain-8 ratio within 0.00015 % of eight and the gain-2 ratio within
-0.0011 % of two.
+keeps the gain-8 ratio within 0.00021 % of eight and the gain-2 ratio within
+0.0014 % of two at every corner (feedback's own configuration, 54f8503).
 
 In bias_ref the K = 4 NMOS pair is one row of five 10 um x 2 um units, B B A B
 B, with a dummy at each end, and the core resistor lies below it. The PMOS
@@ -1362,21 +1388,21 @@ reads the GDS of the four delivered leaves, places them as instances, draws
 the wires between them on straight metal and writes both
 ``build/gds/turvel.gds`` and its LEF abstract, ``build/lef/turvel.lef``. The
 sampler is the ADC's and is not part of the macro. The macro measures
-252.00 um x 336.00 um (84,672 um², aspect 0.75), against 53,830 um² for the
-four leaves alone, and both sides are multiples of 3.36 um, so that a flipped
-macro keeps its pins on the routing tracks.
+262.08 um x 329.28 um (86,298 um², aspect 0.80) in the CI run of 54f8503,
+against 56,719 um² for the four leaves alone, and both sides are multiples of
+3.36 um, so that a flipped macro keeps its pins on the routing tracks.
 
 The core stands as one column on the right. The feedback string, bias_ref
 and the reservoir stack in a second column on the left. The string and
 bias_ref are turned by 90 degrees so that their ports face the core, and the
-reservoir is mirrored so that Riso faces it. A channel of 27 um between the
-columns carries the inter-cell wires:
+reservoir is mirrored so that Riso faces it. A channel of about 28 um between
+the columns carries the inter-cell wires:
 
 - amp on a 4 um Metal5 spine from the string's top to Riso and onto the
   bottom plate of the core's Miller capacitor, with two more links to the
   core's amp trunk;
 - inn straight across on Metal4 from the string's switches to the core's inn
-  trunk, 30 um, with a vss line on either side;
+  trunk, 31 um, with a vss line on either side;
 - the bias lines on Metal3 tracks, vss on a 2 um track between vbn and vbnc,
   vbpc and sleep, with vbp, vbpc and sleep crossing the core on Metal4 to its
   far side;
@@ -1402,7 +1428,7 @@ positions from the macro's lower left corner.
    * - vdd
      - TopMetal1, and Metal4 and Metal5 of the inner ring
      - top and bottom
-     - x = 208.32 um
+     - x = 211.68 um
      - 6 um, ring 3 um
    * - vss
      - Metal4 and Metal5 of the outer ring
@@ -1432,7 +1458,7 @@ positions from the macro's lower left corner.
    * - res
      - Metal3
      - left
-     - y = 262.08 um
+     - y = 255.36 um
      - 3 um
 
 The LEF holds the size, the pins on their own metals and obstructions over
@@ -1444,14 +1470,15 @@ script refuses to write a LEF whose signal pin is off the pitch, narrower
 than a minimum wire, away from the edge or under an obstruction on its own
 layer. OpenROAD's detailed router was given the LEF with the macro on the
 routing grid in an empty die and each signal pin tied to a die pin
-(``make access``, outside CI). It found 86 planar access points on the
+(``make access``, outside CI, on 4f13e19, whose layout scripts are those of
+54f8503). It found 86 planar access points and no via access point on the
 macro's pins and none of the five signal pins without one, and it routed the
 five nets with no violation. The supplies were not routed in that run.
 TopMetal2 carries no metal of the macro and is left open in the LEF for the
 chip's supply straps. No chip signal should cross the core or the string on
 it, because the LEF does not forbid that.
 
-The vref route is 11.4 squares of Metal2, about 1.18 ohm at the kit's highest
+The vref route is 11.5 squares of Metal2, about 1.18 ohm at the kit's highest
 sheet resistance of 0.103 ohm per square, within the 4 ohm budget. At about
 -0.011 % of gain-8 error per ohm it accounts for about -0.013 % of the gain-8
 error, by calculation, against the -0.11 % that the bench's own 10 ohm
@@ -1460,18 +1487,18 @@ reference source gives.
 The macro is judged by ``signoff/macro.toml``, whose cells are turvel and the
 sampler, both from their layouts, because the gain deck loads res with the
 sampler. It runs DRC, LVS of the whole macro against ``circuit/turvel.spice``
-and its children (115 devices and 7 ports after parallel devices are merged),
-extraction with wire resistance (2,118 fF and 10,774 resistors of wiring), the
+and its children (119 devices and 7 ports after parallel devices are merged),
+extraction with wire resistance (2,131 fF and 2,322 resistors of wiring), the
 LEF check, the kit rules that the project measures, and one row on the macro
 alone: the dc gain error in each range, from ``bench/dcgain.sp``. Its
-``signoff run`` gave SIGNOFF PASS with the figures below, signed, from the
-extracted layout. Magic's resistance extraction splits the nets a little
-differently on each run, so the figures move by up to 0.0002 % between runs.
-Every simulation of the macro has a 1 Tohm shunt at every node (ngspice's
-rshunt), because the extracted substrate paths under the string, of
-hundreds of kilohms to gigohms, left the operating point badly conditioned (design notes,
-section 3.10). Two planted faults, an inn link that misses the core's
-trunk and a LEF without its TopMetal1 obstruction, fail LVS and the LEF
+``signoff run`` in the CI run of 54f8503 gave SIGNOFF PASS with the figures
+below, signed, from the extracted layout. Magic's resistance extraction splits
+the nets a little differently on each run, so the figures move by up to
+0.0002 % between runs. Every simulation of the macro has a 1 Tohm shunt at every node
+(ngspice's rshunt), because the extracted substrate paths under the string, of
+hundreds of kilohms to gigohms, left the operating point badly conditioned
+(design notes, section 3.10). Two planted faults, an inn link that misses the
+core's trunk and a LEF without its TopMetal1 obstruction, fail LVS and the LEF
 check.
 
 .. list-table::
@@ -1485,17 +1512,17 @@ check.
      - fast
    * - dc gain error, gain 2
      - magnitude ≤ 0.5 %
-     - -0.0056 %
-     - -0.0054 %
-     - -0.0064 %
+     - -0.0053 %
+     - -0.0051 %
+     - -0.0057 %
    * - dc gain error, gain 8
      - magnitude ≤ 0.5 %
      - -0.110 %
      - -0.101 %
-     - -0.122 %
+     - -0.121 %
    * - LU.b, worst distance to a substrate tie
      - ≤ 20 um
-     - 16.65 um
+     - 14.6 um
      -
      -
 
@@ -1770,7 +1797,7 @@ gain is set by the unit ratio alone. The range pin is buffered by two
 inverters inside the cell, and the pin and its complement drive the two
 transmission gates, so that exactly one gate is on in each range. The range
 may change while the driver runs, on a rising edge of sample, and res settles
-within 0.78 us at worst (section 4.6).
+within 0.77 us at worst (section 4.6).
 
 The units are 4 um by 123.28 um, four times the area that their ratio needs,
 so that the string's own mismatch keeps the gain error within 0.5 % over
@@ -1985,15 +2012,15 @@ length.
 The sample pin is buffered inside the cell. A first inverter restores the
 edge, a second drives the NMOS gate, and an always-on pass gate of the same
 delay drives the PMOS gate, so that both switch gates cross mid-supply at
-nearly the same instant. The PMOS well is tied to vdd and never to res, so
-the PMOS sees body effect and its width is set at the slow corner near the
-top of the swing, where the NMOS is already off. At 1.7 V a 10 um PMOS gave
-1.48 kohm and a 12 um PMOS 1.25 kohm, and 12 um was kept for margin. With
-the well on res, a 2.0 V sample held while res falls to 0.4 V forward-biases
-the held-side junction and discharges held to about 1.06 V, which the hold
-row catches. Two half-size dummies on held, each driven by the opposite gate,
-take up the channel charge that the switch leaves as it opens. Without them
-the pedestal moved by about 3.6 mV over the swing and the THD at gain 8 was
+nearly the same instant. The PMOS well is tied to vdd and never to res, so the
+PMOS sees body effect and its width is set at the slow corner near the top of
+the swing, where the NMOS is already off. At 1.7 V a 10 um PMOS gave 1.48 kohm
+and a 12 um PMOS 1.25 kohm, and 12 um was kept for margin. With the well on
+res, a 2.0 V sample held while res falls to 0.4 V forward-biases the held-side
+junction and discharges held to about 1.07 V at tt, which the hold row
+catches. Two half-size dummies on held, each driven by the opposite gate, take
+up the channel charge that the switch leaves as it opens. Without them the
+pedestal moved by about 3.6 mV over the swing and the THD at gain 8 was
 -64.8 dBc. The channel charge depends on the signal, because the NMOS charge
 dominates at the low end and the PMOS charge at the high end, so sizing alone
 cannot cancel it over the swing.
@@ -2185,8 +2212,11 @@ powerdown_current fails.
 10 Open items
 =============
 
-The sign-off pending list is empty. Every row of the specification is met at
-every corner, and every part of it is built. The checks that are not made,
+The sign-off pending list holds only two tool rows. The kit's DRC deck checks
+LU.b and the spacing beside wide lines more loosely than their rules, so the
+project's own measurement of both stands in as rows of every drawn cell's
+configuration (section 5). Every row of the specification is met at every
+corner, and every part of it is built. The checks that are not made,
 and the figures that the model does not reproduce, are listed below.
 
 - LVS drops shorted dummies, so the dummies of the drawn cells are listed in
@@ -2209,5 +2239,5 @@ and the figures that the model does not reproduce, are listed below.
   during a hold with the clock running also meets the 133 mV kick of the next
   track edge, which no row times.
 - The range change and the wake are judged on the settling of res. During a
-  range change inn leaves the span of the two tap voltages by up to 12.1 mV
+  range change inn leaves the span of the two tap voltages by up to 9.5 mV
   for a few nanoseconds (section 4.6), which no row limits.

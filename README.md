@@ -107,7 +107,7 @@ The turvel macro joins the four delivered cells into one hard block of 262.08 x 
 | dc gain error, gain 8 (dcgain) | ≤ 0.5 % | 0.110 % | 0.101 % | 0.121 % |
 | LU.b, worst distance to a substrate tie (rules) | ≤ 20 um | 14.6 um | | |
 
-Magic's resistance extraction names and splits the nets differently from run to run, so these figures move by up to 0.0002 % between runs. The macro's configuration adds a 1 Tohm shunt at every node, because the extracted substrate paths under the string left the operating point badly conditioned (design notes, section 3.10). The vref route inside the macro is one 6 um Metal2 riser of 11.4 squares with no via, about 1.18 ohm at the kit's highest sheet resistance, which accounts for about -0.013 % of the gain-8 error by calculation.
+Magic's resistance extraction names and splits the nets differently from run to run, so these figures move by up to 0.0002 % between runs. The macro's configuration adds a 1 Tohm shunt at every node, because the extracted substrate paths under the string left the operating point badly conditioned (design notes, section 3.10). The vref route inside the macro is one 6 um Metal2 riser of 11.5 squares with no via, about 1.18 ohm at the kit's highest sheet resistance, which accounts for about -0.013 % of the gain-8 error by calculation.
 
 The model rows come from the model bench, which fits the Verilog-A macromodel `model/opamp.va` to the extracted core with its real bias at each corner and then runs the THD record twice, once with the model in place of the op-amp and once with the transistors. Its main figures are given below, from the model bench in the same `signoff run`.
 
@@ -126,7 +126,7 @@ The model agrees with the transistors on the held samples, whose distortion the 
 
 The held noise is what the ADC's 4 pF capacitor holds of every band, all of which sampling at 100 kS/s folds into the first Nyquist zone. At gain 8 and tt the driver holds 170.6 uVrms, 1.6 times the 106 uVrms quantisation noise of a 12-bit converter over 0.45 V to 1.95 V, so the converter would see a SINAD of 69.0 dB (11.2 bits) at tt and 68.0 dB (11.0 bits) at fast for the 1.6 Vpp sine, distortion included, against 74.0 dB from its quantisation alone (the converter step of `make thd`, run on the gain-8 driver records and held noise of the same run; datasheet, section 4.8). The folded figure is the input-referred noise that falls in a 10 kHz band once the noise above fs/2 is folded in.
 
-The string current through the 10 ohm source of vref accounts for about 0.11 % of the gain-8 error, by calculation. The noise figure is a `.noise` estimate with the sampler held in track, because ngspice has no periodic noise analysis. A start-up time of 0 us means that the core current is within 2 % of its static value by the time the supply passes 2.7 V. The 30 samples of the offset row read 0.68 mV. A run of 300 mismatch samples of the extracted driver gave 0.86 mV on 55e44b2, where the same 30 samples read 0.84 mV (`signoff sim signoff/turvel.toml offset --samples 300`); it was made on the earlier, smaller input pair and has not been run again on the quieter op-amp. The mismatch rows run at tt alone. The nominal dc gain error is 0.016 % at gain 2 and 0.111 % at gain 8 at tt (`signoff sim --samples 0` of the dcgain bench, on fa496e2), and the signed error's mean ± three sigma over the string's mismatch spans -0.081 % to +0.063 % at gain 2 and -0.301 % to +0.076 % at gain 8 (datasheet, section 4.7). The enable input's thresholds are read where sleep crosses half the supply, and the hysteresis on the 10 us ramp is larger (0.74 V to 0.83 V) than on the 200 us ramp, because the trigger's own delay adds to it. The power-down, wake, enable, range-change and overload figures are described in the datasheet, section 4.6. `.ci/run` on a clean clone of 54f8503 with an empty HOME took 17 min 10 s of wall time on 8 cores, within the 30-minute aim, with 177 unit tests passed and SIGNOFF PASS from all seven configurations, the macro's among them: `signoff` gave 835 s for the rows of `signoff/turvel.toml` and 98 s for its planted faults. The run of f6848a7, with the thd and sfdr benches and the 200 us warm-up of each sine record, took 31 min 1 s (design notes, section 2.16). `signoff` noted in that run that some operating points were reached only through ngspice's transient fallback: in one run each of the driver, loop and held_noise benches (tt, gain 2), one mismatch sample of dcgain, the op-amp's open-loop gain at slow, the model bench's open-loop decks at slow, and the power-down, wake and enable_ramp benches, whose off core is held by leakage alone (datasheet, section 4.6). The logs say that each such transient operating point finished, and the figures of those runs sit with their neighbours (the held-noise run's own gain check reads -0.016 % at tt, gain 2); whether the earlier CI runs met the same fallback in the driver, loop and held_noise benches was not recorded. The supply, temperature and process crossings that the corners do not reach are recorded in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside CI, on bde9c0b), where every working criterion is met.
+The string current through the 10 ohm source of vref accounts for about 0.11 % of the gain-8 error, by calculation. The noise figure is a `.noise` estimate with the sampler held in track, because ngspice has no periodic noise analysis. A start-up time of 0 us means that the core current is within 2 % of its static value by the time the supply passes 2.7 V. The 30 samples of the offset row read 0.68 mV. A run of 300 mismatch samples of the extracted driver gave 0.86 mV on 55e44b2, where the same 30 samples read 0.84 mV (`signoff sim signoff/turvel.toml offset --samples 300`); it was made on the earlier, smaller input pair and has not been run again on the quieter op-amp. The mismatch rows run at tt alone. The nominal dc gain error is 0.016 % at gain 2 and 0.111 % at gain 8 at tt (`signoff sim --samples 0` of the dcgain bench, on fa496e2), and in the CI run the signed error's mean ± three sigma over mismatch spans -0.088 % to +0.063 % at gain 2 and -0.366 % to +0.140 % at gain 8 (datasheet, section 4.7). The enable input's thresholds are read where sleep crosses half the supply, and the hysteresis on the 10 us ramp is larger (0.74 V to 0.83 V) than on the 200 us ramp, because the trigger's own delay adds to it. The power-down, wake, enable, range-change and overload figures are described in the datasheet, section 4.6. `.ci/run` on a clean clone of 54f8503 with an empty HOME took 17 min 10 s of wall time on 8 cores, within the 30-minute aim, with 177 unit tests passed and SIGNOFF PASS from all seven configurations, the macro's among them: `signoff` gave 835 s for the rows of `signoff/turvel.toml` and 98 s for its planted faults. The run of f6848a7, with the thd and sfdr benches and the 200 us warm-up of each sine record, took 31 min 1 s (design notes, section 2.16). `signoff` noted in that run that some operating points were reached only through ngspice's transient fallback: in one run each of the driver, loop and held_noise benches (tt, gain 2), one mismatch sample of dcgain, the op-amp's open-loop gain at slow, the model bench's open-loop decks at slow, and the power-down, wake and enable_ramp benches, whose off core is held by leakage alone (datasheet, section 4.6). The logs say that each such transient operating point finished, and the figures of those runs sit with their neighbours (the held-noise run's own gain check reads -0.016 % at tt, gain 2); whether the earlier CI runs met the same fallback in the driver, loop and held_noise benches was not recorded. The supply, temperature and process crossings that the corners do not reach are recorded in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside CI, on bde9c0b), where every working criterion is met.
 
 The CPU time of that CI run is given below for every bench. `signoff` records no times of its own runs, so a script outside the project read the user and system time of every ngspice process and its working folder from /proc every 0.2 s while CI ran; a process's last 0.2 s and the extraction, DRC and LVS tools are not counted. The wall time is that of the longest single run of the bench, with the rest of the run sharing the 8 cores. The ngspice processes took 6,594 s of CPU in all (110 min) over the 1,030 s of the run.
 
