@@ -347,7 +347,8 @@ redrawn at each width and extracted (``signoff sim`` of each bench).
      -
      - 1.83
 
-Riso is now 6.5 kohm (1.23 um by 30.7 um), with the reservoir's corner at
+Riso became 6.5 kohm (1.23 um by 30.7 um, until the quieter op-amp of
+section 1.14 let it come down to 4.2 kohm), with the reservoir's corner at
 1.0 MHz, which splits the margins between the held noise (4 % at fast) and
 the overload recovery (16 % at slow). The held-sample THD did not move
 (-84.0 dBc at fast at every width tried). The margins of the rows below moved

@@ -443,7 +443,8 @@ marked open, with that part named. Figures come from the ``signoff run`` of
      - high
      - Riso raised from 2 kohm to 6.5 kohm, so that the reservoir's corner
        (1.0 MHz) lies below the gain-8 loop's crossover and sets the noise
-       bandwidth (design notes, section 1.11).
+       bandwidth (design notes, section 1.11). The quieter op-amp of R41
+       later held the same noise with Riso at 4.2 kohm.
      - Rows ``held_noise``, ``held_noise_hot``, ``folded_noise`` and
        ``folded_noise_hot`` of the held_noise bench, gains 2 and 8, every
        corner and tt at 85 C, with ``held_noise_gain`` and
