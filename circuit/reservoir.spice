@@ -12,7 +12,7 @@
 * with Cres and Cs, 1.6 MHz, lies near the gain-8 loop's crossover, and the
 * held sample tracks a 1.6 V step to 0.1 mV within 1.21 us at ff_wcs, under
 * half the 2.5 us track window. The quieter op-amp pays for the wider band.
-xriso  amp  res  vss  rppd  w=1.23u  l=19.8u   ; 4.2 kohm, 0.2 mA/um at the 0.25 mA step peak
+xriso  amp  res  vss  rppd  w=1.23u  l=19.8u   ; 4.2 kohm, 0.56 V peak in the fast step, about 0.11 mA/um
 
 * ----------------------------------------------------------------------------
 * Reservoir capacitor

@@ -9,10 +9,9 @@ xmtail tail vbp vdd vdd sg13_hv_pmos w=76u l=2u as=30.4p ad=30.4p ps=152.8u pd=1
 
 * ---- input pair, six units a side -----------------------------------------
 * Each unit is its own instance so that each takes its own mismatch draw. The
-* pair is wide and short, so that it runs near weak inversion and gm1 grows
-* faster than the tail current; its gate capacitance stays near the old
-* pair's.
-xmna1 fold1 inn tail tail sg13_hv_pmos w=72u l=0.5u as=28.8p ad=28.8p ps=144.8u pd=144.8u ; 216 um2 a side, gm1 0.47 mS at fast
+* pair is wide and short, so gm/Id rises and gm1 grows faster than the tail
+* current, while the gate area grows by only a third.
+xmna1 fold1 inn tail tail sg13_hv_pmos w=72u l=0.5u as=28.8p ad=28.8p ps=144.8u pd=144.8u ; 216 um2 a side, gm1 0.47 mS at ff_wcs
 xmna2 fold1 inn tail tail sg13_hv_pmos w=72u l=0.5u as=28.8p ad=28.8p ps=144.8u pd=144.8u ; matched unit
 xmna3 fold1 inn tail tail sg13_hv_pmos w=72u l=0.5u as=28.8p ad=28.8p ps=144.8u pd=144.8u ; matched unit
 xmna4 fold1 inn tail tail sg13_hv_pmos w=72u l=0.5u as=28.8p ad=28.8p ps=144.8u pd=144.8u ; matched unit

@@ -13,6 +13,6 @@ xmclamp out1 sleep vss vss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=
 
 * ---- Miller compensation ---------------------------------------------------
 xrz  out1 zero vss rppd w=2u l=7.5u                   ; about 1 kohm, above 1/gm2
-xcc  zero amp  cap_cmim w=62u   l=62u                 ; 5.8 pF, scaled with gm1 so that GBW stays near 13 MHz at fast, bottom plate on the driven output
+xcc  zero amp  cap_cmim w=62u   l=62u                 ; 5.8 pF, scaled with gm1 so that the unity-gain frequency stays near 13 MHz at fast, bottom plate on the driven output
 
 .ends stage2

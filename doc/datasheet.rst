@@ -665,8 +665,8 @@ bias_ref leg.
      - cap_cmim
      - 62 um x 62 um
      - 5.8 pF
-     - Miller capacitor, scaled with gm1 so that the GBW stays near 13 MHz at
-       fast
+     - Miller capacitor, scaled with gm1 so that the open-loop unity-gain
+       frequency stays near 13 MHz at fast
    * - xmclamp
      - NMOS
      - 1 um / 0.45 um
@@ -1365,9 +1365,11 @@ from the core, with the buffer's PMOS beside the start-up devices.
 
 The reservoir is a 2 x 2 array of the four 5 pF cap_cmim with res on the top
 plates, joined on TopMetal1, and vss on a Metal5 sheet under the bottom
-plates. Riso (1.23 um x 19.8 um) lies beside the array. At the 0.25 mA peak
-of a full-scale step it carries 0.2 mA per um of width, and each of its heads
-has contacts and via arrays rated above that current.
+plates. Riso (1.23 um x 19.8 um) lies beside the array. A full-scale step at
+fast puts 0.56 V across it at the peak, about 0.13 mA or 0.11 mA per um of
+width at its nominal resistance (a copy of the step deck of the CI run of
+54f8503 that also reads the voltage across Riso, extracted cells), and each
+of its heads has contacts and via arrays rated above that current.
 
 The sampler holds its transmission gate, the half-size dummies and the clock
 inverters in two rows below the 4 pF cap_cmim, with held kept short. The
@@ -1860,7 +1862,7 @@ at res_typ and 27 C, every rppd bulk is on vss, and every MOS is sg13_hv.
      - rppd
      - 1.23 um x 19.8 um
      - 4.2 kohm
-     - Riso, sets the noise bandwidth at held, 0.2 mA per um at the 0.25 mA step peak
+     - Riso, sets the noise bandwidth at held, about 0.11 mA per um at the step's peak
    * - xcres1 to xcres4
      - cap_cmim
      - 57.7 um x 57.7 um
